@@ -74,7 +74,9 @@ def net_shapes(drawn, region):
     """The drawn shapes that lie inside one merged region."""
     inside = []
     for polygon in drawn:
-        if all(region.contain(tuple(point)) for point in polygon.points):
+        # overlap by area, because a point test fails on edges that lie on the region's own boundary
+        common = sum(part.area() for part in gdstk.boolean(polygon, region, "and"))
+        if common > 0.5 * polygon.area():
             inside.append(polygon)
     return inside
 

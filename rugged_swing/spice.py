@@ -1,0 +1,136 @@
+# ngspice helpers
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+MODEL_FILES = (
+    "continuous/parameters_fet_{process}.spice",
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/{process}.spice",
+    "corners/{process}/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+)
+
+FAILURE = re.compile(r"^\s*error\b|simulation interrupted|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
+NUMBER_LINE = r"^\s*{name}\s*=\s*(\S+)"
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+CORNERS = (
+    Corner("harvester-typ", "tt", 0.50, 25.0),
+    Corner("harvester-slow", "ss", 0.40, 25.0),
+)
+
+
+def corner(name):
+    for candidate in CORNERS:
+        if candidate.name == name:
+            return candidate
+    raise SpiceError(f"unknown corner {name!r} (known: {', '.join(c.name for c in CORNERS)})")
+
+
+def combined_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the SKY130 models cannot be found")
+    return pathlib.Path(root) / "sky130A" / "libs.tech" / "combined"
+
+
+def corner_header(process, temp, gmin=1e-16, abstol=1e-18):
+    if process not in PROCESSES:
+        raise SpiceError(f"unknown process {process!r} (known: {', '.join(PROCESSES)})")
+    folder = combined_folder()
+
+    # include the model files directly, because loading them through .lib takes many times longer
+    lines = [
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    for pattern in MODEL_FILES:
+        path = folder / pattern.format(process=process)
+        if not path.is_file():
+            raise SpiceError(f"model file {path} is missing")
+        lines.append(f".include {path}")
+
+    lines.append(f".temp {temp:g}")
+    lines.append(f".option gmin={gmin:g} abstol={abstol:g}")
+    return lines
+
+
+def run(deck_text, folder, name):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+
+    # keep ngspice on one thread so that parallel corners share the cores fairly
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True
+        )
+    except FileNotFoundError as error:
+        raise SpiceError("ngspice is not on PATH") from error
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+
+    if result.returncode != 0:
+        raise SpiceError(f"{deck}: ngspice exited with {result.returncode}: {first_failure(result)}")
+    failure = FAILURE.search(result.stdout) or FAILURE.search(result.stderr)
+    if failure:
+        raise SpiceError(f"{deck}: ngspice reported a failure: {first_failure(result)}")
+    if not result.stdout.strip():
+        raise SpiceError(f"{deck}: ngspice printed nothing")
+    return result.stdout
+
+
+def first_failure(result):
+    for text in (result.stderr, result.stdout):
+        match = FAILURE.search(text)
+        if match:
+            start = text.rfind("\n", 0, match.start()) + 1
+            end = text.find("\n", match.end())
+            return text[start:end if end >= 0 else None].strip()
+    return "no error line printed"
+
+
+def parse_values(text, names):
+    values = {}
+    for name in names:
+        match = re.search(NUMBER_LINE.format(name=re.escape(name)), text, re.IGNORECASE | re.MULTILINE)
+        if not match:
+            raise SpiceError(f"no value for {name} in the ngspice output")
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SpiceError(f"value of {name} is not a number: {match.group(1)!r}")
+        values[name] = value
+    return values

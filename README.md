@@ -1,0 +1,116 @@
+# rugged-swing
+
+rugged-swing is a SKY130 standard-cell library for sensor front ends that run from an energy harvester's rail of 0.4 V to 0.5 V. Its cells are placed in sky130_fd_sc_hd rows beside the kit's own cells and are characterised at the supply where they are used. Release 0.1 holds rulv_inv_1 and rulv_buf_2 so far. rulv_stinv_1, a Schmitt-trigger inverter, and rulv_clkbuf_8 are planned for the same release.
+
+## Building and testing
+
+You need two commands:
+
+```
+make all
+make test
+```
+
+`make all` builds the venv, draws the cells, writes the LEF, extracts the layouts and, once they exist, writes the Liberty files and builds the block. It then runs sign-off. `make test` runs the unit tests and then the same sign-off.
+
+You can also run single steps:
+
+| target | what it does |
+| --- | --- |
+| venv | creates `.venv` and installs the pinned Python packages |
+| cells | draws every cell into build/gds |
+| lef | writes LEF abstracts from the GDS into build/lef |
+| extract | extracts netlists from the GDS into build/extracted |
+| units | runs the unit-current bench with ngspice into build/units |
+| update-views | copies the built LEF into lef/, and the built Verilog into verilog/, so that you can commit them |
+
+CI never calls `update-views`, so sign-off compares the committed views with the ones that CI has just built. Run it yourself when a change to a cell is meant to change its LEF.
+
+## Sign-off
+
+Sign-off is the machine's `signoff` command, configured in `signoff/rulv.toml`:
+
+```
+signoff run signoff/rulv.toml
+```
+
+The library is signed off only when the last line printed is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every failing check stands on the pending list in `signoff/pending`, which CI prints. Any other ending is a failure.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| signoff | sign-off of cells, views and block |
+| ngspice | simulation of benches and characterisation decks |
+| Magic | DRC and extraction |
+| Netgen | LVS |
+| KLayout | DRC with the kit's deck, and viewing GDS |
+| Yosys | synthesis of the block |
+| OpenROAD, with OpenROAD-flow-scripts in `$FLOW_HOME` | placement and routing of the block |
+| OpenSTA | timing of the block at the harvester corners |
+| Python 3.11 | the `rugged_swing` package and its scripts |
+| GNU Make | the build |
+| SKY130 kit | models, rule decks and sky130_fd_sc_hd, in `$PDK_ROOT/sky130A` |
+
+## Python packages
+
+The packages are pinned in `pyproject.toml` and installed into `.venv` by `make venv`.
+
+| package | version | used for |
+| --- | --- | --- |
+| PDKMaster | 0.12.1 | the technology data model that the rule values are read from |
+| c4m-pdk-sky130 | 0.2.7 | PDKMaster's SKY130 technology, the source of every layer number, width, spacing and enclosure |
+| c4m-flexcell | 0.4.7 | only the trial described below |
+| gdstk | 1.0.2 | drawing every cell and reading GDS for the LEF writer |
+| scipy | 1.17.1 | solving the Schmitt-trigger model |
+| numpy | 2.4.6 | array arithmetic in the model and the characteriser |
+| liberty-parser | 0.0.29 | will write the Liberty files through its data model |
+| pytest | 9.2.0 | the unit tests |
+
+## Why gdstk and not c4m-flexcell
+
+c4m-flexcell 0.4.7 was tried on this library's template before any cell was drawn. A StdCellCanvas with a cell height of 2.72 um, a placement grid of 0.46 um, 0.48 um rails, nfet_01v8_lvt and pfet_01v8 at a minimum width of 0.42 um does not produce cells that fit sky130_fd_sc_hd rows. flexcell draws its rails on the top layer of the first contact, which on SKY130 is li1, not met1. The inverter therefore has both rails on li1 inside the cell (y = 0 to 0.48 um and 2.24 um to 2.72 um), with no met1 and no mcon, and its rail centres are 2.24 um apart instead of the row's 2.72 um. A two-stage buffer (buf_x2) is not drawn at all. It stops with `ValueError: Not enough height for fitting one row`.
+
+For these reasons every cell is drawn with gdstk by `rugged_swing.layout`, while the rule values still come from c4m-pdk-sky130. You can repeat the trial with:
+
+```
+.venv/bin/python scripts/flexcell_trial.py
+```
+
+It prints:
+
+```
+flexcell_trial: c4m-flexcell 0.4.7, c4m-pdk-sky130 0.2.7, PDKMaster 0.12.1
+flexcell_trial: canvas height 2.72 um, grid 0.46 um, rails 0.48 um, nwell edge 1.305 um, nfet_01v8_lvt / pfet_01v8 min W 0.42 um
+flexcell_trial: flexcell metal1 is PDKMaster layer li (top of licon)
+flexcell_trial: drawing inv_x1
+inv_x1: boundary x = 0.000 to 1.380 um, y = 0.000 to 2.720 um
+inv_x1: li1 (67/20) drawn: yes (13 shapes)
+inv_x1: li1 bottom rail: y = 0.000 to 0.480 um, centre 0.240 um
+inv_x1: li1 top rail: y = 2.240 to 2.720 um, centre 2.480 um
+inv_x1: met1 (68/20) drawn: no (0 shapes)
+inv_x1: met1 bottom rail: none
+inv_x1: met1 top rail: none
+inv_x1: mcon drawn: no (0 shapes)
+inv_x1: li1 rail centres 2.240 um apart
+template: met1 rails y = -0.240 to 0.240 um and 2.480 to 2.960 um, centres 2.720 um apart
+flexcell_trial: drawing buf_x2
+buf_x2: ValueError: Not enough height for fitting one row
+buf_x2: raised in _add_viawire (pdkmaster/design/layout/_circuitlayouter.py:666)
+```
+
+Add `--gds FILE` if you want to look at the flexcell inverter in KLayout.
+
+## Repository layout
+
+| folder | contents |
+| --- | --- |
+| cells/ | one folder per cell with its hand-written schematic (`CELL.spice`) |
+| rugged_swing/ | the Python package: template, layout generators and LEF writer |
+| lef/ | committed LEF views, copied from build/lef by `make update-views` |
+| signoff/ | the signoff configuration, the locked limits and the pending list |
+| tests/ | unit tests, with their own cases, fixtures taken from elsewhere and fault patches |
+| doc/ | the user documentation and cell datasheets |
+| scripts/ | stand-alone scripts such as the flexcell trial |
+
+Everything that the build writes goes under build/, which is not committed.
