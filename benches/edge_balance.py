@@ -3,7 +3,6 @@ import argparse
 import collections
 import concurrent.futures
 import json
-import math
 import os
 import pathlib
 import sys
@@ -12,14 +11,12 @@ from rugged_swing import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-Cell = collections.namedtuple("Cell", "name subckt description")
+Cell = collections.namedtuple("Cell", "name description")
 
 CELLS = {
-    "rulv_inv_1": Cell("rulv_inv_1", "rulv_inv_1", "extracted rulv_inv_1 (pfet_01v8 / nfet_01v8_lvt, 1:1)"),
-    "sky130_fd_sc_hd__inv_1": Cell(
-        "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_1", "kit inv_1 from the kit's SPICE"
-    ),
-    "hvt_inv_6_1": Cell("hvt_inv_6_1", "hvt_inv_6_1", "schematic inverter, 6 pfet_01v8_hvt / 1 nfet_01v8 units"),
+    "rulv_inv_1": Cell("rulv_inv_1", "extracted rulv_inv_1, pfet_01v8 / nfet_01v8_lvt at 1:1"),
+    "sky130_fd_sc_hd__inv_1": Cell("sky130_fd_sc_hd__inv_1", "kit inv_1 from the kit's SPICE"),
+    "hvt_inv_6_1": Cell("hvt_inv_6_1", "schematic inverter, 6 pfet_01v8_hvt / 1 nfet_01v8 units"),
 }
 
 HVT_FINGERS = 6
@@ -37,7 +34,7 @@ PRELIMINARY = {
     "harvester-slow": {"ramp": 100e-9, "slot": 5e-3},
 }
 
-# each slot lasts this many output transitions plus delays after its ramp
+# settling time after each ramp, in output transitions plus delays
 SETTLE_FACTOR = 20
 POINTS_PER_EDGE = 100
 
@@ -69,8 +66,8 @@ def cell_source(cell):
     if cell.name == "sky130_fd_sc_hd__inv_1":
         return [f".include {kit_spice()}"]
 
-    # draw the hvt inverter as a schematic, one device per unit finger
-    lines = [f".subckt {cell.subckt} A VGND VNB VPB VPWR Y"]
+    # write the hvt inverter as a schematic, one device per unit finger
+    lines = [f".subckt {cell.name} A VGND VNB VPB VPWR Y"]
     lines.append("XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
     lines += [f"XP{index} Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15" for index in range(HVT_FINGERS)]
     lines.append(".ends")
@@ -102,9 +99,9 @@ def deck(cell, corner, gmin):
     lines += [
         f"vpwr vpwr 0 {vdd:g}",
         f"vin a 0 pulse(0 {vdd:g} {ramp:g} {ramp:g} {ramp:g} {pre['slot']:g} {2 * pre_stop:g})",
-        f"xdut a 0 0 vpwr vpwr y {cell.subckt}",
+        f"xdut a 0 0 vpwr vpwr y {cell.name}",
     ]
-    lines += [f"xload{index} y 0 0 vpwr vpwr free{index} {cell.subckt}" for index in range(FANOUT)]
+    lines += [f"xload{index} y 0 0 vpwr vpwr free{index} {cell.name}" for index in range(FANOUT)]
 
     # run with the short ramp to find the cell's own output transitions
     lines += [".control", "set num_threads=1"]
@@ -152,9 +149,8 @@ def measure(cell, corner, folder, gmin):
             f" {values['high_level']:.3g} V, not within 10% of the rails"
         )
     for name in PRELIMINARY_RESULTS + RESULTS:
-        if "transition" in name or "input" in name:
-            if values[name] <= 0:
-                raise BenchError(f"{cell.name} at {corner.name}: {name} is {values[name]:g} s")
+        if not name.endswith("delay") and values[name] <= 0:
+            raise BenchError(f"{cell.name} at {corner.name}: {name} is {values[name]:g} s")
 
     result = {name: values[name] for name in RESULTS}
     result["rise_fall_ratio"] = values["rise_transition"] / values["fall_transition"]
@@ -162,26 +158,30 @@ def measure(cell, corner, folder, gmin):
     return result
 
 
+TABLE_COLUMNS = (
+    ("input_rise", "in rise"),
+    ("input_fall", "in fall"),
+    ("rise_delay", "rise dly"),
+    ("fall_delay", "fall dly"),
+    ("rise_transition", "rise tr"),
+    ("fall_transition", "fall tr"),
+)
+
+
 def print_table(results, corners):
     print()
-    print(
-        f"{'cell':24s} {'corner':15s} {'in rise':>10s} {'in fall':>10s} {'rise dly':>10s} {'fall dly':>10s}"
-        f" {'rise tr':>10s} {'fall tr':>10s} {'rise/fall':>9s}"
-    )
-    print(f"{'':24s} {'':15s} {'(ns)':>10s} {'(ns)':>10s} {'(ns)':>10s} {'(ns)':>10s} {'(ns)':>10s} {'(ns)':>10s}")
+    print(f"{'cell':24s} {'corner':15s}" + "".join(f" {title:>10s}" for _, title in TABLE_COLUMNS) + " rise/fall")
+    print(f"{'':40s}" + " {:>10s}".format("(ns)") * len(TABLE_COLUMNS))
     for name, by_corner in results.items():
         for corner in corners:
             entry = by_corner[corner.name]
-            figures = [entry[key] * 1e9 for key in RESULTS[4:] + RESULTS[:4]]
-            print(
-                f"{name:24s} {corner.name:15s} {figures[0]:10.4g} {figures[1]:10.4g} {figures[2]:10.4g}"
-                f" {figures[3]:10.4g} {figures[4]:10.4g} {figures[5]:10.4g} {entry['rise_fall_ratio']:9.3f}"
-            )
+            figures = "".join(f" {entry[key] * 1e9:10.4g}" for key, _ in TABLE_COLUMNS)
+            print(f"{name:24s} {corner.name:15s}{figures} {entry['rise_fall_ratio']:9.3f}")
     print()
 
 
 def summary(results):
-    lines = {}
+    figures = {}
 
     # kit pull-up edge against the rulv inverter at harvester-slow
     if "rulv_inv_1" in results and "sky130_fd_sc_hd__inv_1" in results:
@@ -189,7 +189,7 @@ def summary(results):
         kit = results["sky130_fd_sc_hd__inv_1"].get("harvester-slow")
         if rulv and kit:
             fo4_delay = (rulv["rise_delay"] + rulv["fall_delay"]) / 2
-            lines["kit_rise_transition_over_rulv_fo4_delay"] = {
+            figures["kit_rise_transition_over_rulv_fo4_delay"] = {
                 "corner": "harvester-slow",
                 "kit_rise_transition_s": kit["rise_transition"],
                 "rulv_fo4_delay_s": fo4_delay,
@@ -198,11 +198,11 @@ def summary(results):
             }
 
     # rise/fall transition ratio of each inverter at each corner
-    lines["rise_fall_ratio"] = {
+    figures["rise_fall_ratio"] = {
         name: {corner: entry["rise_fall_ratio"] for corner, entry in by_corner.items()}
         for name, by_corner in results.items()
     }
-    return lines
+    return figures
 
 
 def main(argv=None):
@@ -245,7 +245,8 @@ def main(argv=None):
         if failed:
             return 1
 
-    results = {name: {corner.name: by_corner[corner.name] for corner in corners} for name, by_corner in results.items()}
+    # keep the command line's order of corners
+    results = {name: {corner.name: entry[corner.name] for corner in corners} for name, entry in results.items()}
     print_table(results, corners)
 
     key_figures = summary(results)

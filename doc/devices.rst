@@ -145,6 +145,31 @@ of that current ratio or its inverse.
 The logic ratio of 1 leaves the pull-down 2.39 times stronger at
 harvester-typ and the pull-up 2.32 times stronger at harvester-slow.
 
+Second readings
+---------------
+
+Each figure of the bench is read a second way in ``tests/test_units_second.py``,
+which ``make test`` runs:
+
+* The on- and off-currents of nfet_01v8_lvt and pfet_01v8 at both corners are
+  read again in a deck of their own, from the model's channel current plus its
+  drain junction current (``@m...[id]`` and ``[ibd]``), and must agree within
+  2%. They agree to four digits. The junction current is about a third of
+  the nfet_01v8_lvt off-current at harvester-slow, so a reading that left it
+  out would fail.
+* The gate capacitance of nfet_01v8_lvt at harvester-typ is compared with the
+  small-signal capacitance averaged over eleven gate biases from 0 V to VDD
+  (an AC analysis at 1 kHz), within 10%. The ramp gives 0.3525 fF and the
+  average 0.3527 fF.
+* The P/N ratio is checked by hand in ``tests/test_units.py``: the unit
+  currents of the plan's own probe (47.3 nA and 19.8 nA at harvester-typ,
+  0.54 nA and 1.26 nA at harvester-slow) give 1.
+
+The rise/fall transition ratio of rulv_inv_1 at FO4 follows the N/P unit
+current ratio within 20% at both corners (2.23 against 2.39 at harvester-typ,
+0.369 against 0.431 at harvester-slow), which ``tests/test_edge_balance.py``
+checks on the extracted cell.
+
 Running the bench
 -----------------
 

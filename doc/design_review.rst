@@ -1,0 +1,312 @@
+Design review
+=============
+
+The release plan (rugged-swing architecture) has had two reviews. The first
+filed twelve findings, each with a failing case and a fix that the plan now
+carries (the design review of the release plan). The second filed four cases
+against the plan as fixed (Cases from a second review of the plan). This page
+keeps one row for each, with what in this repository checks it today. A row
+that is pending names the part that will bring its check. ``signoff/pending``
+lists every cell, row and fault that is not built yet.
+
+When you land a part named below, move its rows from pending to the check that
+now fails on the row's case.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix in the plan
+     - checked now by
+   * - 1
+     - high
+     - With the source of MN2 cut from X, the Schmitt core keeps enough
+       hysteresis from its P-side feedback alone to pass a width floor of 10%
+       of VDD at harvester-slow.
+     - The width rows require 16% of VDD. The device study reports every
+       candidate's width with X cut, so the margin of the fault is known.
+     - Pending with rulv_stinv_1 and its device study: ``[[fault]]``
+       stinv_cut_x_hysteresis on row stinv_1_width, and the study's table.
+   * - 2
+     - high
+     - The GDS is not committed, so a fault entry that does not draw the cells
+       again judges the old layout. A cut is also lost if MN2 shares diffusion
+       with X.
+     - Both Schmitt fault entries set ``build = "make cells"``. MN2 and MP2
+       sit on diffusion of their own, and X and Z are labelled li1 straps.
+     - Pending with rulv_stinv_1: the faults stinv_cut_x_lvs and
+       stinv_cut_x_hysteresis.
+   * - 3
+     - high
+     - Build targets that wrote over the committed views made the rebuilt
+       check compare the build with itself, so a stale committed LEF passed.
+     - The build writes only under ``build/``. A developer target copies the
+       views for a commit and CI never calls it. ``[[rebuilt]]`` names every
+       committed view, and the Verilog is written from ``build/lib``.
+     - ``make update-views`` copies the built views into ``lef/`` and
+       ``verilog/``, and ``[[rebuilt]]`` compares both folders with the
+       build. The fault stale_lef (``tests/faults/stale_lef.patch``) moves pin
+       A of the committed LEF and must fail rebuilt, which it does in the
+       faults check of ``make test``. Liberty in
+       ``[[rebuilt]]`` and Verilog read from ``build/lib`` are pending with
+       the characteriser.
+   * - 4
+     - high
+     - Global placement in OpenROAD runs remove_buffers, which deletes an
+       instantiated clock buffer and buffer, so the block would lose
+       rulv_clkbuf_8 and rulv_buf_2.
+     - Every rulv instance is marked dont_touch in a PRE_FLOORPLAN_TCL hook.
+     - Pending with the block: signoff routed.
+   * - 5
+     - high
+     - At release 0.2 the block would still hold only the four cells of
+       release 0.1, so six cells never reach the routed block.
+     - Release 0.2 gives every new cell an instance in the block.
+     - Pending with the block at release 0.2: signoff routed.
+   * - 6
+     - high
+     - With lvtn drawn only over nfet_01v8_lvt, a Schmitt candidate with
+       pfet_01v8_lvt is extracted by Magic as pfet_01v8 and fails LVS.
+     - lvtn is drawn over every low-threshold device. A threshold implant
+       reaches the cell side or stops 0.19 um short of it, and an lvt gate
+       keeps 0.16 um from the side.
+     - In part. The lvtn of rulv_inv_1 and rulv_buf_2 reaches both cell sides
+       and no lvt gate lies within 0.16 um of a side, and the abutment check
+       with the kit's cells in every flip passes on both cells. The
+       pfet_01v8_lvt case is pending with rulv_stinv_1: signoff lvs and
+       abutment.
+   * - 7
+     - high
+     - A budget written for 8 cores needs 72 min to 114 min of CI on 2 cores,
+       against a limit of 60 min.
+     - The budget is written for 2 cores, with every step of ``.ci/run`` on a
+       line, and sums to 50 min at release 0.2.
+     - ``.ci/run`` prints each stage's time.
+   * - 8
+     - high
+     - Constraint tables of 7 x 7 points for dfrtp_1 at ss, 0.4 V take about
+       13 min a corner, and CI never ran ``signoff/hd_harvester.toml``.
+     - Sequential constraints use a 3 x 3 grid, bisection to 10% and one
+       process per table, with a budget line of their own. ``make test`` runs
+       both sign-off configurations.
+     - Pending with the kit-cell characterisation: its stage time, and
+       ``signoff run signoff/hd_harvester.toml`` in CI.
+   * - 9
+     - medium
+     - The second calculations were aimed at figures that signoff simulates
+       again, while hysteresis width, the study's figures and the lowest
+       supply for 90% swing had none. Gate capacitance from oxide area is
+       about 2 times too large in weak inversion.
+     - Each figure that signoff does not simulate again has one second
+       calculation. The unit bench also prints off-currents and gate
+       capacitance.
+     - In part. The unit bench prints both figures (see :doc:`devices`).
+       ``tests/test_units_second.py`` reads the on- and off-currents again
+       from the model's own drain and junction currents (within 2%) and the
+       gate capacitance again from a small-signal average over the gate
+       bias (within 10%). ``tests/test_edge_balance.py`` compares the
+       rise/fall ratio of rulv_inv_1 with the unit current ratio (within
+       20%). The other second calculations are pending with the
+       characteriser, rulv_stinv_1 and the study.
+   * - 10
+     - medium
+     - At a gmin of 1e-15 S the leakage of a 6:1 hvt inverter at ss moves by
+       3.5% when gmin is lowered tenfold, against the plan's limit of 1%.
+     - gmin is 1e-16 S in every deck and in ``[spice] options``.
+     - ``[spice] options`` in ``signoff/rulv.toml`` and every deck that the
+       project writes set ``gmin=1e-16``. A test in ``tests/test_units.py``
+       runs the unit bench at harvester-slow with gmin at 1e-16 S and 1e-17 S
+       and fails if any unit's off-current moves by 1% or more. The same test
+       for the characteriser is pending with it.
+   * - 11
+     - medium
+     - Ranking the Schmitt candidates by hysteresis width at slow picks the
+       longest devices for 1.5 points of width, at about 2.5 times the input
+       charge and 1.7 times the energy.
+     - A candidate that meets every specification row is admissible. Among
+       those, the least energy per transition at harvester-typ wins, then the
+       least area.
+     - Pending with the device study of rulv_stinv_1: its table.
+   * - 12
+     - medium
+     - Eight locked rows belong to cells of release 0.2, so at release 0.1
+       they stay pending and ``signoff run --release`` cannot pass.
+     - No change is needed. A release is cut only when the pending list is
+       empty.
+     - ``signoff/pending``, which lists every cell, row and fault that is not
+       built yet, and ``signoff run --release`` once that list is empty.
+
+Cases from the second review
+----------------------------
+
+Every simulated figure in this table comes from the edge-balance bench below,
+run as ``.venv/bin/python benches/edge_balance.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - case
+     - failing case
+     - shortest simulation
+     - status and rule
+   * - 1
+     - The wake-up counter counts one event after every reset although sense
+       never moved. rulv_stinv_1 inverts, so with sense held low the
+       conditioned input is high, while the two synchroniser flip-flops and
+       the edge detector's flip-flop (dfrtp_1) reset to 0. On release the high
+       level shifts through and the edge detector sees a rising edge, which
+       with limit = 1 raises wake. Because of the same inversion, the counted
+       rising edges are falling edges of sense, which the port table does not
+       state.
+     - None in this repository. The case needs the block's netlist.
+     - Not built yet (the block). The block's description must state which
+       edge of sense counts (with rulv_stinv_1 inverting, the conditioned
+       input rises on a falling edge of sense). It must reset the synchroniser
+       and edge-detector flip-flops to the level that the conditioned input
+       has while sense is idle, so that the release of reset counts nothing.
+   * - 2
+     - The block can be signed off while it fails timing at its own supply.
+       The flow times it with the kit's Liberty, no clock period is stated,
+       and no check fails on negative slack. At 2.5 kHz the period at ss,
+       0.4 V is 0.4 ms, about the clock-to-Q of dfrtp_1 alone.
+     - None for dfrtp_1 in this repository. As a scale, the kit's inv_1 at
+       FO4 at harvester-slow shows a rise delay of 91.7 us and a fall delay of
+       84.6 us.
+     - Not built yet (the block, the characteriser). The block's description
+       must state a clock period for each corner, and ``make test`` must fail
+       on negative setup or hold slack at either corner. The kit cells must be
+       characterised at both harvester corners before the block is timed.
+   * - 3
+     - The Liberty input-transition axis ends at 20 times the rulv cell's
+       intrinsic delay, while a kit cell's pull-up of pfet_01v8_hvt (0.0043 nA
+       per unit at ss, 0.4 V) gives edges many times slower, so OpenSTA
+       extrapolates where a kit cell drives an rulv input.
+     - At harvester-slow the kit's inv_1 at FO4 has a rising output
+       transition of 149.7 us. That is 51.9 times the FO4 delay of rulv_inv_1
+       (2.88 us, the mean of rise and fall) and 115 times its rise transition
+       (1.30 us). The intrinsic delay is below the FO4 delay, so the axis ends
+       below 57.6 us and this edge lies at least 2.6 times beyond it.
+     - Not built yet (the characteriser). Each corner's input-transition axis
+       must reach the slowest output transition of the kit cells that drive
+       rulv cells in the block, at their largest load, with points added where
+       the table bends.
+   * - 4
+     - The clock buffers are planned with pfet_01v8 and nfet_01v8_lvt, whose
+       N/P unit current ratio is 2.39 at tt, 0.5 V and 0.43 at ss, 0.4 V. No
+       single P/N ratio balances the edges at both corners, and a ratio of 1
+       gives a rise about 2.4 times slower at tt and 2.3 times faster at ss.
+       nfet_01v8 with pfet_01v8_hvt tracks (N/P 6.2 at tt, 6.3 at ss).
+     - rulv_inv_1 (P/N 1) has a rise/fall transition ratio of 2.23 at
+       harvester-typ and 0.369 at harvester-slow, where the rise is 2.71
+       times faster. A schematic inverter of one nfet_01v8 unit and six
+       pfet_01v8_hvt units has 0.807 and 0.778.
+     - Not built yet (rulv_clkbuf_8 and rulv_clkbuf_16). The library must set
+       a limit on the rise/fall transition ratio of clock buffers at both
+       corners, and the clock buffers' device pair must be chosen by it.
+
+Edge-balance bench
+------------------
+
+The bench drives an inverter with a straight input ramp and loads it with the
+inputs of four copies of itself (FO4). Delay is measured from 50% of the input
+to 50% of the output, and transition from 20% to 80% of the output. The ratio
+in the table is the rise transition over the fall transition, so a value above
+1 means the pull-up is the weaker side.
+
+It runs three inverters at both harvester corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - netlist
+   * - rulv_inv_1
+     - ``build/extracted/rulv_inv_1.spice``, one pfet_01v8 and one
+       nfet_01v8_lvt unit
+   * - sky130_fd_sc_hd__inv_1
+     - the kit's SPICE as shipped, pfet_01v8_hvt W = 1.0 um and nfet_01v8
+       W = 0.65 um
+   * - hvt_inv_6_1
+     - a schematic written by the bench, six pfet_01v8_hvt units and one
+       nfet_01v8 unit, each W = 0.42 um, L = 0.15 um
+
+Each input ramp is the cell's own output transition of the same sense, as in a
+chain of the cell. The bench finds it with a preliminary run at a short ramp in
+the same ngspice process, so every cell and corner takes one single-threaded
+process, and up to one process per core runs at a time. A measurement that ngspice cannot make,
+an output that does not settle within 10% of a rail, or a transition that is
+not positive stops the bench with an error.
+
+From the checkout, with the venv built, PDK_ROOT set and the extracted netlist
+in ``build/`` (``make extract``), run::
+
+   .venv/bin/python benches/edge_balance.py
+
+The bench prints the table below and writes the decks, logs and
+``edge_balance.json`` (times in s) to ``build/edge_balance``. Use ``--cell``
+or ``--corner`` (both can be repeated) to run part of it, ``--out`` for
+another folder and ``--gmin`` to change gmin. In a run with
+``--gmin 1e-17`` no figure in the table moved by more than 0.01%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - input rise / fall (ns)
+     - rise / fall delay (ns)
+     - rise / fall transition (ns)
+     - rise/fall ratio
+   * - rulv_inv_1
+     - harvester-typ
+     - 95.6 / 42.9
+     - 99.3 / 98.0
+     - 95.5 / 42.8
+     - 2.23
+   * - rulv_inv_1
+     - harvester-slow
+     - 1057 / 3529
+     - 2917 / 2847
+     - 1304 / 3530
+     - 0.369
+   * - sky130_fd_sc_hd__inv_1
+     - harvester-typ
+     - 1754 / 152
+     - 993 / 1306
+     - 1754 / 327
+     - 5.37
+   * - sky130_fd_sc_hd__inv_1
+     - harvester-slow
+     - 149700 / 5171
+     - 91650 / 84610
+     - 149700 / 33750
+     - 4.43
+   * - hvt_inv_6_1
+     - harvester-typ
+     - 451 / 559
+     - 752 / 706
+     - 451 / 559
+     - 0.807
+   * - hvt_inv_6_1
+     - harvester-slow
+     - 88950 / 114300
+     - 149400 / 142000
+     - 88920 / 114400
+     - 0.778
+
+Note that the preliminary run gives the kit's inv_1 a falling ramp much
+shorter than its own falling output (152 ns against 327 ns at harvester-typ,
+5171 ns against 33750 ns at harvester-slow), because in a chain its fall is
+driven by its own slow rise. Its delays in the table are therefore those at a
+faster input than a chain of the cell would give. Every other ramp is within
+20% of the matching output transition.
+
+The figures on this page were made by the command above on this machine's
+ngspice 45.

@@ -11,7 +11,7 @@ make all
 make test
 ```
 
-`make all` builds the venv, draws the cells, writes the LEF, extracts the layouts and, once they exist, writes the Liberty files and builds the block. It then runs sign-off. `make test` runs the unit tests and then the same sign-off.
+`make all` builds the venv, draws the cells, writes the LEF and Verilog views, extracts the layouts and runs the unit-current bench, and then runs sign-off. The Liberty files and the block join it with the characteriser and the block flow. `make test` builds the same views, runs the unit tests with pytest and then the same sign-off. `.ci/run` installs what these need and calls `make test`.
 
 You can also run single steps:
 
@@ -20,7 +20,11 @@ You can also run single steps:
 | venv | creates `.venv` and installs the pinned Python packages |
 | cells | draws every cell into build/gds |
 | lef | writes LEF abstracts from the GDS into build/lef |
-| extract | extracts netlists from the GDS into build/extracted |
+| verilog | writes the Verilog models into build/verilog |
+| views | both of the above |
+| extract | extracts netlists from the GDS into build/extracted (`signoff extract`) |
+| pytest | the unit tests alone |
+| signoff | `signoff run signoff/rulv.toml` alone |
 | units | runs the unit-current bench with ngspice into build/units |
 | update-views | copies the built LEF into lef/, and the built Verilog into verilog/, so that you can commit them |
 
@@ -34,7 +38,7 @@ Sign-off is the machine's `signoff` command, configured in `signoff/rulv.toml`:
 signoff run signoff/rulv.toml
 ```
 
-The library is signed off only when the last line printed is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every failing check stands on the pending list in `signoff/pending`, which CI prints. Any other ending is a failure.
+The library is signed off only when the last line printed is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every failing check stands on the pending list in `signoff/pending`, which CI prints. That list also holds every cell, specification row and fault of the release plan that is not built yet, so no release is cut while it holds a row. Any other ending is a failure.
 
 ## Tools
 
@@ -106,8 +110,10 @@ Add `--gds FILE` if you want to look at the flexcell inverter in KLayout.
 | folder | contents |
 | --- | --- |
 | cells/ | one folder per cell with its hand-written schematic (`CELL.spice`) |
-| rugged_swing/ | the Python package: template, layout generators and LEF writer |
+| rugged_swing/ | the Python package: template, layout generators, LEF and Verilog writers, ngspice helpers and the unit-current bench |
 | lef/ | committed LEF views, copied from build/lef by `make update-views` |
+| verilog/ | committed Verilog models, copied from build/verilog by `make update-views` |
+| benches/ | benches that are run by hand or by the tests, such as the edge-balance bench |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | tests/ | unit tests, with their own cases, fixtures taken from elsewhere and fault patches |
 | doc/ | the user documentation and cell datasheets |
