@@ -156,3 +156,26 @@ def test_gate_capacitance_against_oxide_area(tmp_path):
     oxide = flavour.width * 1e-6 * flavour.length * 1e-6 * EPSILON_OX / TOX
     print(f"{name}: gate capacitance {measured:.4g} F, oxide area {oxide:.4g} F, ratio {measured / oxide:.2f}")
     assert 0.2 * oxide < measured < 2 * oxide
+
+
+def planted_bench(monkeypatch, on_current):
+    """Make the bench read planted figures for one flavour instead of running ngspice."""
+    text = f"on_nfet_01v8 = {on_current:e}\noff_nfet_01v8 = 1.0e-14\ncap_nfet_01v8 = 3.6e-16\n"
+    monkeypatch.setattr(spice, "run", lambda *arguments: text)
+    return units.measure(spice.corner("harvester-typ"), ["nfet_01v8"], "unused")
+
+
+def test_measure_accepts_a_current_just_above_zero(monkeypatch):
+    assert planted_bench(monkeypatch, 1e-30)["nfet_01v8"]["on_current"] == pytest.approx(1e-30)
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-30])
+def test_measure_rejects_a_current_at_or_below_zero(monkeypatch, current):
+    with pytest.raises(units.BenchError, match="on_current"):
+        planted_bench(monkeypatch, current)
+
+
+def test_measure_rejects_a_missing_figure(monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda *arguments: "on_nfet_01v8 = 1e-9\n")
+    with pytest.raises(spice.SpiceError, match="off_nfet_01v8"):
+        units.measure(spice.corner("harvester-typ"), ["nfet_01v8"], "unused")
