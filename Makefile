@@ -1,11 +1,13 @@
 # rugged-swing build
 CELLS := rulv_inv_1 rulv_buf_2
+KIT_CELLS := $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('signoff/hd_harvester.cells.toml', 'rb'))['library']['cells']))")
 PYTHON := .venv/bin/python
 VENV := .venv/.installed
 JOBS := $(shell nproc)
+TYPICAL_LIB := build/lib/rulv__tt_025C_0v50.lib
 
 
-.PHONY: all test venv cells lef verilog views extract units signoff pytest update-views clean
+.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib units signoff pytest update-views clean
 
 all: venv cells views extract units signoff
 
@@ -31,19 +33,45 @@ build/lef/.written: build/gds/.drawn rugged_swing/lef.py
 	$(PYTHON) -m rugged_swing.lef --gds build/gds --out build/lef $(CELLS)
 	touch $@
 
-verilog: build/verilog/.written
-
-build/verilog/.written: $(VENV) rugged_swing/verilog.py
-	$(PYTHON) -m rugged_swing.verilog --out build/verilog $(CELLS)
-	touch $@
-
-views: lef verilog
-
 extract: build/extracted/.done
 
 build/extracted/.done: build/gds/.drawn $(wildcard cells/*/*.spice)
 	signoff extract signoff/rulv.toml $(CELLS)
 	touch $@
+
+# extract the kit's layouts of the listed cells
+kit-extract: build/extracted/.kit
+
+build/extracted/.kit: signoff/hd_harvester.toml signoff/hd_harvester.cells.toml
+	signoff extract signoff/hd_harvester.toml $(KIT_CELLS)
+	touch $@
+
+survey: build/survey/kit_drivers.json
+
+build/survey/kit_drivers.json: $(VENV) build/extracted/.kit benches/kit_drivers.py rugged_swing/spice.py
+	$(PYTHON) benches/kit_drivers.py --out build/survey
+
+char: build/char/.done
+
+build/char/.done: $(VENV) build/extracted/.done build/lef/.written build/survey/kit_drivers.json \
+		rugged_swing/characterize.py rugged_swing/library.py rugged_swing/spice.py rugged_swing/units.py
+	$(PYTHON) -m rugged_swing.characterize --out build/char --jobs $(JOBS) $(CELLS)
+	touch $@
+
+lib: build/lib/.written
+
+build/lib/.written: build/char/.done rugged_swing/liberty.py
+	$(PYTHON) -m rugged_swing.liberty --char build/char --out build/lib --prefix rulv $(CELLS)
+	touch $@
+
+# the models take their specify delays from the typical Liberty just built
+verilog: build/verilog/.written
+
+build/verilog/.written: build/lib/.written rugged_swing/verilog.py
+	$(PYTHON) -m rugged_swing.verilog --lib $(TYPICAL_LIB) --out build/verilog $(CELLS)
+	touch $@
+
+views: lef lib verilog
 
 units: build/units/units.json
 
@@ -59,6 +87,7 @@ signoff:
 # copy built views into the committed folders; CI never calls this
 update-views: views
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
 clean:

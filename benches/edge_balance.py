@@ -120,6 +120,9 @@ def deck(cell, corner, gmin):
         "let period = 2 * stop",
         "set fall_end = $&fall_end",
         "set stop = $&stop",
+        # read the settled high level a little before the end, which a rounded stop time can miss
+        "let probe = stop - slot_rise / 100",
+        "set probe = $&probe",
         f"alter @vin[pulse] = [ 0 {vdd:g} $&ramp_rise $&ramp_rise $&ramp_fall $&slot_fall $&period ]",
         "tran $&step $&stop 0 $&step",
     ]
@@ -130,7 +133,7 @@ def deck(cell, corner, gmin):
         f"meas tran input_rise trig v(a) val={low:g} rise=1 targ v(a) val={high:g} rise=1",
         f"meas tran input_fall trig v(a) val={high:g} fall=1 targ v(a) val={low:g} fall=1",
         "meas tran low_level find v(y) at=$fall_end",
-        "meas tran high_level find v(y) at=$stop",
+        "meas tran high_level find v(y) at=$probe",
         ".endc",
         ".end",
     ]
@@ -211,12 +214,13 @@ def main(argv=None):
     parser.add_argument("--gmin", type=float, default=1e-16, help="ngspice gmin in S (default 1e-16)")
     parser.add_argument("--cell", action="append", choices=list(CELLS), help="cell to run (default all)")
     parser.add_argument(
-        "--corner", action="append", choices=[c.name for c in spice.CORNERS], help="corner to run (default all)"
+        "--corner", action="append", choices=list(PRELIMINARY), help="corner to run (default both)"
     )
     arguments = parser.parse_args(argv)
 
+    # run the two corners of the second review; the fast corner has no preliminary scale here
     cells = [CELLS[name] for name in arguments.cell or CELLS]
-    corners = [spice.corner(name) for name in arguments.corner or [c.name for c in spice.CORNERS]]
+    corners = [spice.corner(name) for name in arguments.corner or list(PRELIMINARY)]
     out = pathlib.Path(arguments.out)
     jobs_total = len(cells) * len(corners)
 

@@ -53,9 +53,11 @@ Findings of the first review
        ``verilog/``, and ``[[rebuilt]]`` compares both folders with the
        build. The fault stale_lef (``tests/faults/stale_lef.patch``) moves pin
        A of the committed LEF and must fail rebuilt, which it does in the
-       faults check of ``make test``. Liberty in
-       ``[[rebuilt]]`` and Verilog read from ``build/lib`` are pending with
-       the characteriser.
+       faults check of ``make test``. ``make update-views`` also copies the
+       Liberty files into ``lib/``, and ``[[rebuilt]]`` compares ``lib/``
+       with ``build/lib`` (figures within 1%). The Verilog models take their
+       specify delays from ``build/lib/rulv__tt_025C_0v50.lib``, which
+       ``make lib`` has just written.
    * - 4
      - high
      - Global placement in OpenROAD runs remove_buffers, which deletes an
@@ -112,8 +114,11 @@ Findings of the first review
        gate capacitance again from a small-signal average over the gate
        bias (within 10%). ``tests/test_edge_balance.py`` compares the
        rise/fall ratio of rulv_inv_1 with the unit current ratio (within
-       20%). The other second calculations are pending with the
-       characteriser, rulv_stinv_1 and the study.
+       20%). The Liberty delays, slews, capacitances, energies and leakage
+       are simulated again by signoff's arcs check. The kit driver survey's
+       transition is compared with a chain of five stages of the same cell in
+       ``tests/test_kit_drivers.py`` (within 10%). The other second
+       calculations are pending with rulv_stinv_1 and the study.
    * - 10
      - medium
      - At a gmin of 1e-15 S the leakage of a 6:1 hvt inverter at ss moves by
@@ -122,8 +127,9 @@ Findings of the first review
      - ``[spice] options`` in ``signoff/rulv.toml`` and every deck that the
        project writes set ``gmin=1e-16``. A test in ``tests/test_units.py``
        runs the unit bench at harvester-slow with gmin at 1e-16 S and 1e-17 S
-       and fails if any unit's off-current moves by 1% or more. The same test
-       for the characteriser is pending with it.
+       and fails if any unit's off-current moves by 1% or more.
+       ``tests/test_characterize.py`` does the same for the characteriser's
+       leakage of rulv_inv_1 in both input states at harvester-slow.
    * - 11
      - medium
      - Ranking the Schmitt candidates by hysteresis width at slow picks the
@@ -193,10 +199,15 @@ run as ``.venv/bin/python benches/edge_balance.py``.
        (2.88 us, the mean of rise and fall) and 115 times its rise transition
        (1.30 us). The intrinsic delay is below the FO4 delay, so the axis ends
        below 57.6 us and this edge lies at least 2.6 times beyond it.
-     - Not built yet (the characteriser). Each corner's input-transition axis
-       must reach the slowest output transition of the kit cells that drive
-       rulv cells in the block, at their largest load, with points added where
-       the table bends.
+     - Covered. The kit driver survey (``benches/kit_drivers.py``, see
+       :doc:`characterisation`) measures the slowest FO4 output transition of
+       every listed kit cell at each corner, and the characteriser ends each
+       input-transition axis at the slower of that figure and the cell's own
+       slowest edge. Each input carries ``max_transition`` and each output
+       ``max_capacitance`` at the axis ends. ``tests/test_characterize.py``
+       checks the axis end with a survey value just above and just below the
+       cell's own range and stops on a missing or garbled survey, and signoff's
+       liberty and arcs checks pass on the tables at all three corners.
    * - 4
      - The clock buffers are planned with pfet_01v8 and nfet_01v8_lvt, whose
        N/P unit current ratio is 2.39 at tt, 0.5 V and 0.43 at ss, 0.4 V. No

@@ -24,6 +24,11 @@ MODEL_FILES = (
     "rescap/res_typical__cap_typical__lin.spice",
 )
 
+# At harvester-slow an edge moves well under 1e-15 C, and with the default chgtol and trtol
+# transitions came out 10% to 25% slow against a run with a hundred times finer steps.
+CHGTOL = 1e-18
+TRTOL = 1
+
 FAILURE = re.compile(r"^\s*error\b|simulation interrupted|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
 NUMBER_LINE = r"^\s*{name}\s*=\s*(\S+)"
 
@@ -43,6 +48,7 @@ class Corner:
 CORNERS = (
     Corner("harvester-typ", "tt", 0.50, 25.0),
     Corner("harvester-slow", "ss", 0.40, 25.0),
+    Corner("harvester-fast", "ff", 0.55, 100.0),
 )
 
 
@@ -81,10 +87,18 @@ def corner_header(process, temp, gmin=1e-16, abstol=1e-18):
 
     lines.append(f".temp {temp:g}")
     lines.append(f".option gmin={gmin:g} abstol={abstol:g}")
+
+    # tighten the time step, because the default chgtol of 1e-14 C exceeds a whole edge's charge here
+    lines.append(f".option chgtol={CHGTOL:g} trtol={TRTOL:g}")
     return lines
 
 
 def run(deck_text, folder, name):
+    return run_timed(deck_text, folder, name)[0]
+
+
+def run_timed(deck_text, folder, name):
+    """Run a deck and return ngspice's output with the CPU seconds that it used."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -92,12 +106,22 @@ def run(deck_text, folder, name):
 
     # keep ngspice on one thread so that parallel corners share the cores fairly
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True
-        )
-    except FileNotFoundError as error:
-        raise SpiceError("ngspice is not on PATH") from error
+    out_path, error_path = folder / f"{name}.out", folder / f"{name}.err"
+    with open(out_path, "w") as out_file, open(error_path, "w") as error_file:
+        try:
+            process = subprocess.Popen(
+                ["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=out_file, stderr=error_file
+            )
+        except FileNotFoundError as error:
+            raise SpiceError("ngspice is not on PATH") from error
+
+        # reap the process here, because its rusage is its own CPU time
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    result = subprocess.CompletedProcess(process.args, process.returncode, out_path.read_text(), error_path.read_text())
+    out_path.unlink()
+    error_path.unlink()
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
 
     if result.returncode != 0:
@@ -107,7 +131,7 @@ def run(deck_text, folder, name):
         raise SpiceError(f"{deck}: ngspice reported a failure: {first_failure(result)}")
     if not result.stdout.strip():
         raise SpiceError(f"{deck}: ngspice printed nothing")
-    return result.stdout
+    return result.stdout, seconds
 
 
 def first_failure(result):

@@ -26,6 +26,9 @@ PAIRS = {
     "leakage reference": ("nfet_01v8", "pfet_01v8_hvt"),
 }
 
+# the P/N ratio balances the typical and the slow corner; the fast one is there for hold
+RATIO_CORNERS = ("harvester-typ", "harvester-slow")
+
 RAMP_START = 10e-9
 RAMP_TIME = 1e-6
 RAMP_STEP = 1e-9
@@ -159,6 +162,7 @@ def worst_imbalance(corner_currents, ratio):
 
 def derived_ratios(results):
     ratios = {}
+    results = {corner: flavours for corner, flavours in results.items() if corner in RATIO_CORNERS}
     if len(results) < 2:
         return ratios
     for family, (n_name, p_name) in PAIRS.items():

@@ -1,15 +1,68 @@
 # Verilog models
-from rugged_swing import verilog
+import pathlib
+import subprocess
+
+import pytest
+
+from rugged_swing import liberty, verilog
+
+CASES = pathlib.Path(__file__).parent / "cases" / "liberty"
+MIDDLE = CASES / "middle_entry.lib"
 
 
-def test_models_have_function_and_power_pins():
-    print("writing the Verilog models")
-    text = verilog.model("rulv_inv_1")
+@pytest.fixture
+def typical(tmp_path):
+    print("writing the typical library from the planted characterisation")
+    arguments = ["--char", str(CASES), "--out", str(tmp_path / "lib"), "rulv_inv_1", "rulv_xor2_1"]
+    assert liberty.main(arguments) == 0
+    return verilog.read_library(tmp_path / "lib" / "rulv__tt_025C_0v50.lib")
+
+
+def test_models_have_function_and_power_pins(typical):
+    print("writing the Verilog model of rulv_inv_1")
+    text = verilog.model("rulv_inv_1", typical)
     assert "module rulv_inv_1 (Y, A" in text and "not (Y, A);" in text
     assert "`ifdef USE_POWER_PINS" in text
-    assert "buf (X, A);" in verilog.model("rulv_buf_2")
+    assert "from the typical Liberty rulv__tt_025C_0v50; do not edit." in text
+
+    # cell_rise and cell_fall of the planted inverter at entry [3][3] are 169.7 ns and 137.2 ns
+    assert "(A => Y) = (170, 137);" in text
 
 
-def test_unknown_cell_fails(tmp_path, capsys):
-    assert verilog.main(["nokit_inv_1", "--out", str(tmp_path)]) == 1
+def test_delays_come_from_the_middle_entry():
+    print(f"reading {MIDDLE.name}")
+    text = verilog.model("rulv_inv_1", verilog.read_library(MIDDLE))
+    print(next(line.strip() for line in text.splitlines() if "=>" in line))
+    assert "(A => Y) = (1230, 0.0457);" in text
+
+
+def test_missing_cell_or_arc_fails(tmp_path):
+    print("asking for a cell and an arc that the library lacks")
+    with pytest.raises(verilog.VerilogError, match="cell rulv_buf_2 is not in library rulv__tt_025C_0v50"):
+        verilog.model("rulv_buf_2", verilog.read_library(MIDDLE))
+    moved = tmp_path / "moved.lib"
+    moved.write_text(MIDDLE.read_text().replace('related_pin : "A"', 'related_pin : "B"'))
+    with pytest.raises(verilog.VerilogError, match="rulv_inv_1 arc A->Y: no timing group"):
+        verilog.model("rulv_inv_1", verilog.read_library(moved))
+
+
+def test_unknown_cell_or_no_library_fails(tmp_path, capsys):
+    print("asking for nokit_inv_1, then for a model without a library")
+    assert verilog.main(["nokit_inv_1", "--lib", str(MIDDLE), "--out", str(tmp_path)]) == 1
     assert "no function known" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        verilog.main(["rulv_inv_1", "--out", str(tmp_path)])
+    assert "--lib" in capsys.readouterr().err
+
+
+def test_models_compile(tmp_path):
+    print("compiling the model with iverilog and linting it with Verilator")
+    assert verilog.main(["rulv_inv_1", "--lib", str(MIDDLE), "--out", str(tmp_path)]) == 0
+    path = tmp_path / "rulv_inv_1.v"
+    for command in (
+        ["iverilog", "-o", "/dev/null", str(path)],
+        ["iverilog", "-DUSE_POWER_PINS", "-o", "/dev/null", str(path)],
+        ["verilator", "--lint-only", "-Wall", str(path)],
+    ):
+        run = subprocess.run(command, capture_output=True, text=True, cwd=tmp_path)
+        assert run.returncode == 0, run.stdout + run.stderr

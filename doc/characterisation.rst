@@ -1,0 +1,214 @@
+Characterisation
+================
+
+Kit driver survey
+-----------------
+
+The input-transition axis of the library's Liberty tables must end at the
+slowest output transition that a kit cell of the block's list can present to
+a rulv input. The survey bench, ``benches/kit_drivers.py``, measures that
+transition at the three harvester corners. It simulates every cell listed in
+``signoff/hd_harvester.cells.toml`` with ngspice on the kit's own layout, as
+extracted by signoff.
+
+Each cell drives the switching input of four copies of itself (FO4).
+Transitions are measured from 20 % to 80 % of VDD, and every input ramp is
+straight.
+
+For a combinational cell the bench reads the output function from the kit's
+Liberty and runs every input in every side state in which that input alone
+switches the output. The four load copies are held in the same side state,
+with their outputs left open. A first run with a short input ramp gives the
+cell's own output transitions. In a second run in the same ngspice process,
+each input edge gets the output transition of the same sense, as it would in
+a chain of the cell. The cell's figure is the slowest transition over its
+inputs, side states and edges.
+
+For the two flops, Q drives the D inputs of four copies. The copies' CLK is
+held high and their RESET_B or SET_B is held inactive. Their masters are then
+closed, as in a chain of flops on one clock, where Q moves just after the
+clock edge that every D input shares. The flop under test is clocked three
+times with its own reset or set inactive: once with D low to clear the state
+that the operating point left, then with D high (Q rises) and with D low
+again (Q falls). In the second run CLK and D get the flop's own Q transition
+of the same sense, as if another flop of the list drove them. Q is driven by
+the flop's output inverter, so the clock ramp changes its transition by less
+than 0.3 %, and the slow ramp keeps the figure on the safe side.
+
+The bench stops with an error when an output has not settled within 10 % of
+its rail before the next edge, when a transition is not positive, or when a
+measured input ramp differs from the intended one by more than 2 %. It also
+stops when an extracted netlist is missing or has no ``.subckt`` line.
+
+The step control uses ``chgtol=1e-18`` and ``trtol=1``, because the default
+chgtol of 1e-14 C exceeds the whole charge swing of these nodes. With these
+values every transition lies within 1.5 % of a run whose largest step is a
+thirtieth of the fastest transition.
+
+Running the survey
+~~~~~~~~~~~~~~~~~~
+
+The bench needs the extracted netlists in ``build/extracted``. If they are
+missing, extract them first (about 4 s):
+
+.. code-block:: console
+
+   signoff extract signoff/hd_harvester.toml
+   .venv/bin/python benches/kit_drivers.py
+
+The bench prints each cell's transitions as its run ends, then the table of
+figures, and writes ``build/survey/kit_drivers.json``. It runs one
+single-threaded ngspice process per cell and corner, as many at a time as
+the machine has cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - meaning
+   * - ``--out FOLDER``
+     - output folder (default ``build/survey``)
+   * - ``--corner NAME``
+     - corner to run, repeatable (default all three)
+   * - ``--cell NAME``
+     - cell of the list to run, repeatable (default all)
+   * - ``--gmin S``
+     - ngspice gmin (default 1e-16 S)
+
+The library reads the result with
+``rugged_swing.survey.slowest_transition(path, corner_name)``, which returns
+the corner's slowest transition in seconds. It raises ``SurveyError`` when the
+file is missing or is not valid JSON, when the corner is missing, or when the
+value is missing or is not a finite, positive number.
+
+Results
+~~~~~~~
+
+Each arc is written as the switching pin, the side state in parentheses and
+the output edge. A flop's arc is its CLK pin, with D and the inactive reset
+or set as the side state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - harvester-typ arc
+     - (us)
+     - harvester-slow arc
+     - (us)
+     - harvester-fast arc
+     - (ns)
+   * - dfrtp_1
+     - CLK (D=1 RESET_B=1) rise
+     - 1.977
+     - CLK (D=1 RESET_B=1) rise
+     - 179.9
+     - CLK (D=0 RESET_B=1) fall
+     - 9.503
+   * - dfstp_1
+     - CLK (D=1 SET_B=1) rise
+     - 2.167
+     - CLK (D=1 SET_B=1) rise
+     - 231.6
+     - CLK (D=0 SET_B=1) fall
+     - 10.02
+   * - nand2_1
+     - A (B=1) rise
+     - 2.156
+     - A (B=1) rise
+     - 225.2
+     - A (B=1) fall
+     - 26.12
+   * - nor2_1
+     - B (A=0) rise
+     - 5.517
+     - B (A=0) rise
+     - 485.3
+     - B (A=0) rise
+     - 17.60
+   * - xor2_1
+     - B (A=0) rise
+     - 9.940
+     - B (A=0) rise
+     - 843.7
+     - B (A=1) fall
+     - 44.26
+   * - xnor2_1
+     - B (A=0) rise
+     - 8.891
+     - B (A=0) rise
+     - 826.8
+     - B (A=1) fall
+     - 52.90
+   * - a21oi_1
+     - B1 (A1=1 A2=0) rise
+     - 5.781
+     - B1 (A1=1 A2=0) rise
+     - 526.5
+     - A1 (A2=1 B1=0) fall
+     - 26.25
+   * - o21ai_0
+     - A1 (A2=0 B1=1) rise
+     - 2.694
+     - A1 (A2=0 B1=1) rise
+     - 337.8
+     - B1 (A1=1 A2=0) fall
+     - 24.25
+   * - inv_1
+     - A rise
+     - 2.097
+     - A rise
+     - 208.0
+     - A fall
+     - 9.435
+   * - buf_2
+     - A rise
+     - 0.878
+     - A rise
+     - 85.58
+     - A fall
+     - 4.809
+   * - clkbuf_8
+     - A rise
+     - 0.634
+     - A rise
+     - 70.26
+     - A rise
+     - 4.839
+
+The slowest transition of each corner is the figure that the Liberty axis
+must reach:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - arc
+     - transition
+   * - harvester-typ (tt, 0.50 V, 25 C)
+     - xor2_1
+     - B (A=0) rise
+     - 9.94 us
+   * - harvester-slow (ss, 0.40 V, 25 C)
+     - xor2_1
+     - B (A=0) rise
+     - 843.7 us
+   * - harvester-fast (ff, 0.55 V, 100 C)
+     - xnor2_1
+     - B (A=1) fall
+     - 52.9 ns
+
+Note that xor2_1 and xnor2_1 set the axis at the typical and slow corners,
+four to five times the rise transition of inv_1.
+
+A test checks the method against a five-stage chain of inv_1 at
+harvester-slow, each stage loaded by four inputs. The chain's fourth stage
+rises in 202.7 us, against 208.0 us from the survey.
+
+The survey takes about 120 CPU-seconds, 18 s of wall time on eight cores.
+The three corners take about the same share. Roughly 45 CPU-seconds go to
+loading the models and expanding the kit's transistor subcircuits, 3660
+instances in all, before the first time step. The ``cpu_s`` figure of each
+cell in the JSON file is the wall time of its ngspice process, which runs on
+one thread.

@@ -1,0 +1,796 @@
+# Cell characteriser
+import argparse
+import concurrent.futures
+import dataclasses
+import itertools
+import json
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+import sympy
+from liberty.boolean_functions import parse_boolean_function
+
+from . import library, spice, survey, units
+
+# Liberty thresholds, as shares of VDD
+DELAY_POINT = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+RAMP_PER_SLEW = 1 / (SLEW_HIGH - SLEW_LOW)
+
+POINTS = 7
+START_SHARE = 0.5  # the input axis starts at this share of the intrinsic delay
+END_FACTOR = 20  # the load axis ends where the output transition is this many intrinsic delays
+HEAVY_UNITS = 30  # sizing load, in unit gates
+BEND_PCT = 5.0  # the arcs check's tolerance
+BEND_S = 2e-12
+
+# a point's slot after its ramp, in predicted delays plus transitions
+SETTLE_FACTOR = 12
+SETTLED_SHARE = 0.02
+SAMPLES_PER_SLOT = 400
+
+# ramp and slot of the sizing's first run, which any listed cell settles within
+PRELIMINARY = {
+    "harvester-typ": (10e-9, 50e-6),
+    "harvester-slow": (100e-9, 5e-3),
+    "harvester-fast": (5e-9, 20e-6),
+}
+
+# unit gate of the load axis: one logic unit of each side
+UNIT_GATE = ("nfet_01v8_lvt", "pfet_01v8")
+
+EDGES = ("rise", "fall")
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    netlist: pathlib.Path
+    ports: tuple
+    inputs: tuple
+    output: str
+    function: str
+    area_um2: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Arc:
+    pin: str
+    side: tuple  # (name, level) pairs of the other inputs
+    sense: str
+
+    @property
+    def when(self):
+        return "&".join(name if level else f"!{name}" for name, level in self.side)
+
+    @property
+    def label(self):
+        return "_".join([self.pin] + [f"{name}{level}" for name, level in self.side])
+
+    def output_edge(self, input_edge):
+        if self.sense == "positive_unate":
+            return input_edge
+        return "fall" if input_edge == "rise" else "rise"
+
+
+# Netlist and function
+
+
+def read_ports(netlist, name):
+    path = pathlib.Path(netlist)
+    if not path.is_file():
+        raise CharError(f"{path} is missing (run make extract first)")
+    text = path.read_text()
+
+    # join continuation lines before looking for the subcircuit
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise CharError(f"{path} has no .subckt {name}")
+    ports = tuple(word for word in match.group(1).split() if "=" not in word)
+    if not ports:
+        raise CharError(f"{path}: .subckt {name} has no ports")
+    return ports
+
+
+def evaluate(expression, levels):
+    value = expression.subs({sympy.Symbol(name): bool(level) for name, level in levels.items()})
+    if value not in (sympy.true, sympy.false):
+        raise CharError(f"function {expression} is not decided by {levels}")
+    return int(value == sympy.true)
+
+
+def parse_function(text, inputs):
+    try:
+        expression = parse_boolean_function(text)
+    except Exception as error:
+        raise CharError(f"cannot read the function {text!r}: {error}") from error
+    unknown = sorted(str(symbol) for symbol in expression.free_symbols if str(symbol) not in inputs)
+    if unknown:
+        raise CharError(f"function {text!r} names {', '.join(unknown)}, which are not inputs")
+    return expression
+
+
+def arcs_of(function, inputs):
+    expression = parse_function(function, inputs)
+    found = []
+    for pin in inputs:
+        others = [name for name in inputs if name != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            low = evaluate(expression, {**side, pin: 0})
+            high = evaluate(expression, {**side, pin: 1})
+            if low != high:
+                sense = "positive_unate" if high else "negative_unate"
+                found.append(Arc(pin, tuple(side.items()), sense))
+    if not found:
+        raise CharError(f"function {function!r} has no arc")
+    return found
+
+
+def input_states(inputs):
+    return [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def when_of(state):
+    return "&".join(name if level else f"!{name}" for name, level in state.items())
+
+
+def lef_area(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CharError(f"{path} is missing (run make lef first)")
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.MULTILINE)
+    if not match:
+        raise CharError(f"{path} has no SIZE line")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def rulv_cell(name, extracted="build/extracted", lef="build/lef"):
+    if name not in library.FUNCTIONS:
+        raise CharError(f"no function known for cell {name}")
+    entry = library.FUNCTIONS[name]
+    netlist = pathlib.Path(extracted) / f"{name}.spice"
+    ports = read_ports(netlist, name)
+    area = lef_area(pathlib.Path(lef) / f"{name}.lef")
+    return Cell(name, netlist, ports, entry.inputs, entry.output, entry.function, area)
+
+
+def check_ports(cell):
+    expected = set(cell.inputs) | {cell.output} | set(library.SUPPLY_PINS)
+    if set(cell.ports) != expected:
+        raise CharError(f"{cell.name}: netlist ports {' '.join(cell.ports)} differ from {' '.join(sorted(expected))}")
+
+
+# Decks
+
+
+def node(cell, port):
+    if port in library.POWERED:
+        return "vdd"
+    if port in library.SUPPLY_PINS:
+        return "0"
+    if port == cell.output:
+        return "out"
+    return f"in_{port}"
+
+
+def held(level, vdd):
+    # a source that stays at one level; its pulse never starts within a run
+    value = vdd if level else 0
+    return f"[ {value:g} {value:g} 1e3 1 1 1 3e3 ]"
+
+
+def circuit(cell, corner, title, gmin=1e-16):
+    lines = [title]
+    lines += spice.corner_header(corner.process, corner.temp, gmin=gmin)
+    lines.append(f".include {pathlib.Path(cell.netlist).resolve()}")
+    lines.append(f"vdd vdd 0 {corner.vdd:g}")
+    lines += [f"vin_{pin} in_{pin} 0 pulse(0 0 1e3 1 1 1 3e3)" for pin in cell.inputs]
+    lines.append(f"xdut {' '.join(node(cell, port) for port in cell.ports)} {cell.name}")
+    lines.append("cload out 0 1e-15")
+    return lines
+
+
+def edge_meas(prefix, arc, vdd):
+    half, low, high = DELAY_POINT * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    lines = []
+    for number, edge in ((1, "rise"), (2, "fall")):
+        out_edge = arc.output_edge(edge)
+        pin = f"v(in_{arc.pin})"
+        lines.append(f"meas tran {prefix}_d{number} trig {pin} val={half:g} {edge}=1 targ v(out) val={half:g} {out_edge}=1")
+        first, second = (low, high) if out_edge == "rise" else (high, low)
+        lines.append(
+            f"meas tran {prefix}_t{number} trig v(out) val={first:g} {out_edge}=1 targ v(out) val={second:g} {out_edge}=1"
+        )
+    return lines
+
+
+def sizing_names(arc):
+    prefix = f"s_{arc.label}"
+    return [f"{prefix}_{kind}{number}" for kind in ("d", "t", "hd", "ht") for number in (1, 2)]
+
+
+def sizing_deck(cell, corner, arcs, states, unit_load, gmin=1e-16):
+    vdd = corner.vdd
+    ramp, slot = PRELIMINARY[corner.name]
+    lines = circuit(cell, corner, f"Sizing of {cell.name} at {corner.name}", gmin)
+    lines += [".control", "set num_threads=1"]
+
+    # read the supply current in every input state
+    for index, state in enumerate(states):
+        lines += [f"alter @vin_{pin}[pulse] = {held(level, vdd)}" for pin, level in state.items()]
+        lines += ["op", f"let leak_{index} = -i(vdd)", f"print leak_{index}"]
+
+    for arc in arcs:
+        prefix = f"s_{arc.label}"
+        lines.append(f"* arc {arc.label}")
+        lines += [f"alter @vin_{pin}[pulse] = {held(level, vdd)}" for pin, level in arc.side]
+
+        # find the time scale with the corner's short ramp
+        lines += [
+            f"alter cload = {unit_load:g}",
+            f"alter @vin_{arc.pin}[pulse] = [ 0 {vdd:g} {ramp:g} {ramp:g} {ramp:g} {slot:g} {4 * slot:g} ]",
+            f"tran {ramp:g} {2 * (ramp + slot) + ramp:g} 0 {ramp:g}",
+        ]
+        lines += edge_meas(f"p_{arc.label}", arc, vdd)
+
+        # run again with a ramp a tenth of the shorter delay, at one unit gate and at a heavy load
+        p = f"p_{arc.label}"
+        lines += [
+            f"let ramp = min(abs({p}_d1), abs({p}_d2)) / 10",
+            f"let slot = 20 * (max(abs({p}_d1), abs({p}_d2)) + max({p}_t1, {p}_t2))",
+            f"let step = min({p}_t1, {p}_t2) / 50",
+        ]
+        for tag, units_count in (("", 1), ("h", HEAVY_UNITS)):
+            lines += [
+                f"let s = slot * {units_count}",
+                "let period = 4 * s",
+                "let stop = 2 * (ramp + s) + ramp",
+                f"let st = step * {units_count}",
+                # keep the figures as strings, because the next run starts a plot without these vectors
+                f"set ramp_{tag}x = $&ramp",
+                f"set s_{tag}x = $&s",
+                f"set period_{tag}x = $&period",
+                f"set stop_{tag}x = $&stop",
+                f"set st_{tag}x = $&st",
+            ]
+        for tag, units_count in (("", 1), ("h", HEAVY_UNITS)):
+            names = [f"{prefix}_{tag}{kind}{number}" for kind in ("d", "t") for number in (1, 2)]
+            lines += [
+                f"alter cload = {unit_load * units_count:g}",
+                f"alter @vin_{arc.pin}[pulse] = [ 0 {vdd:g} $ramp_{tag}x $ramp_{tag}x $ramp_{tag}x"
+                f" $s_{tag}x $period_{tag}x ]",
+                f"tran $st_{tag}x $stop_{tag}x 0 $st_{tag}x",
+            ]
+            lines += [line.replace(f"meas tran {prefix}_", f"meas tran {prefix}_{tag}")
+                      for line in edge_meas(prefix, arc, vdd)]
+            lines.append("print " + " ".join(names))
+        lines.append("destroy all")
+        lines.append(f"alter @vin_{arc.pin}[pulse] = {held(0, vdd)}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Sizing and axes
+
+
+@dataclasses.dataclass
+class Sizing:
+    unit_load: float
+    intrinsic: float
+    load_end: float
+    leakage: dict  # state tuple -> supply current
+    model: dict  # arc label -> per-edge (delay, transition, delay slope, transition slope)
+
+
+def size(cell, arcs, values, states, unit_load):
+    """Intrinsic delay, load-axis end and a linear edge model from the sizing run's figures."""
+    leakage = {}
+    for index, state in enumerate(states):
+        current = values[f"leak_{index}"]
+        if current <= 0:
+            raise CharError(f"{cell.name}: supply current {current:g} A in state {when_of(state)} is not positive")
+        leakage[tuple(state.items())] = current
+
+    heavy = HEAVY_UNITS * unit_load
+    model, delays, ends = {}, [], []
+    for arc in arcs:
+        prefix = f"s_{arc.label}"
+        entry = {}
+        for number, edge in ((1, "rise"), (2, "fall")):
+            delay, transition = values[f"{prefix}_d{number}"], values[f"{prefix}_t{number}"]
+            heavy_delay, heavy_transition = values[f"{prefix}_hd{number}"], values[f"{prefix}_ht{number}"]
+            if transition <= 0 or heavy_transition <= transition:
+                raise CharError(
+                    f"{cell.name} arc {arc.label}: output transition {transition:g} s at one unit gate and"
+                    f" {heavy_transition:g} s at {HEAVY_UNITS} do not grow with the load"
+                )
+            slope = (heavy_transition - transition) / (heavy - unit_load)
+            delay_slope = (heavy_delay - delay) / (heavy - unit_load)
+            entry[arc.output_edge(edge)] = (delay, transition, delay_slope, slope)
+        model[arc.label] = entry
+        delays.append(sum(abs(entry[edge][0]) for edge in EDGES) / 2)
+
+    intrinsic = max(delays)
+    for arc in arcs:
+        for delay, transition, _, slope in model[arc.label].values():
+            ends.append(unit_load + (END_FACTOR * intrinsic - transition) / slope)
+    load_end = min(ends)
+    if load_end < 2 * unit_load:
+        raise CharError(
+            f"{cell.name}: the load at which the output transition reaches {END_FACTOR} intrinsic delays"
+            f" ({load_end:g} F) is less than two unit gates ({unit_load:g} F)"
+        )
+    return Sizing(unit_load, intrinsic, load_end, leakage, model)
+
+
+def geometric(start, end, points):
+    if not (start > 0 and end > start and points >= 2):
+        raise CharError(f"no geometric axis from {start:g} to {end:g} in {points} points")
+    return [start * (end / start) ** (index / (points - 1)) for index in range(points)]
+
+
+def midpoints(axis):
+    return [math.sqrt(low * high) for low, high in zip(axis, axis[1:])]
+
+
+def input_axis(intrinsic, slowest_driver, points=POINTS):
+    """From half the intrinsic delay to the slower of the slowest driver and the cell's own slowest edge."""
+    if not (isinstance(intrinsic, (int, float)) and math.isfinite(intrinsic) and intrinsic > 0):
+        raise CharError(f"intrinsic delay {intrinsic!r} is not a positive time")
+    if not (isinstance(slowest_driver, (int, float)) and math.isfinite(slowest_driver) and slowest_driver > 0):
+        raise CharError(f"slowest driver transition {slowest_driver!r} is not a positive time")
+    own = END_FACTOR * intrinsic
+    return geometric(START_SHARE * intrinsic, max(slowest_driver, own), points)
+
+
+def load_axis(unit_load, load_end, points=POINTS):
+    return geometric(unit_load, load_end, points)
+
+
+def fine(axis):
+    """The axis with its geometric midpoints between, in order."""
+    merged = []
+    for low, middle in zip(axis, midpoints(axis)):
+        merged += [low, middle]
+    return merged + [axis[-1]]
+
+
+def bends(fine_axis, tables, axis):
+    """Midpoints (odd indices of the fine axis) where straight interpolation misses a table by more than arcs allows."""
+    added = []
+    for index in range(1, len(fine_axis), 2):
+        low, middle, high = fine_axis[index - 1], fine_axis[index], fine_axis[index + 1]
+        share = (middle - low) / (high - low)
+        for table in tables:
+            table = np.asarray(table)
+            lines = table if axis == 1 else table.T
+            below, actual, above = lines[index - 1], lines[index], lines[index + 1]
+            guess = below + share * (above - below)
+            miss = np.abs(guess - actual)
+            limit = np.maximum(BEND_PCT / 100 * np.abs(actual), BEND_S)
+            if (miss > limit).any():
+                added.append(index)
+                break
+    return added
+
+
+# Waveforms and measurements
+
+
+class MeasureError(CharError):
+    pass
+
+
+def read_raw(path):
+    """An ngspice binary raw file of one real analysis, as a name -> array mapping."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing: ngspice wrote no waveform")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not an ngspice binary raw file")
+    header = data[:marker].decode("ascii", "replace")
+    try:
+        count = int(re.search(r"No\. Variables:\s*(\d+)", header).group(1))
+        points = int(re.search(r"No\. Points:\s*(\d+)", header).group(1))
+        names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", header.split("\nVariables:")[1], re.MULTILINE)
+    except (AttributeError, IndexError) as error:
+        raise MeasureError(f"{path}: unreadable raw header") from error
+    if "Flags: real" not in header or len(names) != count:
+        raise MeasureError(f"{path}: expected {count} real variables, read {len(names)}")
+    body = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype="<f8")
+    if body.size != count * points:
+        raise MeasureError(f"{path}: {body.size} numbers for {points} points of {count} variables")
+    table = body.reshape(points, count)
+    return {name.lower(): table[:, column] for column, name in enumerate(names)}
+
+
+def crossing(time, values, level, edge, start, end):
+    """First time within [start, end] at which values cross level in the edge's direction."""
+    time, values = np.asarray(time), np.asarray(values)
+    above = values >= level
+    if edge == "rise":
+        hits = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasureError(f"unknown edge {edge!r}")
+    for index in hits:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        at = t0 + (level - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1
+        if at < start:
+            continue
+        if at > end:
+            break
+        return float(at)
+    raise MeasureError(f"no {edge} through {level:g} between {start:g} s and {end:g} s")
+
+
+def integral(time, values, start, end):
+    time, values = np.asarray(time), np.asarray(values)
+
+    # forgive the last digit of a window that ends at the run's own end
+    slack = 1e-6 * (time[-1] - time[0])
+    if time[-1] < end <= time[-1] + slack:
+        end = time[-1]
+    if start < time[0] or end > time[-1] or end <= start:
+        raise MeasureError(f"window {start:g} s to {end:g} s lies outside the run ({time[0]:g} s to {time[-1]:g} s)")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    samples = np.interp(grid, time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2)
+
+
+def measure_edge(waves, pin, input_edge, output_edge, vdd, start, end):
+    """Delay, output transition, supply and input charge of one edge within its window."""
+    time = waves["time"]
+    source = waves.get(f"v(in_{pin.lower()})")
+    output = waves.get("v(out)")
+    supply = waves.get("i(vdd)")
+    feed = waves.get(f"i(vin_{pin.lower()})")
+    if any(wave is None for wave in (source, output, supply, feed)):
+        raise MeasureError(f"a waveform of pin {pin}, the output or a source is missing")
+    half, low, high = DELAY_POINT * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    input_at = crossing(time, source, half, input_edge, start, end)
+    output_at = crossing(time, output, half, output_edge, start, end)
+    first = crossing(time, output, low if output_edge == "rise" else high, output_edge, start, end)
+    second = crossing(time, output, high if output_edge == "rise" else low, output_edge, first, end)
+
+    # the output must have settled on its rail by the end of the window
+    final = float(np.interp(end, time, output))
+    target = vdd if output_edge == "rise" else 0.0
+    if abs(final - target) > SETTLED_SHARE * vdd:
+        raise MeasureError(
+            f"output is at {final:.4g} V at the end of its window, not within {SETTLED_SHARE:.0%} of {target:g} V"
+        )
+    return {
+        "delay": output_at - input_at,
+        "transition": second - first,
+        "supply_charge": -integral(time, supply, start, end),
+        "input_charge": -integral(time, feed, start, end),
+    }
+
+
+# Tables
+
+
+def predict(sizing, arc, output_edge, load):
+    delay, transition, delay_slope, slope = sizing.model[arc.label][output_edge]
+    extra = load - sizing.unit_load
+    return abs(delay + delay_slope * extra), transition + slope * extra
+
+
+def windows(sizing, arc, slew, load):
+    """Ramp, slot after each ramp, first edge's start and the run's stop and step."""
+    ramp = slew * RAMP_PER_SLEW
+    settle = 0.0
+    for edge in EDGES:
+        delay, transition = predict(sizing, arc, edge, load)
+        settle = max(settle, SETTLE_FACTOR * (delay + transition))
+    # round as the deck writes them, so that the windows meet the run's own times
+    ramp, settle = exact(ramp), exact(settle)
+    start = ramp
+    stop = exact(start + 2 * (ramp + settle))
+    step = exact((ramp + settle) / SAMPLES_PER_SLOT)
+    return ramp, settle, start, stop, step
+
+
+def exact(value):
+    return float(f"{value:.6e}")
+
+
+def point_name(arc, row, column):
+    return f"p_{arc.label}_{row}_{column}"
+
+
+def table_deck(cell, corner, arcs, slews, loads, sizing, gmin=1e-16):
+    vdd = corner.vdd
+    lines = circuit(cell, corner, f"Tables of {cell.name} at {corner.name}", gmin)
+    lines += [".control", "set num_threads=1", "set filetype=binary"]
+    for arc in arcs:
+        lines.append(f"* arc {arc.label}")
+        lines += [f"alter @vin_{pin}[pulse] = {held(level, vdd)}" for pin, level in arc.side]
+        for (row, slew), (column, load) in itertools.product(enumerate(slews), enumerate(loads)):
+            ramp, settle, start, stop, step = windows(sizing, arc, slew, load)
+            lines += [
+                f"alter cload = {load:.6e}",
+                f"alter @vin_{arc.pin}[pulse] = [ 0 {vdd:g} {start:.6e} {ramp:.6e} {ramp:.6e} {settle:.6e}"
+                f" {4 * stop:.6e} ]",
+                f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+                f"write {point_name(arc, row, column)}.raw v(in_{arc.pin}) v(out) i(vdd) i(vin_{arc.pin})",
+                "destroy all",
+            ]
+        lines.append(f"alter @vin_{arc.pin}[pulse] = {held(0, vdd)}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_of(sizing, arc, pin_level):
+    state = dict(arc.side)
+    state[arc.pin] = pin_level
+    for key, current in sizing.leakage.items():
+        if dict(key) == state:
+            return current
+    raise CharError(f"no leakage figure for state {when_of(state)}")
+
+
+def measure_arc(folder, arc, slews, loads, sizing, vdd):
+    """Tables of one arc, rows by input transition and columns by load, from the written waveforms."""
+    shape = (len(slews), len(loads))
+    tables = {name: np.zeros(shape) for name in
+              ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")}
+    input_charge = {}
+    for (row, slew), (column, load) in itertools.product(enumerate(slews), enumerate(loads)):
+        ramp, settle, start, stop, step = windows(sizing, arc, slew, load)
+        waves = read_raw(pathlib.Path(folder) / f"{point_name(arc, row, column)}.raw")
+        middle = start + ramp + settle
+        for input_edge, (begin, end) in (("rise", (start, middle)), ("fall", (middle, stop))):
+            output_edge = arc.output_edge(input_edge)
+            try:
+                found = measure_edge(waves, arc.pin, input_edge, output_edge, vdd, begin, end)
+            except MeasureError as error:
+                raise MeasureError(
+                    f"arc {arc.label}, input transition {slew:.4g} s, load {load:.4g} F, input {input_edge}: {error}"
+                ) from error
+
+            # take the load's C V^2 and the leakage over the window out of the supply's energy
+            before, after = leakage_of(sizing, arc, int(input_edge == "fall")), leakage_of(
+                sizing, arc, int(input_edge == "rise"))
+            energy = vdd * found["supply_charge"] - (before + after) / 2 * vdd * (end - begin)
+            if output_edge == "rise":
+                energy -= load * vdd ** 2
+            tables[f"cell_{output_edge}"][row, column] = found["delay"]
+            tables[f"{output_edge}_transition"][row, column] = found["transition"]
+            tables[f"{output_edge}_energy"][row, column] = energy
+            if row == 0 and column == 0:
+                input_charge[input_edge] = found["input_charge"]
+    return tables, input_charge
+
+
+def pick_slowest(arcs, results):
+    """For each pin, the arc whose delay is greatest at each table point, with its transition and energy."""
+    merged = {}
+    for arc in arcs:
+        merged.setdefault(arc.pin, []).append(arc)
+    picked = {}
+    for pin, group in merged.items():
+        first = results[group[0].label]
+        tables = {name: np.array(table, dtype=float) for name, table in first.items()}
+        for arc in group[1:]:
+            other = results[arc.label]
+            for edge in EDGES:
+                slower = np.asarray(other[f"cell_{edge}"]) > tables[f"cell_{edge}"]
+                for name in (f"cell_{edge}", f"{edge}_transition", f"{edge}_energy"):
+                    tables[name] = np.where(slower, other[name], tables[name])
+        picked[pin] = tables
+    return picked
+
+
+def grouped(arcs):
+    """Arcs of one pin that share a sense merge into one unconditional arc; a pin of both senses keeps its whens."""
+    groups = {}
+    for arc in arcs:
+        groups.setdefault(arc.pin, []).append(arc)
+    for pin, group in groups.items():
+        senses = {arc.sense for arc in group}
+        if len(senses) == 1:
+            yield pin, group[0].sense, "", group
+        else:
+            for arc in group:
+                yield pin, arc.sense, arc.when, [arc]
+
+
+def characterize(cell, corner, slowest_driver, unit_load, folder, gmin=1e-16, log=print):
+    """Sizing run, table run and the cell's figures at one corner."""
+    folder = pathlib.Path(folder)
+    check_ports(cell)
+    arcs = arcs_of(cell.function, cell.inputs)
+    states = input_states(cell.inputs)
+    vdd = corner.vdd
+
+    # size the axes
+    log(f"{cell.name} at {corner.name}: sizing {len(arcs)} arcs and {len(states)} leakage states")
+    output, seconds = spice.run_timed(sizing_deck(cell, corner, arcs, states, unit_load, gmin), folder, "sizing")
+    names = [f"leak_{index}" for index in range(len(states))]
+    names += [name for arc in arcs for name in sizing_names(arc)]
+    sizing = size(cell, arcs, spice.parse_values(output, names), states, unit_load)
+    slews = input_axis(sizing.intrinsic, slowest_driver)
+    loads = load_axis(unit_load, sizing.load_end)
+    log(
+        f"{cell.name} at {corner.name}: intrinsic delay {sizing.intrinsic:.4g} s, input axis {slews[0]:.4g} s"
+        f" to {slews[-1]:.4g} s, load axis {loads[0]:.4g} F to {loads[-1]:.4g} F"
+    )
+
+    # simulate every point of the axes and their midpoints
+    fine_slews, fine_loads = fine(slews), fine(loads)
+    points = len(fine_slews) * len(fine_loads) * len(arcs)
+    log(f"{cell.name} at {corner.name}: {points} table points in one ngspice run")
+    deck = table_deck(cell, corner, arcs, fine_slews, fine_loads, sizing, gmin)
+    _, table_seconds = spice.run_timed(deck, folder, "tables")
+    seconds += table_seconds
+    measured, charges = {}, {}
+    for arc in arcs:
+        measured[arc.label], charges[arc.label] = measure_arc(folder, arc, fine_slews, fine_loads, sizing, vdd)
+
+    # drop the waveforms once read, since a kit cell leaves hundreds of them
+    for path in folder.glob("p_*.raw"):
+        path.unlink()
+
+    # keep the axes' own points and each midpoint where a delay bends
+    delay_tables = [measured[arc.label][f"cell_{edge}"] for arc in arcs for edge in EDGES]
+    rows = sorted(set(range(0, len(fine_slews), 2)) | set(bends(fine_slews, delay_tables, 1)))
+    columns = sorted(set(range(0, len(fine_loads), 2)) | set(bends(fine_loads, delay_tables, 2)))
+    added = (len(rows) - len(slews), len(columns) - len(loads))
+    log(f"{cell.name} at {corner.name}: {added[0]} input and {added[1]} load points added at bends")
+
+    def cut(table):
+        return np.asarray(table)[np.ix_(rows, columns)]
+
+    arcs_out = []
+    for pin, sense, when, group in grouped(arcs):
+        tables = pick_slowest(group, measured)[pin] if len(group) > 1 else measured[group[0].label]
+        arcs_out.append({
+            "pin": cell.output,
+            "related_pin": pin,
+            "when": when,
+            "timing_sense": sense,
+            **{name: cut(tables[name]).tolist() for name in
+               ("cell_rise", "cell_fall", "rise_transition", "fall_transition")},
+            "rise_energy_j": cut(tables["rise_energy"]).tolist(),
+            "fall_energy_j": cut(tables["fall_energy"]).tolist(),
+        })
+
+    # pin capacitance: the largest charge over swing of any arc of the pin, at the fastest and lightest point
+    pins = {}
+    for pin in cell.inputs:
+        rise = max(abs(charges[arc.label]["rise"]) for arc in arcs if arc.pin == pin) / vdd
+        fall = max(abs(charges[arc.label]["fall"]) for arc in arcs if arc.pin == pin) / vdd
+        pins[pin] = {
+            "direction": "input",
+            "capacitance_f": (rise + fall) / 2,
+            "rise_capacitance_f": rise,
+            "fall_capacitance_f": fall,
+            "max_transition_s": slews[-1],
+        }
+    pins[cell.output] = {"direction": "output", "function": cell.function, "max_capacitance_f": loads[-1]}
+
+    leakage = [{"when": when_of(dict(state)), "power_w": current * vdd} for state, current in sizing.leakage.items()]
+    return {
+        "cell": cell.name,
+        "corner": {"name": corner.name, "process": corner.process, "vdd": vdd, "temp": corner.temp},
+        "area_um2": cell.area_um2,
+        "pg_pins": dict(library.PG_TYPES),
+        "pins": pins,
+        "index_transition_s": [fine_slews[row] for row in rows],
+        "index_load_f": [fine_loads[column] for column in columns],
+        "arcs": arcs_out,
+        "leakage": leakage,
+        "cell_leakage_power_w": sum(entry["power_w"] for entry in leakage) / len(leakage),
+        "intrinsic_delay_s": sizing.intrinsic,
+        "unit_load_f": unit_load,
+        "slowest_driver_s": slowest_driver,
+        "cpu_s": seconds,
+    }
+
+
+# Command line
+
+
+def unit_loads(corners, folder, gmin=1e-16):
+    """Gate capacitance of one logic unit of each side at each corner, from the unit bench."""
+    found = {}
+    for corner in corners:
+        results = units.measure(corner, list(UNIT_GATE), pathlib.Path(folder) / "units", gmin)
+        found[corner.name] = sum(results[name]["gate_capacitance"] for name in UNIT_GATE)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m rugged_swing.characterize", description="Cell characterisation")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default="build/char", help="output folder (default build/char)")
+    parser.add_argument("--survey", default="build/survey/kit_drivers.json", help="kit driver survey")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--corner", action="append", choices=[c.name for c in spice.CORNERS])
+    parser.add_argument("--gmin", type=float, default=1e-16)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    arguments = parser.parse_args(argv)
+
+    out = pathlib.Path(arguments.out)
+    corners = [spice.corner(name) for name in arguments.corner or [c.name for c in spice.CORNERS]]
+    try:
+        cells = [rulv_cell(name, arguments.extracted, arguments.lef) for name in arguments.cells]
+        drivers = {corner.name: survey.slowest_transition(arguments.survey, corner.name) for corner in corners}
+        loads = unit_loads(corners, out / "run", arguments.gmin)
+    except (CharError, survey.SurveyError, spice.SpiceError, units.BenchError) as error:
+        print(f"characterize: {error}", file=sys.stderr)
+        return 1
+    for corner in corners:
+        print(
+            f"characterize: {corner.name}: slowest kit driver {drivers[corner.name]:.4g} s,"
+            f" unit gate {loads[corner.name]:.4g} F",
+            flush=True,
+        )
+
+    def log(text):
+        print(f"characterize: {text}", flush=True)
+
+    # run one single-threaded job per cell and corner
+    failed, done = False, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        jobs = {}
+        for cell, corner in itertools.product(cells, corners):
+            folder = out / "run" / corner.name / cell.name
+            jobs[pool.submit(characterize, cell, corner, drivers[corner.name], loads[corner.name], folder,
+                             arguments.gmin, log)] = (cell, corner)
+        for job in concurrent.futures.as_completed(jobs):
+            cell, corner = jobs[job]
+            try:
+                result = job.result()
+            except (CharError, spice.SpiceError) as error:
+                print(f"characterize: {cell.name} at {corner.name}: {error}", file=sys.stderr, flush=True)
+                failed = True
+                continue
+            path = out / corner.name / f"{cell.name}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(result, indent=1) + "\n")
+            log(f"{cell.name} at {corner.name}: {result['cpu_s']:.1f} CPU-s, wrote {path}")
+            done.append(result)
+    summary(done, cells, corners)
+    return 1 if failed else 0
+
+
+def summary(results, cells, corners):
+    """Print each job's axes and CPU time in the order of the command line."""
+    order = {(cell.name, corner.name): index for index, (cell, corner) in
+             enumerate(itertools.product(cells, corners))}
+    results = sorted(results, key=lambda result: order[result["cell"], result["corner"]["name"]])
+    print(f"\n{'cell':12s} {'corner':15s} {'intrinsic':>10s} {'input axis (s)':>21s} {'load axis (fF)':>17s}"
+          f" {'table':>6s} {'CPU-s':>6s}")
+    for result in results:
+        slews, loads = result["index_transition_s"], result["index_load_f"]
+        print(
+            f"{result['cell']:12s} {result['corner']['name']:15s} {result['intrinsic_delay_s']:10.3g}"
+            f" {slews[0]:10.3g} {slews[-1]:10.3g} {loads[0] * 1e15:8.3g} {loads[-1] * 1e15:8.3g}"
+            f" {len(slews):>3d}x{len(loads):<2d} {result['cpu_s']:6.1f}"
+        )
+    total = sum(result["cpu_s"] for result in results)
+    print(f"characterize: {len(results)} jobs, {total:.1f} CPU-s of ngspice in all", flush=True)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

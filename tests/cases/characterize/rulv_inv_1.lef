@@ -1,0 +1,3 @@
+MACRO rulv_inv_1
+  SIZE 1.380 BY 2.720 ;
+END rulv_inv_1

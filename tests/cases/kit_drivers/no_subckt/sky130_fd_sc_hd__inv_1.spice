@@ -1,0 +1,4 @@
+* planted netlist of sky130_fd_sc_hd__inv_1 whose .subckt line is missing
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends sky130_fd_sc_hd__inv_1

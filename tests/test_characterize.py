@@ -1,0 +1,395 @@
+# Characteriser tests
+import pathlib
+
+import numpy as np
+import pytest
+
+from rugged_swing import characterize, spice
+from rugged_swing.characterize import Arc, CharError, MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+VDD = 0.5
+
+
+def ramp_wave(times, levels):
+    """A piecewise-linear waveform sampled finely between its corners."""
+    time = np.linspace(times[0], times[-1], 20001)
+    return time, np.interp(time, times, levels)
+
+
+def planted_edges(fall_at=10.0, rise_at=30.0, fall_time=2.0, rise_time=4.0):
+    """Input rises at 5 and falls at 25; an inverting output falls at fall_at and rises at rise_at."""
+    time, source = ramp_wave([0, 5, 6, 25, 26, 40], [0, 0, VDD, VDD, 0, 0])
+    _, output = ramp_wave(
+        [0, fall_at - fall_time / 2, fall_at + fall_time / 2, rise_at - rise_time / 2, rise_at + rise_time / 2, 40],
+        [VDD, VDD, 0, 0, VDD, VDD],
+    )
+    supply = np.where((time > 28) & (time < 32), -1.0, 0.0)
+    feed = np.zeros_like(time)
+    return {"time": time, "v(in_a)": source, "v(out)": output, "i(vdd)": supply, "i(vin_a)": feed}
+
+
+# Crossings and edges
+
+
+def test_crossing_inside_window():
+    print("finding a crossing inside its window")
+    time, values = ramp_wave([0, 1, 2, 3], [0, 0, 1, 1])
+    assert characterize.crossing(time, values, 0.5, "rise", 0, 3) == pytest.approx(1.5, abs=1e-3)
+
+
+def test_crossing_just_past_window_fails():
+    print("a crossing just past the window's end")
+    time, values = ramp_wave([0, 1, 2, 3], [0, 0, 1, 1])
+    with pytest.raises(MeasureError, match="no rise"):
+        characterize.crossing(time, values, 0.5, "rise", 0, 1.499)
+    assert characterize.crossing(time, values, 0.5, "rise", 0, 1.501) == pytest.approx(1.5, abs=1e-3)
+
+
+def test_crossing_before_window_is_not_taken():
+    print("a crossing before the window's start")
+    time, values = ramp_wave([0, 1, 2, 3], [0, 0, 1, 1])
+    with pytest.raises(MeasureError):
+        characterize.crossing(time, values, 0.5, "rise", 1.501, 3)
+
+
+def test_rise_and_fall_are_not_swapped():
+    print("measuring a slow rise and a fast fall of one output")
+    waves = planted_edges(fall_time=2.0, rise_time=4.0)
+    fall = characterize.measure_edge(waves, "A", "rise", "fall", VDD, 4, 24)
+    rise = characterize.measure_edge(waves, "A", "fall", "rise", VDD, 24, 40)
+    assert fall["transition"] == pytest.approx(0.6 * 2.0, rel=1e-2)
+    assert rise["transition"] == pytest.approx(0.6 * 4.0, rel=1e-2)
+    assert fall["delay"] == pytest.approx(10.0 - 5.5, abs=1e-2)
+    assert rise["delay"] == pytest.approx(30.0 - 25.5, abs=1e-2)
+
+    # the supply's charge falls in the rising edge's window only
+    assert rise["supply_charge"] == pytest.approx(4.0, rel=1e-2)
+    assert fall["supply_charge"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_edge_of_the_wrong_sense_fails():
+    print("asking a falling output for a rise in its window")
+    waves = planted_edges()
+    with pytest.raises(MeasureError, match="no rise"):
+        characterize.measure_edge(waves, "A", "rise", "rise", VDD, 4, 24)
+
+
+@pytest.mark.parametrize("end, fails", [(29.0, True), (31.9, True), (31.94, False), (32.2, False)])
+def test_output_must_settle_in_window(end, fails):
+    print(f"a window ending at {end} s on a rise that ends at 32 s (2% short at 31.92 s)")
+    waves = planted_edges(rise_at=30.0, rise_time=4.0)
+    if fails:
+        with pytest.raises(MeasureError):
+            characterize.measure_edge(waves, "A", "fall", "rise", VDD, 24, end)
+    else:
+        characterize.measure_edge(waves, "A", "fall", "rise", VDD, 24, end)
+
+
+def test_missing_waveform_fails():
+    print("an edge without its supply current")
+    waves = planted_edges()
+    del waves["i(vdd)"]
+    with pytest.raises(MeasureError, match="missing"):
+        characterize.measure_edge(waves, "A", "rise", "fall", VDD, 4, 24)
+
+
+def test_integral_outside_run_fails():
+    time, values = ramp_wave([0, 1], [1, 1])
+    assert characterize.integral(time, values, 0.25, 0.75) == pytest.approx(0.5)
+    with pytest.raises(MeasureError, match="outside"):
+        characterize.integral(time, values, 0.5, 1.1)
+
+
+# Raw files
+
+
+def write_raw(path, names, table, flags="real"):
+    header = [
+        "Title: planted", "Date: none", "Plotname: Transient Analysis", f"Flags: {flags}",
+        f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:",
+    ]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    header.append("Binary:")
+    path.write_bytes(("\n".join(header) + "\n").encode() + np.asarray(table, dtype="<f8").tobytes())
+
+
+def test_raw_file_reads_back(tmp_path):
+    print("reading a planted binary raw file")
+    path = tmp_path / "p.raw"
+    write_raw(path, ["time", "v(out)"], [[0, 0.1], [1, 0.2], [2, 0.3]])
+    waves = characterize.read_raw(path)
+    assert list(waves["v(out)"]) == [0.1, 0.2, 0.3]
+
+
+def test_raw_file_missing_or_garbled_fails(tmp_path):
+    print("reading a missing, a text and a truncated raw file")
+    with pytest.raises(MeasureError, match="missing"):
+        characterize.read_raw(tmp_path / "none.raw")
+    (tmp_path / "text.raw").write_text("Title: x\nValues:\n0 0\n")
+    with pytest.raises(MeasureError, match="binary"):
+        characterize.read_raw(tmp_path / "text.raw")
+    path = tmp_path / "short.raw"
+    write_raw(path, ["time", "v(out)"], [[0, 0.1], [1, 0.2], [2, 0.3]])
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(MeasureError, match="numbers"):
+        characterize.read_raw(path)
+    write_raw(path, ["time", "v(out)"], [[0, 0.1]], flags="complex")
+    with pytest.raises(MeasureError, match="real"):
+        characterize.read_raw(path)
+
+
+# Functions and arcs
+
+
+def test_inverter_and_buffer_arcs():
+    print("arcs of an inverter and a buffer")
+    assert characterize.arcs_of("!A", ("A",)) == [Arc("A", (), "negative_unate")]
+    assert characterize.arcs_of("A", ("A",)) == [Arc("A", (), "positive_unate")]
+
+
+def test_two_input_arcs():
+    print("arcs of a NAND and an XOR")
+    nand = characterize.arcs_of("!(A&B)", ("A", "B"))
+    assert nand == [Arc("A", (("B", 1),), "negative_unate"), Arc("B", (("A", 1),), "negative_unate")]
+    xor = characterize.arcs_of("(A^B)", ("A", "B"))
+    assert {(arc.pin, arc.side, arc.sense) for arc in xor} == {
+        ("A", (("B", 0),), "positive_unate"), ("A", (("B", 1),), "negative_unate"),
+        ("B", (("A", 0),), "positive_unate"), ("B", (("A", 1),), "negative_unate"),
+    }
+    assert Arc("A", (("B", 1),), "negative_unate").when == "B"
+    assert Arc("A", (("B", 0),), "positive_unate").when == "!B"
+
+
+def test_grouping_keeps_whens_only_where_the_sense_differs():
+    print("grouping arcs of an XOR and an AOI")
+    xor = list(characterize.grouped(characterize.arcs_of("(A^B)", ("A", "B"))))
+    assert sorted((pin, when) for pin, _, when, _ in xor) == [("A", "!B"), ("A", "B"), ("B", "!A"), ("B", "A")]
+    aoi = list(characterize.grouped(characterize.arcs_of("!((A1&A2)|B1)", ("A1", "A2", "B1"))))
+    assert [(pin, when, len(group)) for pin, _, when, group in aoi] == [("A1", "", 1), ("A2", "", 1), ("B1", "", 3)]
+
+
+@pytest.mark.parametrize("function", ["!C", "!(A&", "A+"])
+def test_bad_function_fails(function):
+    with pytest.raises(CharError):
+        characterize.arcs_of(function, ("A",))
+
+
+def test_constant_function_has_no_arc():
+    with pytest.raises(CharError, match="no arc"):
+        characterize.arcs_of("A|!A", ("A",))
+
+
+# Ports and area
+
+
+def test_ports_read_with_continuation(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("* planted\n.subckt cell A VGND\n+ VNB VPB VPWR Y\nX0 Y A VGND VNB n w=1 l=1\n.ends\n")
+    assert characterize.read_ports(path, "cell") == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+
+
+def test_missing_or_wrong_netlist_fails(tmp_path):
+    print("a missing netlist and one without the cell")
+    with pytest.raises(CharError, match="missing"):
+        characterize.read_ports(tmp_path / "none.spice", "cell")
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt other A Y\n.ends\n")
+    with pytest.raises(CharError, match="no .subckt cell"):
+        characterize.read_ports(path, "cell")
+
+
+def test_ports_must_match_the_function(tmp_path):
+    cell = characterize.Cell("cell", tmp_path, ("A", "VGND", "VNB", "VPB", "VPWR", "Z"), ("A",), "Y", "!A", 1.0)
+    with pytest.raises(CharError, match="differ"):
+        characterize.check_ports(cell)
+
+
+def test_lef_area(tmp_path):
+    path = tmp_path / "cell.lef"
+    path.write_text("MACRO cell\n  SIZE 1.380 BY 2.720 ;\nEND cell\n")
+    assert characterize.lef_area(path) == pytest.approx(3.7536)
+    path.write_text("MACRO cell\nEND cell\n")
+    with pytest.raises(CharError, match="SIZE"):
+        characterize.lef_area(path)
+
+
+# Sizing, axes and bends
+
+
+def sizing_values(labels, delays, transitions, heavy_transitions, leak=(1e-13, 2e-12)):
+    values = {f"leak_{index}": current for index, current in enumerate(leak)}
+    for label, delay, transition, heavy in zip(labels, delays, transitions, heavy_transitions):
+        for number in (1, 2):
+            values[f"s_{label}_d{number}"] = delay
+            values[f"s_{label}_t{number}"] = transition
+            values[f"s_{label}_hd{number}"] = delay * 10
+            values[f"s_{label}_ht{number}"] = heavy
+    return values
+
+
+def nand_arcs():
+    return characterize.arcs_of("!(A&B)", ("A", "B"))
+
+
+def sized(delays, heavy):
+    arcs = nand_arcs()
+    states = characterize.input_states(("A", "B"))
+    values = sizing_values([arc.label for arc in arcs], delays, [1e-8, 1e-8], heavy, leak=(1, 2, 3, 4))
+    return characterize.size(None, arcs, values, states, 1e-15)
+
+
+def test_intrinsic_delay_is_greatest_in_both_orders():
+    print("intrinsic delay from two arcs, in both orders")
+    assert sized([1e-8, 3e-8], [1e-7, 1e-7]).intrinsic == pytest.approx(3e-8)
+    assert sized([3e-8, 1e-8], [1e-7, 1e-7]).intrinsic == pytest.approx(3e-8)
+
+
+def test_load_end_is_least_in_both_orders():
+    print("load-axis end from a weak and a strong arc, in both orders")
+    # the weak arc's transition grows three times as fast, so its end is the least
+    forward = sized([2e-8, 2e-8], [3e-7, 1e-7]).load_end
+    backward = sized([2e-8, 2e-8], [1e-7, 3e-7]).load_end
+    slope = (3e-7 - 1e-8) / (29e-15)
+    assert forward == pytest.approx(backward)
+    assert forward == pytest.approx(1e-15 + (20 * 2e-8 - 1e-8) / slope)
+
+
+def test_sizing_rejects_bad_figures():
+    print("sizing with a negative leakage and with a transition that does not grow")
+    arcs = characterize.arcs_of("!A", ("A",))
+    states = characterize.input_states(("A",))
+    values = sizing_values(["A"], [2e-8], [1e-8], [1e-7], leak=(-1e-13, 2e-12))
+    with pytest.raises(CharError, match="not positive"):
+        characterize.size(characterize.Cell("cell", None, (), ("A",), "Y", "!A", 1), arcs, values, states, 1e-15)
+    values = sizing_values(["A"], [2e-8], [1e-8], [1e-8])
+    with pytest.raises(CharError, match="do not grow"):
+        characterize.size(characterize.Cell("cell", None, (), ("A",), "Y", "!A", 1), arcs, values, states, 1e-15)
+
+
+def test_load_end_needs_room():
+    print("a cell whose transition at one unit gate is already past the end")
+    arcs = characterize.arcs_of("!A", ("A",))
+    states = characterize.input_states(("A",))
+    values = sizing_values(["A"], [1e-9], [5e-8], [1e-7])
+    with pytest.raises(CharError, match="two unit gates"):
+        characterize.size(characterize.Cell("cell", None, (), ("A",), "Y", "!A", 1), arcs, values, states, 1e-15)
+
+
+@pytest.mark.parametrize("driver, end", [(2.01e-6, 2.01e-6), (1.99e-6, 2.0e-6)])
+def test_input_axis_reaches_the_slower_of_driver_and_own_edge(driver, end):
+    print(f"input axis with a driver of {driver:g} s against an own range ending at 2e-06 s")
+    axis = characterize.input_axis(1e-7, driver)
+    assert axis[0] == pytest.approx(5e-8)
+    assert axis[-1] == pytest.approx(end)
+    assert len(axis) == characterize.POINTS
+    ratios = np.diff(np.log(axis))
+    assert ratios == pytest.approx(np.full(len(ratios), ratios[0]))
+
+
+@pytest.mark.parametrize("driver", [None, float("nan"), -1e-6, 0.0, "1e-6"])
+def test_input_axis_rejects_bad_driver(driver):
+    with pytest.raises(CharError, match="slowest driver"):
+        characterize.input_axis(1e-7, driver)
+
+
+def test_survey_file_missing_or_garbled_stops_the_axis(tmp_path):
+    print("characterisation with a missing and a garbled survey")
+    arguments = ["rulv_inv_1", "--out", str(tmp_path / "char"), "--extracted", str(ROOT / "tests" / "cases" / "characterize"),
+                 "--lef", str(ROOT / "tests" / "cases" / "characterize")]
+    assert characterize.main(arguments + ["--survey", str(tmp_path / "none.json")]) == 1
+    (tmp_path / "garbled.json").write_text('{"corners": {"harvester-typ": ')
+    assert characterize.main(arguments + ["--survey", str(tmp_path / "garbled.json")]) == 1
+
+
+def test_fine_axis_puts_midpoints_between():
+    assert characterize.fine([1, 4, 16]) == pytest.approx([1, 2, 4, 8, 16])
+
+
+def test_bend_past_five_percent_adds_a_point():
+    print("a midpoint 5.5% off the straight line, and one 4.5% off")
+    axis = [1.0, 2.0, 3.0, 4.0, 5.0]
+    straight = np.array([[1.0, 1.0], [2.0, 2.0], [3.0, 3.0], [4.0, 4.0], [5.0, 5.0]])
+    bent = straight.copy()
+    bent[1, 1] = 2.0 / 0.945
+    bent[3, 0] = 4.0 / 1.045
+    assert characterize.bends(axis, [straight], 1) == []
+    assert characterize.bends(axis, [bent], 1) == [1]
+    assert characterize.bends(axis, [bent.T], 2) == [1]
+
+
+def test_slowest_side_state_in_both_orders():
+    print("picking the slower side state at each point, in both orders")
+    arcs = characterize.arcs_of("!((A1&A2)|B1)", ("A1", "A2", "B1"))
+    b1 = [arc for arc in arcs if arc.pin == "B1"]
+    slow = {name: np.full((2, 2), 2.0) for name in
+            ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")}
+    fast = {name: np.full((2, 2), 1.0) for name in slow}
+    mixed = {name: np.array([[3.0, 1.0], [1.0, 1.0]]) for name in slow}
+    for order in ((slow, fast, mixed), (mixed, fast, slow)):
+        results = {arc.label: tables for arc, tables in zip(b1, order)}
+        picked = characterize.pick_slowest(b1, results)["B1"]
+        assert picked["cell_rise"].tolist() == [[3.0, 2.0], [2.0, 2.0]]
+        assert picked["rise_transition"].tolist() == [[3.0, 2.0], [2.0, 2.0]]
+
+
+def test_garbled_sizing_output_fails(monkeypatch, tmp_path):
+    print("a sizing run whose output lacks a figure, and one with a garbled figure")
+    cell = characterize.Cell("rulv_inv_1", ROOT / "tests" / "cases" / "characterize" / "rulv_inv_1.spice",
+                             ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), "Y", "!A", 3.7536)
+    good = sizing_values(["A"], [2e-8], [1e-8], [1e-7])
+    corner = spice.corner("harvester-typ")
+    for broken in ("drop", "garble"):
+        values = dict(good)
+        lines = []
+        for name, value in values.items():
+            if broken == "drop" and name == "s_A_t2":
+                continue
+            lines.append(f"{name} = {'1.2.3e-9' if broken == 'garble' and name == 's_A_t2' else value}")
+        monkeypatch.setattr(spice, "run_timed", lambda *arguments, text="\n".join(lines): (text + "\n", 0.1))
+        with pytest.raises(spice.SpiceError, match="s_A_t2"):
+            characterize.characterize(cell, corner, 1e-6, 1e-15, tmp_path, log=lambda text: None)
+
+
+# Simulation
+
+
+@pytest.mark.sim
+def test_leakage_moves_less_than_one_percent_with_gmin(tmp_path):
+    print("leakage of rulv_inv_1 at harvester-slow with gmin 1e-16 S and 1e-17 S")
+    cell = characterize.rulv_cell("rulv_inv_1", ROOT / "build" / "extracted", ROOT / "build" / "lef")
+    corner = spice.corner("harvester-slow")
+    states = characterize.input_states(cell.inputs)
+    found = []
+    for gmin in (1e-16, 1e-17):
+        deck = characterize.sizing_deck(cell, corner, [], states, 1e-15, gmin)
+        values = spice.parse_values(spice.run(deck, tmp_path / f"{gmin:g}", "leakage"), ["leak_0", "leak_1"])
+        found.append(values)
+    for name in ("leak_0", "leak_1"):
+        change = abs(found[1][name] - found[0][name]) / found[0][name]
+        print(f"{name}: {found[0][name]:.5g} A and {found[1][name]:.5g} A, {100 * change:.3f}%")
+        assert change < 0.01
+
+
+@pytest.mark.sim
+def test_table_step_agrees_with_a_finer_run(tmp_path):
+    print("one slow-input point of rulv_buf_2 at harvester-typ, at the table's step and 100 times finer")
+    cell = characterize.rulv_cell("rulv_buf_2", ROOT / "build" / "extracted", ROOT / "build" / "lef")
+    corner = spice.corner("harvester-typ")
+    arc = characterize.arcs_of(cell.function, cell.inputs)[0]
+    sizing = characterize.Sizing(6.26e-16, 8.2e-8, 1.7e-13, {(("A", 0),): 1e-12, (("A", 1),): 1e-12},
+                                 {arc.label: {"rise": (8e-8, 3e-8, 6e6, 2.2e6), "fall": (8e-8, 2e-8, 6e6, 1.4e6)}})
+    slews, loads = [3.979e-6], [4.05e-15]
+    found = {}
+    for name, samples in (("table", characterize.SAMPLES_PER_SLOT), ("fine", 100 * characterize.SAMPLES_PER_SLOT)):
+        characterize.SAMPLES_PER_SLOT, saved = samples, characterize.SAMPLES_PER_SLOT
+        try:
+            deck = characterize.table_deck(cell, corner, [arc], slews, loads, sizing)
+            spice.run(deck, tmp_path / name, "tables")
+            found[name], _ = characterize.measure_arc(tmp_path / name, arc, slews, loads, sizing, corner.vdd)
+        finally:
+            characterize.SAMPLES_PER_SLOT = saved
+    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy"):
+        coarse, fine = found["table"][table][0, 0], found["fine"][table][0, 0]
+        print(f"{table}: {coarse:.5g} at the table's step, {fine:.5g} at a hundredth of it")
+        assert coarse == pytest.approx(fine, rel=0.01)

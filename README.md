@@ -1,6 +1,12 @@
 # rugged-swing
 
-rugged-swing is a SKY130 standard-cell library for sensor front ends that run from an energy harvester's rail of 0.4 V to 0.5 V. Its cells are placed in sky130_fd_sc_hd rows beside the kit's own cells and are characterised at the supply where they are used. Release 0.1 holds rulv_inv_1 and rulv_buf_2 so far. rulv_stinv_1, a Schmitt-trigger inverter, and rulv_clkbuf_8 are planned for the same release.
+rugged-swing is a SKY130 standard-cell library for sensor front ends that run from an energy harvester's rail of 0.4 V to 0.5 V. Its cells are placed in sky130_fd_sc_hd rows beside the kit's own cells and are characterised at the supply where they are used. Release 0.1 holds rulv_inv_1 and rulv_buf_2 so far, with Liberty at three harvester corners. rulv_stinv_1, a Schmitt-trigger inverter, and rulv_clkbuf_8 are planned for the same release.
+
+| corner | process | VDD | temperature | Liberty |
+| --- | --- | --- | --- | --- |
+| harvester-typ | tt | 0.50 V | 25 C | `lib/rulv__tt_025C_0v50.lib` |
+| harvester-slow | ss | 0.40 V | 25 C | `lib/rulv__ss_025C_0v40.lib` |
+| harvester-fast | ff | 0.55 V | 100 C | `lib/rulv__ff_100C_0v55.lib` |
 
 ## Building and testing
 
@@ -11,7 +17,7 @@ make all
 make test
 ```
 
-`make all` builds the venv, draws the cells, writes the LEF and Verilog views, extracts the layouts and runs the unit-current bench, and then runs sign-off. The Liberty files and the block join it with the characteriser and the block flow. `make test` builds the same views, runs the unit tests with pytest and then the same sign-off. `.ci/run` installs what these need and calls `make test`.
+`make all` builds the venv, draws the cells, writes the LEF views, extracts the layouts, surveys the kit's drivers, characterises the cells into Liberty, writes the Verilog models from the typical Liberty and runs the unit-current bench, and then runs sign-off. The block will join it with its flow. `make test` builds the same views, runs the unit tests with pytest and then the same sign-off. `.ci/run` installs what these need and calls `make test`.
 
 You can also run single steps:
 
@@ -20,15 +26,19 @@ You can also run single steps:
 | venv | creates `.venv` and installs the pinned Python packages |
 | cells | draws every cell into build/gds |
 | lef | writes LEF abstracts from the GDS into build/lef |
-| verilog | writes the Verilog models into build/verilog |
-| views | both of the above |
 | extract | extracts netlists from the GDS into build/extracted (`signoff extract`) |
+| kit-extract | extracts the kit's layouts of the cells in `signoff/hd_harvester.cells.toml` into build/extracted |
+| survey | runs the kit driver survey into build/survey (see doc/characterisation.rst) |
+| char | characterises the extracted cells at the three corners into build/char |
+| lib | writes the Liberty files from build/char into build/lib |
+| verilog | writes the Verilog models, with delays from the typical Liberty, into build/verilog |
+| views | LEF, Liberty and Verilog |
 | pytest | the unit tests alone |
 | signoff | `signoff run signoff/rulv.toml` alone |
 | units | runs the unit-current bench with ngspice into build/units |
-| update-views | copies the built LEF into lef/, and the built Verilog into verilog/, so that you can commit them |
+| update-views | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, so that you can commit them |
 
-CI never calls `update-views`, so sign-off compares the committed views with the ones that CI has just built. Run it yourself when a change to a cell is meant to change its LEF.
+CI never calls `update-views`, so sign-off compares the committed views with the ones that CI has just built. Run it yourself when a change to a cell or to the characteriser is meant to change a view.
 
 ## Sign-off
 
@@ -37,6 +47,8 @@ Sign-off is the machine's `signoff` command, configured in `signoff/rulv.toml`:
 ```
 signoff run signoff/rulv.toml
 ```
+
+`signoff/hd_harvester.toml` names the kit cells whose layouts are extracted for the driver survey. Their Liberty at the harvester corners, and the sign-off run on that configuration, come with the kit-cell step of release 0.1.
 
 The library is signed off only when the last line printed is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every failing check stands on the pending list in `signoff/pending`, which CI prints. That list also holds every cell, specification row and fault of the release plan that is not built yet, so no release is cut while it holds a row. Any other ending is a failure.
 
@@ -68,7 +80,7 @@ The packages are pinned in `pyproject.toml` and installed into `.venv` by `make 
 | gdstk | 1.0.2 | drawing every cell and reading GDS for the LEF writer |
 | scipy | 1.17.1 | solving the Schmitt-trigger model |
 | numpy | 2.4.6 | array arithmetic in the model and the characteriser |
-| liberty-parser | 0.0.29 | will write the Liberty files through its data model |
+| liberty-parser | 0.0.29 | writes the Liberty files through its data model and reads the cell functions |
 | pytest | 9.2.0 | the unit tests |
 
 ## Why gdstk and not c4m-flexcell
@@ -110,11 +122,12 @@ Add `--gds FILE` if you want to look at the flexcell inverter in KLayout.
 | folder | contents |
 | --- | --- |
 | cells/ | one folder per cell with its hand-written schematic (`CELL.spice`) |
-| rugged_swing/ | the Python package: template, layout generators, LEF and Verilog writers, ngspice helpers and the unit-current bench |
+| rugged_swing/ | the Python package: template, layout generators, LEF, Liberty and Verilog writers, the characteriser, ngspice helpers and the unit-current bench |
 | lef/ | committed LEF views, copied from build/lef by `make update-views` |
+| lib/ | committed Liberty files, copied from build/lib by `make update-views` |
 | verilog/ | committed Verilog models, copied from build/verilog by `make update-views` |
-| benches/ | benches that are run by hand or by the tests, such as the edge-balance bench |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
+| benches/ | benches that are run by hand or by the tests, such as the edge-balance bench and the kit driver survey |
+| signoff/ | the signoff configurations, the locked limits, the kit cell list and the pending list |
 | tests/ | unit tests, with their own cases, fixtures taken from elsewhere and fault patches |
 | doc/ | the user documentation and cell datasheets |
 | scripts/ | stand-alone scripts such as the flexcell trial |
