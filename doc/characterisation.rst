@@ -40,10 +40,11 @@ its rail before the next edge, when a transition is not positive, or when a
 measured input ramp differs from the intended one by more than 2 %. It also
 stops when an extracted netlist is missing or has no ``.subckt`` line.
 
-The step control uses ``chgtol=1e-18`` and ``trtol=1``, because the default
-chgtol of 1e-14 C exceeds the whole charge swing of these nodes. With these
-values every transition lies within 1.5 % of a run whose largest step is a
-thirtieth of the fastest transition.
+Every deck of the project takes its step control from the shared corner
+header (``rugged_swing.spice.corner_header``), which sets ``chgtol=1e-18`` and
+``trtol=1``, because the default chgtol of 1e-14 C exceeds the whole charge
+swing of these nodes. With these values every survey transition lies within
+1.5 % of a run whose largest step is a thirtieth of the fastest transition.
 
 Running the survey
 ~~~~~~~~~~~~~~~~~~
@@ -210,5 +211,144 @@ The survey takes about 120 CPU-seconds, 18 s of wall time on eight cores.
 The three corners take about the same share. Roughly 45 CPU-seconds go to
 loading the models and expanding the kit's transistor subcircuits, 3660
 instances in all, before the first time step. The ``cpu_s`` figure of each
-cell in the JSON file is the wall time of its ngspice process, which runs on
-one thread.
+cell in the JSON file is the CPU time of its ngspice process.
+
+Cell characterisation
+---------------------
+
+The characteriser, ``rugged_swing.characterize``, writes the timing, power and
+pin figures of each cell at each harvester corner. It simulates the netlist
+that ``signoff extract`` writes to ``build/extracted/CELL.spice``, never the
+schematic, so that signoff's arcs check simulates the very netlist that the
+tables came from. Every deck includes the corner's model files from
+``libs.tech/combined`` directly and sets ``gmin=1e-16`` and ``abstol=1e-18``
+beside the step control described above.
+
+Each cell and corner is one job in its own run folder,
+``build/char/run/CORNER/CELL``. A job runs two single-threaded ngspice
+processes, and up to one job per core runs at a time.
+
+#. The sizing run reads the supply current in every input state and finds
+   the cell's time scale. For each arc it switches the input with the
+   corner's short ramp, then again with a ramp of a tenth of the shorter
+   delay, once at a load of one unit gate and once at 30 unit gates. A unit
+   gate is the gate capacitance of one nfet_01v8_lvt and one pfet_01v8 unit,
+   read from the unit bench at the same corner.
+#. The table run simulates every point of both axes and the geometric
+   midpoint between each pair of neighbours, 13 x 13 points for each arc,
+   all in one ``.control`` block. Each point writes its waveforms, which
+   the characteriser measures in Python and then deletes.
+
+Axes
+~~~~
+
+The intrinsic delay of a cell is the largest, over its arcs, of the mean of
+the rise and fall delay at one unit gate with the fast ramp. The axes follow
+from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - first point
+     - last point
+   * - input transition
+     - half the intrinsic delay
+     - the survey's slowest transition at the corner, or 20 intrinsic delays
+       where that is slower
+   * - load
+     - one unit gate
+     - the load at which the slowest edge's transition reaches 20 intrinsic
+       delays, from a straight line through the transitions at 1 and 30 unit
+       gates
+
+Both axes have seven points spaced geometrically. A midpoint joins its axis
+where straight interpolation between its neighbours misses any delay table
+of the cell by more than 5 % (or 2 ps), the tolerance of signoff's arcs
+check. Note that this is done once: the quarter points beside an added
+midpoint are not simulated.
+
+Each input carries ``max_transition`` at the input axis's end, and the output
+``max_capacitance`` at the load axis's end, so that a timing tool stops at a
+slew or load that the tables do not cover instead of extrapolating.
+
+Measurements
+~~~~~~~~~~~~
+
+At each point the input rises and then falls, each time along a straight
+ramp whose 20 % to 80 % time is the axis value. Each edge has a window from
+the start of its ramp to 12 predicted delays plus transitions after its end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - delay
+     - from 50 % of the input to 50 % of the output
+   * - transition
+     - 20 % to 80 % of the output
+   * - internal energy
+     - VDD times the supply's charge over the window, less C VDD\ :sup:`2`
+       of the load on a rising output, less the mean leakage of the states
+       before and after the edge over the window
+   * - pin capacitance
+     - the input's charge over swing at the fastest ramp and lightest load,
+       for each input edge, the largest over the pin's arcs; ``capacitance``
+       is the mean of the two edges
+   * - leakage
+     - the supply current times VDD in each input state;
+       ``cell_leakage_power`` is the mean over the states
+
+A measurement fails, and stops the job, when a crossing lies outside its
+window, when the output has not settled within 2 % of its rail by the end of
+the window, or when a waveform or a printed figure is missing or garbled.
+
+A pin whose arcs all have one sense in every sensitising side state gets one
+arc, with the slowest side state at each table point. A pin of both senses,
+as in an XOR, gets one arc for each side state with its ``when``.
+
+Running it
+~~~~~~~~~~
+
+``make lib`` runs the survey, the characteriser and the Liberty writer, and
+``make verilog`` then writes the models. The characteriser on its own is:
+
+.. code-block:: console
+
+   .venv/bin/python -m rugged_swing.characterize rulv_inv_1 rulv_buf_2
+
+It writes ``build/char/CORNER/CELL.json`` and ends with a table of each
+job's intrinsic delay, axes, table size and ngspice CPU time. Use
+``--corner`` (repeatable) to run part of it, ``--jobs`` to set the number of
+jobs at a time (default: the number of cores), ``--survey`` for another
+survey file and ``--gmin`` to change gmin.
+
+Liberty and Verilog
+-------------------
+
+``python -m rugged_swing.liberty`` writes one library per corner with
+liberty-parser's data model, into ``build/lib``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - library
+   * - harvester-typ (tt, 0.50 V, 25 C)
+     - ``rulv__tt_025C_0v50``
+   * - harvester-slow (ss, 0.40 V, 25 C)
+     - ``rulv__ss_025C_0v40``
+   * - harvester-fast (ff, 0.55 V, 100 C)
+     - ``rulv__ff_100C_0v55``
+
+Times are in ns, capacitances in fF and leakage in pW. Internal power tables
+hold energy in fF V\ :sup:`2`, that is fJ. Every table carries its own
+indices, because two cells have different axes.
+
+``python -m rugged_swing.verilog --lib build/lib/rulv__tt_025C_0v50.lib``
+writes each model with a ``specify`` path whose rise and fall delays are the
+middle entry of the typical tables, rounded to three significant digits.
+
+``make update-views`` copies the Liberty files into ``lib/`` and the models
+into ``verilog/`` for a commit. Sign-off compares both with a fresh build.

@@ -102,7 +102,7 @@ def test_corner_header_lists_models_in_order():
     includes = [line.split("/combined/", 1)[1] for line in lines if line.startswith(".include")]
     assert includes[0] == "continuous/parameters_fet_ss.spice"
     assert includes[-4:-2] == ["corners/ss.spice", "corners/ss/specialized_cells.spice"]
-    assert lines[-2:] == [".temp 25", ".option gmin=1e-16 abstol=1e-18"]
+    assert lines[-3:] == [".temp 25", ".option gmin=1e-16 abstol=1e-18", ".option chgtol=1e-18 trtol=1"]
 
 
 def test_corner_header_rejects_unknown_process():
