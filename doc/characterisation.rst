@@ -324,6 +324,106 @@ job's intrinsic delay, axes, table size and ngspice CPU time. Use
 jobs at a time (default: the number of cores), ``--survey`` for another
 survey file and ``--gmin`` to change gmin.
 
+Results
+~~~~~~~
+
+The table below was printed by the characteriser in a CI run of ``.ci/run``
+on a clean clone held to two cores (``taskset -c 0,1``). The table size
+counts the axis points after midpoints were added at bends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - intrinsic delay
+     - input axis
+     - load axis (fF)
+     - table
+     - CPU-s
+   * - rulv_inv_1
+     - harvester-typ
+     - 20.0 ns
+     - 10.0 ns to 9.94 us
+     - 0.626 to 20.0
+     - 11 x 7
+     - 6.1
+   * - rulv_inv_1
+     - harvester-slow
+     - 564 ns
+     - 282 ns to 844 us
+     - 0.565 to 17.9
+     - 12 x 12
+     - 9.1
+   * - rulv_inv_1
+     - harvester-fast
+     - 0.567 ns
+     - 0.284 ns to 52.9 ns
+     - 0.770 to 31.9
+     - 8 x 7
+     - 6.3
+   * - rulv_buf_2
+     - harvester-typ
+     - 81.8 ns
+     - 40.9 ns to 9.94 us
+     - 0.626 to 169
+     - 8 x 7
+     - 13.6
+   * - rulv_buf_2
+     - harvester-slow
+     - 2.17 us
+     - 1.09 us to 844 us
+     - 0.565 to 144
+     - 11 x 8
+     - 19.5
+   * - rulv_buf_2
+     - harvester-fast
+     - 2.07 ns
+     - 1.04 ns to 52.9 ns
+     - 0.770 to 241
+     - 7 x 7
+     - 14.4
+
+The six jobs took 68.9 CPU-s of ngspice, and the stage took 40 s on two
+cores. The plan's budget for the four cells of release 0.1 at three corners
+is 10 CPU-minutes. The survey, which every Liberty file needs, took a
+further 121.3 CPU-s (64 s) in the same run, whose whole ``.ci/run`` took
+271 s.
+
+In every case the input axis ends at the survey's transition, which lies 25
+to 1500 times past the cell's own intrinsic delay. At the slowest inputs of
+the typical and slow corners the delay goes negative, down to -133 us for
+rulv_inv_1 at harvester-slow with an 844 us input transition, because the
+output crosses 50 % of VDD before the input does. The tables keep these
+values as ngspice gives them.
+
+Checks
+~~~~~~
+
+``signoff run signoff/rulv.toml`` passes logic, liberty, arcs and rebuilt on
+both cells at all three corners. In a run of ``signoff run signoff/rulv.toml
+--only arcs -v`` on the committed Liberty, the largest difference that arcs
+reported between a table and its own ngspice run was
+4.0 %, a falling output transition of rulv_buf_2 at harvester-typ with a
+3.98 us input transition and 4.05 fF (191.4 ns in the table, 199.4 ns in
+signoff's run). The same point simulated at a hundredth of the
+characteriser's step gives 190.9 ns, so the table is converged there and the
+margin to the 5 % limit is signoff's own step control. Note that the
+``[spice] options`` of ``signoff/rulv.toml`` cannot tighten that: signoff
+writes its own step options after them.
+
+``tests/test_characterize.py`` holds the characteriser's own tests. They
+cover crossings just inside and just past a window, rise and fall on one
+output, settling within 2 %, raw files that are missing or garbled, arcs and
+side states of one- to three-input functions, the intrinsic delay and
+load-axis end with unequal arcs in both orders, the input axis with a survey
+value just above and just below the cell's own range, a missing or garbled
+survey file and sizing output, and the bend rule just past and just inside
+5 %. Two tests run ngspice: the leakage of rulv_inv_1 at harvester-slow moves
+by less than 1 % when gmin falls from 1e-16 S to 1e-17 S, and one
+slow-input point of rulv_buf_2 agrees within 1 % with a run at a hundredth of
+the table's step.
+
 Liberty and Verilog
 -------------------
 

@@ -61,9 +61,10 @@ The library is signed off only when the last line printed is `SIGNOFF PASS`. A l
 | Magic | DRC and extraction |
 | Netgen | LVS |
 | KLayout | DRC with the kit's deck, and viewing GDS |
-| Yosys | synthesis of the block |
+| Yosys | reading the Liberty files back in the tests, and synthesis of the block |
+| Icarus Verilog | compiling the Verilog models in the tests |
 | OpenROAD, with OpenROAD-flow-scripts in `$FLOW_HOME` | placement and routing of the block |
-| OpenSTA | timing of the block at the harvester corners |
+| OpenSTA | reading the Liberty files back in the tests, and timing of the block at the harvester corners |
 | Python 3.11 | the `rugged_swing` package and its scripts |
 | GNU Make | the build |
 | SKY130 kit | models, rule decks and sky130_fd_sc_hd, in `$PDK_ROOT/sky130A` |
