@@ -385,8 +385,8 @@ counts the axis points after midpoints were added at bends.
      - 14.4
 
 The six jobs took 68.9 CPU-s of ngspice, and the stage took 40 s on two
-cores. The plan's budget for the four cells of release 0.1 at three corners
-is 10 CPU-minutes. The survey, which every Liberty file needs, took a
+cores. The budget of the rugged-swing architecture (section Budgets) gives
+the four cells of release 0.1 at three corners 10 CPU-minutes. The survey, which every Liberty file needs, took a
 further 121.3 CPU-s (64 s) in the same run, whose whole ``.ci/run`` took
 271 s.
 
