@@ -43,8 +43,9 @@ stops when an extracted netlist is missing or has no ``.subckt`` line.
 Every deck of the project takes its step control from the shared corner
 header (``rugged_swing.spice.corner_header``), which sets ``chgtol=1e-18`` and
 ``trtol=1``, because the default chgtol of 1e-14 C exceeds the whole charge
-swing of these nodes. With these values every survey transition lies within
-1.5 % of a run whose largest step is a thirtieth of the fastest transition.
+swing of these nodes. In a comparison run that is not part of the
+repository, every survey transition lay within 1.5 % of a run whose largest
+step was a thirtieth of the fastest transition.
 
 Running the survey
 ~~~~~~~~~~~~~~~~~~
@@ -225,8 +226,8 @@ tables came from. Every deck includes the corner's model files from
 beside the step control described above.
 
 Each cell and corner is one job in its own run folder,
-``build/char/run/CORNER/CELL``. A job runs two single-threaded ngspice
-processes, and up to one job per core runs at a time.
+``build/char/run/CORNER/CELL``. A job runs one single-threaded ngspice
+process at a time, and up to one job per core runs at a time.
 
 #. The sizing run reads the supply current in every input state and finds
    the cell's time scale. For each arc it switches the input with the
@@ -234,10 +235,14 @@ processes, and up to one job per core runs at a time.
    delay, once at a load of one unit gate and once at 30 unit gates. A unit
    gate is the gate capacitance of one nfet_01v8_lvt and one pfet_01v8 unit,
    read from the unit bench at the same corner.
-#. The table run simulates every point of both axes and the geometric
-   midpoint between each pair of neighbours, 13 x 13 points for each arc,
-   all in one ``.control`` block. Each point writes its waveforms, which
-   the characteriser measures in Python and then deletes.
+#. The first table run simulates every point of both axes and the
+   geometric midpoint between each pair of neighbours, 13 x 13 points for
+   each arc, all in one ``.control`` block. Each point writes its waveforms,
+   which the characteriser measures in Python and then deletes.
+#. Where a delay bends (see below), further table runs simulate only the
+   points that the added midpoints need, until no interval bends. The
+   number of these runs is limited to six in all, and a cell that still
+   bends after the sixth stops with an error.
 
 Axes
 ~~~~
@@ -265,8 +270,12 @@ from it.
 Both axes have seven points spaced geometrically. A midpoint joins its axis
 where straight interpolation between its neighbours misses any delay table
 of the cell by more than 5 % (or 2 ps), the tolerance of signoff's arcs
-check. Note that this is done once: the quarter points beside an added
-midpoint are not simulated.
+check. The 5 % is taken of the largest delay magnitude among the midpoint
+and its two neighbours, because at slow inputs the delay passes through zero
+(see Results), where a share of the midpoint's own delay would call for
+points without end. The next run then checks the midpoints of the two new
+intervals, and so on, so that every interval of the written axes has had its
+midpoint simulated and found within the tolerance.
 
 Each input carries ``max_transition`` at the input axis's end, and the output
 ``max_capacitance`` at the load axis's end, so that a timing tool stops at a
@@ -419,10 +428,14 @@ side states of one- to three-input functions, the intrinsic delay and
 load-axis end with unequal arcs in both orders, the input axis with a survey
 value just above and just below the cell's own range, a missing or garbled
 survey file and sizing output, and the bend rule just past and just inside
-5 %. Two tests run ngspice: the leakage of rulv_inv_1 at harvester-slow moves
-by less than 1 % when gmin falls from 1e-16 S to 1e-17 S, and one
-slow-input point of rulv_buf_2 agrees within 1 % with a run at a hundredth of
-the table's step.
+5 %, also for a delay through zero. With planted delays in place of ngspice,
+a straight delay keeps seven points in one run, a delay with a knee gains
+points over three or more runs until every interval is within 5 %, and a
+delay with a step fails after six runs. Three tests run ngspice: the leakage
+of rulv_inv_1 at harvester-slow moves by less than 1 % when gmin falls from
+1e-16 S to 1e-17 S, and the two slow-input points of rulv_buf_2 named above
+agree within 1 % with runs at a hundredth of the table's step
+(``test_table_step_agrees_with_a_finer_run``).
 
 Liberty and Verilog
 -------------------

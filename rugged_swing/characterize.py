@@ -28,6 +28,7 @@ END_FACTOR = 20  # the load axis ends where the output transition is this many i
 HEAVY_UNITS = 30  # sizing load, in unit gates
 BEND_PCT = 5.0  # the arcs check's tolerance
 BEND_S = 2e-12
+PASSES = 6  # table runs, each checking the midpoints of the axes that the last one left
 
 # a point's slot after its ramp, in predicted delays plus transitions
 SETTLE_FACTOR = 12
@@ -367,7 +368,11 @@ def fine(axis):
 
 
 def bends(fine_axis, tables, axis):
-    """Midpoints (odd indices of the fine axis) where straight interpolation misses a table by more than arcs allows."""
+    """Midpoints (odd indices of the fine axis) where straight interpolation misses a table by more than arcs allows.
+
+    The 5% is taken of the largest delay on the interval, because a delay that passes through zero at slow
+    inputs would otherwise call for points without end.
+    """
     added = []
     for index in range(1, len(fine_axis), 2):
         low, middle, high = fine_axis[index - 1], fine_axis[index], fine_axis[index + 1]
@@ -378,7 +383,8 @@ def bends(fine_axis, tables, axis):
             below, actual, above = lines[index - 1], lines[index], lines[index + 1]
             guess = below + share * (above - below)
             miss = np.abs(guess - actual)
-            limit = np.maximum(BEND_PCT / 100 * np.abs(actual), BEND_S)
+            scale = np.maximum(np.maximum(np.abs(below), np.abs(actual)), np.abs(above))
+            limit = np.maximum(BEND_PCT / 100 * scale, BEND_S)
             if (miss > limit).any():
                 added.append(index)
                 break
@@ -512,25 +518,26 @@ def exact(value):
     return float(f"{value:.6e}")
 
 
-def point_name(arc, row, column):
-    return f"p_{arc.label}_{row}_{column}"
+def point_name(arc, index):
+    return f"p_{arc.label}_{index}"
 
 
-def table_deck(cell, corner, arcs, slews, loads, sizing, gmin=1e-16):
+def table_deck(cell, corner, arcs, points, sizing, gmin=1e-16):
+    """One run of the given (input transition, load) points for every arc, each writing its waveforms."""
     vdd = corner.vdd
     lines = circuit(cell, corner, f"Tables of {cell.name} at {corner.name}", gmin)
     lines += [".control", "set num_threads=1", "set filetype=binary"]
     for arc in arcs:
         lines.append(f"* arc {arc.label}")
         lines += [f"alter @vin_{pin}[pulse] = {held(level, vdd)}" for pin, level in arc.side]
-        for (row, slew), (column, load) in itertools.product(enumerate(slews), enumerate(loads)):
+        for index, (slew, load) in enumerate(points):
             ramp, settle, start, stop, step = windows(sizing, arc, slew, load)
             lines += [
                 f"alter cload = {load:.6e}",
                 f"alter @vin_{arc.pin}[pulse] = [ 0 {vdd:g} {start:.6e} {ramp:.6e} {ramp:.6e} {settle:.6e}"
                 f" {4 * stop:.6e} ]",
                 f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
-                f"write {point_name(arc, row, column)}.raw v(in_{arc.pin}) v(out) i(vdd) i(vin_{arc.pin})",
+                f"write {point_name(arc, index)}.raw v(in_{arc.pin}) v(out) i(vdd) i(vin_{arc.pin})",
                 "destroy all",
             ]
         lines.append(f"alter @vin_{arc.pin}[pulse] = {held(0, vdd)}")
@@ -547,37 +554,50 @@ def leakage_of(sizing, arc, pin_level):
     raise CharError(f"no leakage figure for state {when_of(state)}")
 
 
-def measure_arc(folder, arc, slews, loads, sizing, vdd):
-    """Tables of one arc, rows by input transition and columns by load, from the written waveforms."""
-    shape = (len(slews), len(loads))
-    tables = {name: np.zeros(shape) for name in
-              ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")}
-    input_charge = {}
-    for (row, slew), (column, load) in itertools.product(enumerate(slews), enumerate(loads)):
-        ramp, settle, start, stop, step = windows(sizing, arc, slew, load)
-        waves = read_raw(pathlib.Path(folder) / f"{point_name(arc, row, column)}.raw")
-        middle = start + ramp + settle
-        for input_edge, (begin, end) in (("rise", (start, middle)), ("fall", (middle, stop))):
-            output_edge = arc.output_edge(input_edge)
-            try:
-                found = measure_edge(waves, arc.pin, input_edge, output_edge, vdd, begin, end)
-            except MeasureError as error:
-                raise MeasureError(
-                    f"arc {arc.label}, input transition {slew:.4g} s, load {load:.4g} F, input {input_edge}: {error}"
-                ) from error
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
 
-            # take the load's C V^2 and the leakage over the window out of the supply's energy
-            before, after = leakage_of(sizing, arc, int(input_edge == "fall")), leakage_of(
-                sizing, arc, int(input_edge == "rise"))
-            energy = vdd * found["supply_charge"] - (before + after) / 2 * vdd * (end - begin)
-            if output_edge == "rise":
-                energy -= load * vdd ** 2
-            tables[f"cell_{output_edge}"][row, column] = found["delay"]
-            tables[f"{output_edge}_transition"][row, column] = found["transition"]
-            tables[f"{output_edge}_energy"][row, column] = energy
-            if row == 0 and column == 0:
-                input_charge[input_edge] = found["input_charge"]
-    return tables, input_charge
+
+def measure_point(folder, arc, index, slew, load, sizing, vdd):
+    """Figures of one point of one arc, and the input's charge on each edge, from its waveforms."""
+    ramp, settle, start, stop, step = windows(sizing, arc, slew, load)
+    waves = read_raw(pathlib.Path(folder) / f"{point_name(arc, index)}.raw")
+    middle = start + ramp + settle
+    figures, input_charge = {}, {}
+    for input_edge, (begin, end) in (("rise", (start, middle)), ("fall", (middle, stop))):
+        output_edge = arc.output_edge(input_edge)
+        try:
+            found = measure_edge(waves, arc.pin, input_edge, output_edge, vdd, begin, end)
+        except MeasureError as error:
+            raise MeasureError(
+                f"arc {arc.label}, input transition {slew:.4g} s, load {load:.4g} F, input {input_edge}: {error}"
+            ) from error
+
+        # take the load's C V^2 and the leakage over the window out of the supply's energy
+        before = leakage_of(sizing, arc, int(input_edge == "fall"))
+        after = leakage_of(sizing, arc, int(input_edge == "rise"))
+        energy = vdd * found["supply_charge"] - (before + after) / 2 * vdd * (end - begin)
+        if output_edge == "rise":
+            energy -= load * vdd ** 2
+        figures[f"cell_{output_edge}"] = found["delay"]
+        figures[f"{output_edge}_transition"] = found["transition"]
+        figures[f"{output_edge}_energy"] = energy
+        input_charge[input_edge] = found["input_charge"]
+    return figures, input_charge
+
+
+def assemble(points, slews, loads):
+    """Tables over the given axes, rows by input transition and columns by load, from measured points."""
+    tables = {name: np.zeros((len(slews), len(loads))) for name in TABLES}
+    for (row, slew), (column, load) in itertools.product(enumerate(slews), enumerate(loads)):
+        figures, _ = points[slew, load]
+        for name in TABLES:
+            tables[name][row, column] = figures[name]
+    return tables
+
+
+def kept(fine_axis, bent):
+    """The axis's own points, which sit at even places of the fine axis, with the bent midpoints."""
+    return [fine_axis[index] for index in sorted(set(range(0, len(fine_axis), 2)) | set(bent))]
 
 
 def pick_slowest(arcs, results):
@@ -614,7 +634,7 @@ def grouped(arcs):
 
 
 def characterize(cell, corner, slowest_driver, unit_load, folder, gmin=1e-16, log=print):
-    """Sizing run, table run and the cell's figures at one corner."""
+    """Sizing run, table runs and the cell's figures at one corner."""
     folder = pathlib.Path(folder)
     check_ports(cell)
     arcs = arcs_of(cell.function, cell.inputs)
@@ -634,43 +654,50 @@ def characterize(cell, corner, slowest_driver, unit_load, folder, gmin=1e-16, lo
         f" to {slews[-1]:.4g} s, load axis {loads[0]:.4g} F to {loads[-1]:.4g} F"
     )
 
-    # simulate every point of the axes and their midpoints
-    fine_slews, fine_loads = fine(slews), fine(loads)
-    points = len(fine_slews) * len(fine_loads) * len(arcs)
-    log(f"{cell.name} at {corner.name}: {points} table points in one ngspice run")
-    deck = table_deck(cell, corner, arcs, fine_slews, fine_loads, sizing, gmin)
-    _, table_seconds = spice.run_timed(deck, folder, "tables")
-    seconds += table_seconds
-    measured, charges = {}, {}
-    for arc in arcs:
-        measured[arc.label], charges[arc.label] = measure_arc(folder, arc, fine_slews, fine_loads, sizing, vdd)
+    # simulate the axes and their midpoints, and add each midpoint where a delay bends, until none does
+    measured = {arc.label: {} for arc in arcs}
+    for number in range(1, PASSES + 1):
+        fine_slews, fine_loads = fine(slews), fine(loads)
+        needed = [point for point in itertools.product(fine_slews, fine_loads) if point not in measured[arcs[0].label]]
+        log(f"{cell.name} at {corner.name}: table run {number}, {len(needed) * len(arcs)} points")
+        deck = table_deck(cell, corner, arcs, needed, sizing, gmin)
+        _, table_seconds = spice.run_timed(deck, folder, f"tables_{number}")
+        seconds += table_seconds
+        for arc in arcs:
+            for index, (slew, load) in enumerate(needed):
+                measured[arc.label][slew, load] = measure_point(folder, arc, index, slew, load, sizing, vdd)
 
-    # drop the waveforms once read, since a kit cell leaves hundreds of them
-    for path in folder.glob("p_*.raw"):
-        path.unlink()
+        # drop the waveforms once read, since a kit cell leaves hundreds of them
+        for path in folder.glob("p_*.raw"):
+            path.unlink()
 
-    # keep the axes' own points and each midpoint where a delay bends
-    delay_tables = [measured[arc.label][f"cell_{edge}"] for arc in arcs for edge in EDGES]
-    rows = sorted(set(range(0, len(fine_slews), 2)) | set(bends(fine_slews, delay_tables, 1)))
-    columns = sorted(set(range(0, len(fine_loads), 2)) | set(bends(fine_loads, delay_tables, 2)))
-    added = (len(rows) - len(slews), len(columns) - len(loads))
-    log(f"{cell.name} at {corner.name}: {added[0]} input and {added[1]} load points added at bends")
-
-    def cut(table):
-        return np.asarray(table)[np.ix_(rows, columns)]
+        grids = {arc.label: assemble(measured[arc.label], fine_slews, fine_loads) for arc in arcs}
+        delay_tables = [grids[arc.label][f"cell_{edge}"] for arc in arcs for edge in EDGES]
+        bent_rows, bent_columns = bends(fine_slews, delay_tables, 1), bends(fine_loads, delay_tables, 2)
+        if not bent_rows and not bent_columns:
+            break
+        log(f"{cell.name} at {corner.name}: {len(bent_rows)} input and {len(bent_columns)} load points added at bends")
+        slews, loads = kept(fine_slews, bent_rows), kept(fine_loads, bent_columns)
+    else:
+        raise CharError(
+            f"{cell.name} at {corner.name}: a delay still bends by more than {BEND_PCT:g}% between points"
+            f" after {PASSES} table runs"
+        )
+    tables_of = {arc.label: assemble(measured[arc.label], slews, loads) for arc in arcs}
+    charges = {arc.label: measured[arc.label][slews[0], loads[0]][1] for arc in arcs}
 
     arcs_out = []
     for pin, sense, when, group in grouped(arcs):
-        tables = pick_slowest(group, measured)[pin] if len(group) > 1 else measured[group[0].label]
+        tables = pick_slowest(group, tables_of)[pin] if len(group) > 1 else tables_of[group[0].label]
         arcs_out.append({
             "pin": cell.output,
             "related_pin": pin,
             "when": when,
             "timing_sense": sense,
-            **{name: cut(tables[name]).tolist() for name in
+            **{name: np.asarray(tables[name]).tolist() for name in
                ("cell_rise", "cell_fall", "rise_transition", "fall_transition")},
-            "rise_energy_j": cut(tables["rise_energy"]).tolist(),
-            "fall_energy_j": cut(tables["fall_energy"]).tolist(),
+            "rise_energy_j": np.asarray(tables["rise_energy"]).tolist(),
+            "fall_energy_j": np.asarray(tables["fall_energy"]).tolist(),
         })
 
     # pin capacitance: the largest charge over swing of any arc of the pin, at the fastest and lightest point
@@ -694,8 +721,8 @@ def characterize(cell, corner, slowest_driver, unit_load, folder, gmin=1e-16, lo
         "area_um2": cell.area_um2,
         "pg_pins": dict(library.PG_TYPES),
         "pins": pins,
-        "index_transition_s": [fine_slews[row] for row in rows],
-        "index_load_f": [fine_loads[column] for column in columns],
+        "index_transition_s": list(slews),
+        "index_load_f": list(loads),
         "arcs": arcs_out,
         "leakage": leakage,
         "cell_leakage_power_w": sum(entry["power_w"] for entry in leakage) / len(leakage),

@@ -307,15 +307,26 @@ def test_fine_axis_puts_midpoints_between():
 
 
 def test_bend_past_five_percent_adds_a_point():
-    print("a midpoint 5.5% off the straight line, and one 4.5% off")
+    print("midpoints 5.5% and 4.5% of the interval's largest delay off the straight line")
     axis = [1.0, 2.0, 3.0, 4.0, 5.0]
     straight = np.array([[1.0, 1.0], [2.0, 2.0], [3.0, 3.0], [4.0, 4.0], [5.0, 5.0]])
     bent = straight.copy()
-    bent[1, 1] = 2.0 / 0.945
-    bent[3, 0] = 4.0 / 1.045
+    bent[1, 1] = 2.0 + 0.055 * 3.0
+    bent[3, 0] = 4.0 - 0.045 * 5.0
     assert characterize.bends(axis, [straight], 1) == []
     assert characterize.bends(axis, [bent], 1) == [1]
     assert characterize.bends(axis, [bent.T], 2) == [1]
+    bent[3, 0] = 4.0 - 0.055 * 5.0
+    assert characterize.bends(axis, [bent], 1) == [1, 3]
+
+
+def test_delay_through_zero_is_judged_against_the_interval():
+    print("a delay that crosses zero at a midpoint, 4.5% and 5.5% of the interval's largest delay off the line")
+    axis = [1.0, 2.0, 3.0]
+    table = np.array([[-1.0], [0.045], [1.0]])
+    assert characterize.bends(axis, [table], 1) == []
+    table[1, 0] = -0.055
+    assert characterize.bends(axis, [table], 1) == [1]
 
 
 def test_slowest_side_state_in_both_orders():
@@ -351,6 +362,81 @@ def test_garbled_sizing_output_fails(monkeypatch, tmp_path):
             characterize.characterize(cell, corner, 1e-6, 1e-15, tmp_path, log=lambda text: None)
 
 
+# Table runs with planted figures
+
+
+def knee(width):
+    """A delay that doubles around an input transition of 5 us, over about width decades."""
+    def delay(slew, load):
+        return 1e-7 * (2 + np.tanh((np.log10(slew) + 5.3) / width)) + 1e6 * load
+    return delay
+
+
+def planted_run(monkeypatch, tmp_path, delay):
+    """Run the characteriser on rulv_inv_1 with planted sizing figures and a delay function for every point."""
+    sizing = sizing_values(["A"], [2e-8], [1e-8], [1e-7])
+    text = "\n".join(f"{name} = {value:.6e}" for name, value in sizing.items()) + "\n"
+    monkeypatch.setattr(spice, "run_timed", lambda deck, folder, name: (text if name == "sizing" else "", 0.1))
+    runs = []
+
+    def point(folder, arc, index, slew, load, sizing, vdd):
+        runs.append((slew, load))
+        figures = {name: delay(slew, load) for name in characterize.TABLES}
+        return figures, {"rise": 1e-16, "fall": 1e-16}
+
+    monkeypatch.setattr(characterize, "measure_point", point)
+    cell = characterize.Cell("rulv_inv_1", ROOT / "tests" / "cases" / "characterize" / "rulv_inv_1.spice",
+                             ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), "Y", "!A", 3.7536)
+    lines = []
+
+    def log(text):
+        print(text)
+        lines.append(text)
+
+    result = characterize.characterize(cell, spice.corner("harvester-typ"), 1e-3, 1e-15, tmp_path, log=log)
+    return result, runs, sum("table run" in line for line in lines)
+
+
+def worst_bend(result, delay):
+    """Largest miss of straight interpolation at the midpoint of any interval of the written axes, in percent
+    of the interval's largest delay."""
+    worst = 0.0
+    slews, loads = result["index_transition_s"], result["index_load_f"]
+    for low, high in zip(slews, slews[1:]):
+        middle = np.sqrt(low * high)
+        share = (middle - low) / (high - low)
+        for load in loads:
+            values = [delay(low, load), delay(middle, load), delay(high, load)]
+            guess = values[0] + share * (values[2] - values[0])
+            worst = max(worst, abs(guess - values[1]) / max(abs(value) for value in values) * 100)
+    return worst
+
+
+def test_straight_delay_keeps_seven_points(monkeypatch, tmp_path):
+    print("a delay linear in input transition and load")
+    result, runs, passes = planted_run(monkeypatch, tmp_path, lambda slew, load: 1e-7 + 0.5 * slew + 1e6 * load)
+    assert len(result["index_transition_s"]) == len(result["index_load_f"]) == characterize.POINTS
+    assert len(runs) == 13 * 13 and passes == 1
+
+
+def test_bent_delay_gains_points_until_within_five_percent(monkeypatch, tmp_path):
+    print("a delay with a knee that needs midpoints of midpoints: points are added until every interval is within 5%")
+    delay = knee(0.2)
+    result, runs, passes = planted_run(monkeypatch, tmp_path, delay)
+    print(f"{len(result['index_transition_s'])} input points after {len(runs)} simulated points in {passes} runs,"
+          f" worst midpoint miss {worst_bend(result, delay):.2f}%")
+    assert passes >= 3
+    assert len(result["index_transition_s"]) > characterize.POINTS
+    assert worst_bend(result, delay) <= characterize.BEND_PCT
+    assert len(runs) == len(set(runs))
+
+
+def test_delay_that_keeps_bending_fails(monkeypatch, tmp_path):
+    print("a delay that steps by a factor of 2, which no number of points resolves")
+    with pytest.raises(CharError, match="still bends"):
+        planted_run(monkeypatch, tmp_path, lambda slew, load: 1e-7 * (1 + (slew > 3.3e-6)) + 1e6 * load)
+
+
 # Simulation
 
 
@@ -372,24 +458,34 @@ def test_leakage_moves_less_than_one_percent_with_gmin(tmp_path):
 
 
 @pytest.mark.sim
-def test_table_step_agrees_with_a_finer_run(tmp_path):
-    print("one slow-input point of rulv_buf_2 at harvester-typ, at the table's step and 100 times finer")
+@pytest.mark.parametrize("corner_name, slew, load", [
+    ("harvester-typ", 3.979e-6, 4.05e-15),
+    ("harvester-slow", 1.599e-4, 5.688e-15),
+])
+def test_table_step_agrees_with_a_finer_run(tmp_path, corner_name, slew, load):
+    print(f"a slow-input point of rulv_buf_2 at {corner_name}, at the table's step and 100 times finer")
     cell = characterize.rulv_cell("rulv_buf_2", ROOT / "build" / "extracted", ROOT / "build" / "lef")
-    corner = spice.corner("harvester-typ")
-    arc = characterize.arcs_of(cell.function, cell.inputs)[0]
-    sizing = characterize.Sizing(6.26e-16, 8.2e-8, 1.7e-13, {(("A", 0),): 1e-12, (("A", 1),): 1e-12},
-                                 {arc.label: {"rise": (8e-8, 3e-8, 6e6, 2.2e6), "fall": (8e-8, 2e-8, 6e6, 1.4e6)}})
-    slews, loads = [3.979e-6], [4.05e-15]
+    corner = spice.corner(corner_name)
+    arcs = characterize.arcs_of(cell.function, cell.inputs)
+    states = characterize.input_states(cell.inputs)
+
+    # size as the characteriser does, so that the windows are the table's own
+    unit_load = 6e-16
+    deck = characterize.sizing_deck(cell, corner, arcs, states, unit_load)
+    names = ["leak_0", "leak_1"] + characterize.sizing_names(arcs[0])
+    values = spice.parse_values(spice.run(deck, tmp_path / "sizing", "sizing"), names)
+    sizing = characterize.size(cell, arcs, values, states, unit_load)
+
     found = {}
     for name, samples in (("table", characterize.SAMPLES_PER_SLOT), ("fine", 100 * characterize.SAMPLES_PER_SLOT)):
         characterize.SAMPLES_PER_SLOT, saved = samples, characterize.SAMPLES_PER_SLOT
         try:
-            deck = characterize.table_deck(cell, corner, [arc], slews, loads, sizing)
+            deck = characterize.table_deck(cell, corner, arcs, [(slew, load)], sizing)
             spice.run(deck, tmp_path / name, "tables")
-            found[name], _ = characterize.measure_arc(tmp_path / name, arc, slews, loads, sizing, corner.vdd)
+            found[name], _ = characterize.measure_point(tmp_path / name, arcs[0], 0, slew, load, sizing, corner.vdd)
         finally:
             characterize.SAMPLES_PER_SLOT = saved
-    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy"):
-        coarse, fine = found["table"][table][0, 0], found["fine"][table][0, 0]
+    for table in characterize.TABLES:
+        coarse, fine = found["table"][table], found["fine"][table]
         print(f"{table}: {coarse:.5g} at the table's step, {fine:.5g} at a hundredth of it")
         assert coarse == pytest.approx(fine, rel=0.01)
