@@ -86,8 +86,11 @@ value is missing or is not a finite, positive number.
 Results
 ~~~~~~~
 
-Each arc is written as the switching pin, the side state in parentheses and
-the output edge. A flop's arc is its CLK pin, with D and the inactive reset
+The figures below were printed by ``benches/kit_drivers.py`` (``make
+survey``) in a run on eight cores. The slowest figure of each corner, which
+sets the end of the Liberty input axis, was the same in the CI runs that
+built the committed Liberty files. Each arc is written as the switching pin,
+the side state in parentheses and the output edge. A flop's arc is its CLK pin, with D and the inactive reset
 or set as the side state.
 
 .. list-table::
@@ -208,10 +211,12 @@ A test checks the method against a five-stage chain of inv_1 at
 harvester-slow, each stage loaded by four inputs. The chain's fourth stage
 rises in 202.7 us, against 208.0 us from the survey.
 
-The survey takes about 120 CPU-seconds, 18 s of wall time on eight cores.
-The three corners take about the same share. Roughly 45 CPU-seconds go to
-loading the models and expanding the kit's transistor subcircuits, 3660
-instances in all, before the first time step. The ``cpu_s`` figure of each
+In three runs of the bench on eight cores the survey took about 120
+CPU-seconds, 18 s of wall time, and 97.2 CPU-s in the two-core CI run named
+under Cell characterisation. The three corners take about the same share.
+A side run of the same decks with no time steps, which is not part of the
+repository, put roughly 45 CPU-seconds on loading the models and expanding
+the kit's transistor subcircuits, 3660 instances in all. The ``cpu_s`` figure of each
 cell in the JSON file is the CPU time of its ngspice process.
 
 Cell characterisation
@@ -338,7 +343,7 @@ Results
 
 The table below was printed by the characteriser in a CI run of ``.ci/run``
 on a clean clone held to two cores (``taskset -c 0,1``). The table size
-counts the axis points after midpoints were added at bends.
+counts the axis points after points were added at bends.
 
 .. list-table::
    :header-rows: 1
@@ -355,70 +360,76 @@ counts the axis points after midpoints were added at bends.
      - 20.0 ns
      - 10.0 ns to 9.94 us
      - 0.626 to 20.0
-     - 11 x 7
-     - 6.1
+     - 10 x 7
+     - 9.1
    * - rulv_inv_1
      - harvester-slow
      - 564 ns
      - 282 ns to 844 us
      - 0.565 to 17.9
-     - 12 x 12
-     - 9.1
+     - 17 x 11
+     - 27.6
    * - rulv_inv_1
      - harvester-fast
      - 0.567 ns
      - 0.284 ns to 52.9 ns
      - 0.770 to 31.9
      - 8 x 7
-     - 6.3
+     - 9.6
    * - rulv_buf_2
      - harvester-typ
      - 81.8 ns
      - 40.9 ns to 9.94 us
      - 0.626 to 169
      - 8 x 7
-     - 13.6
+     - 17.9
    * - rulv_buf_2
      - harvester-slow
      - 2.17 us
      - 1.09 us to 844 us
      - 0.565 to 144
-     - 11 x 8
-     - 19.5
+     - 11 x 10
+     - 37.9
    * - rulv_buf_2
      - harvester-fast
      - 2.07 ns
      - 1.04 ns to 52.9 ns
      - 0.770 to 241
      - 7 x 7
-     - 14.4
+     - 14.3
 
-The six jobs took 68.9 CPU-s of ngspice, and the stage took 40 s on two
+The six jobs took 116.3 CPU-s of ngspice, and the stage took 69 s on two
 cores. The budget of the rugged-swing architecture (section Budgets) gives
-the four cells of release 0.1 at three corners 10 CPU-minutes. The survey, which every Liberty file needs, took a
-further 121.3 CPU-s (64 s) in the same run, whose whole ``.ci/run`` took
-271 s.
+the four cells of release 0.1 at three corners 10 CPU-minutes. The survey,
+which every Liberty file needs, took a further 97.2 CPU-s (51 s) in the same
+run, whose whole ``.ci/run`` took 275 s. A run of ``.venv/bin/python -m
+rugged_swing.characterize rulv_inv_1 rulv_buf_2`` on eight cores gave the
+same tables in 78.7 CPU-s, so the CPU time of a job moves with the machine.
 
 In every case the input axis ends at the survey's transition, which lies 25
 to 1500 times past the cell's own intrinsic delay. At the slowest inputs of
 the typical and slow corners the delay goes negative, down to -133 us for
 rulv_inv_1 at harvester-slow with an 844 us input transition, because the
 output crosses 50 % of VDD before the input does. The tables keep these
-values as ngspice gives them.
+values as ngspice gives them. The slow corner needed the most points: its
+axes span more than three decades, and its delay passes through zero.
 
 Checks
 ~~~~~~
 
 ``signoff run signoff/rulv.toml`` passes logic, liberty, arcs and rebuilt on
-both cells at all three corners. In a run of ``signoff run signoff/rulv.toml
---only arcs -v`` on the committed Liberty, the largest difference that arcs
-reported between a table and its own ngspice run was
+both cells at all three corners. In the CI run above, the largest difference
+that arcs reported between a table and its own ngspice run was 4.5 %, the
+fall delay of rulv_buf_2 at harvester-slow with a 160 us input transition
+and 5.69 fF (16.46 us in the table, 15.75 us in signoff's run). The next was
 4.0 %, a falling output transition of rulv_buf_2 at harvester-typ with a
 3.98 us input transition and 4.05 fF (191.4 ns in the table, 199.4 ns in
-signoff's run). The same point simulated at a hundredth of the
-characteriser's step gives 190.9 ns, so the table is converged there and the
-margin to the 5 % limit is signoff's own step control. Note that the
-``[spice] options`` of ``signoff/rulv.toml`` cannot tighten that: signoff
+signoff's run). At a hundredth of the characteriser's step the same points
+give 16.45 us and 190.9 ns (``test_table_step_agrees_with_a_finer_run``), so
+the tables are converged there, and the margin to the 5 % limit goes to
+signoff's own run, whose deck for the first point allows a largest step of
+27.9 us on a 557 us run. Note that the ``[spice] options`` of
+``signoff/rulv.toml`` cannot tighten signoff's step control, because signoff
 writes its own step options after them.
 
 ``tests/test_characterize.py`` holds the characteriser's own tests. They
