@@ -1,5 +1,5 @@
 # rugged-swing build
-CELLS := rulv_inv_1 rulv_buf_2
+CELLS := rulv_inv_1 rulv_buf_2 rulv_stinv_1
 KIT_CELLS := $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('signoff/hd_harvester.cells.toml', 'rb'))['library']['cells']))")
 PYTHON := .venv/bin/python
 VENV := .venv/.installed
@@ -7,7 +7,7 @@ JOBS := $(shell nproc)
 TYPICAL_LIB := build/lib/rulv__tt_025C_0v50.lib
 
 
-.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib units signoff pytest update-views clean
+.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib units study-devices signoff pytest update-views clean
 
 all: venv cells views extract units signoff
 
@@ -77,6 +77,10 @@ units: build/units/units.json
 
 build/units/units.json: $(VENV) rugged_swing/units.py rugged_swing/spice.py
 	$(PYTHON) -m rugged_swing.units --out build/units
+
+# the Schmitt device study behind the choice of devices (doc/schmitt_devices.rst); not run by CI
+study-devices: $(VENV)
+	$(PYTHON) -m rugged_swing.schmitt_study --out build/study/devices --jobs $(JOBS)
 
 pytest: $(VENV)
 	$(PYTHON) -m pytest -q

@@ -414,11 +414,57 @@ output crosses 50 % of VDD before the input does. The tables keep these
 values as ngspice gives them. The slow corner needed the most points: its
 axes span more than three decades, and its delay passes through zero.
 
+The Schmitt inverter
+~~~~~~~~~~~~~~~~~~~~
+
+rulv_stinv_1 goes through the same characteriser. Its delay is measured from
+the 50 % crossing of the input like every other cell's, while the output
+switches when the input reaches V_TH+ (about 67 % of VDD) or V_TH- (about
+47 %), and near a threshold it switches slowly. Its delay therefore grows
+with the input transition, to 0.6 to 0.8 times the transition at the slow end
+of the axis. That growth is close to straight on the geometric axis, and the
+bend rule found no interval past 5 %, so every table kept 7 x 7 points. An eight-core run of ``.venv/bin/python -m
+rugged_swing.characterize rulv_stinv_1`` on 2026-12-20 printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - intrinsic delay
+     - input axis
+     - load axis (fF)
+     - table
+     - CPU-s
+   * - harvester-typ
+     - 69.0 ns
+     - 34.5 ns to 9.94 us
+     - 0.626 to 114
+     - 7 x 7
+     - 55.4
+   * - harvester-slow
+     - 2.03 us
+     - 1.01 us to 844 us
+     - 0.565 to 95.3
+     - 7 x 7
+     - 75.8
+   * - harvester-fast
+     - 1.89 ns
+     - 0.944 ns to 52.9 ns
+     - 0.770 to 156
+     - 7 x 7
+     - 49.0
+
+Its input capacitance (10.2 fF to 12.5 fF over the corners) is many times
+that of rulv_inv_1 (9 times at harvester-typ, 10.8 fF against 1.20 fF),
+because A drives 20 of the 28 unit gates. At harvester-slow, with a 275 us
+input transition and 95.3 fF, the table puts the rising output 158.7 us after
+the input's 50 % point, and signoff's arcs check simulated 158.5 us.
+
 Checks
 ~~~~~~
 
 ``signoff run signoff/rulv.toml`` passes logic, liberty, arcs and rebuilt on
-both cells at all three corners. In the CI run above, the largest difference
+all three cells at all three corners. In the CI run above, the largest difference
 that arcs reported between a table and its own ngspice run was 4.5 %, the
 fall delay of rulv_buf_2 at harvester-slow with a 160 us input transition
 and 5.69 fF (16.46 us in the table, 15.75 us in signoff's run). The next was

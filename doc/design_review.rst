@@ -31,8 +31,15 @@ Findings of the first review
        of VDD at harvester-slow.
      - The width rows require 16% of VDD. The device study reports every
        candidate's width with X cut, so the margin of the fault is known.
-     - Pending with rulv_stinv_1 and its device study: ``[[fault]]``
-       stinv_cut_x_hysteresis on row stinv_1_width, and the study's table.
+     - ``[[fault]]`` stinv_cut_x_hysteresis applies
+       ``tests/faults/stinv_cut_x.patch``, draws the cells again and must fail
+       row stinv_1_width. In the sign-off run of 2026-12-20 it was caught at
+       7.42% of VDD at harvester-fast (11.71% at harvester-slow, 9.96% at
+       harvester-typ), against 17.44%, 19.49% and 20.39% for the whole cell.
+       The device study's table (:doc:`schmitt_devices`) gives every
+       candidate's width with X cut. The plan's figure of 17.5% for every
+       admissible candidate holds at harvester-typ and harvester-slow only: at
+       harvester-fast the least is 16.71%, and the chosen cell keeps 17.44%.
    * - 2
      - high
      - The GDS is not committed, so a fault entry that does not draw the cells
@@ -40,8 +47,12 @@ Findings of the first review
        with X.
      - Both Schmitt fault entries set ``build = "make cells"``. MN2 and MP2
        sit on diffusion of their own, and X and Z are labelled li1 straps.
-     - Pending with rulv_stinv_1: the faults stinv_cut_x_lvs and
-       stinv_cut_x_hysteresis.
+     - Both fault entries set ``build = "make cells"``, and both were caught
+       in the sign-off run of 2026-12-20: stinv_cut_x_lvs by lvs (five
+       nfet_01v8_lvt groups and 11 nets in the layout against three and 8 in
+       the schematic) and stinv_cut_x_hysteresis by the width row. MN2 and MP2
+       sit on diffusion islands of their own, and X and Z are labelled li1
+       straps that are not LEF pins. ``tests/test_layout.py`` checks both.
    * - 3
      - high
      - Build targets that wrote over the committed views made the rebuilt
@@ -78,11 +89,12 @@ Findings of the first review
      - lvtn is drawn over every low-threshold device. A threshold implant
        reaches the cell side or stops 0.19 um short of it, and an lvt gate
        keeps 0.16 um from the side.
-     - In part. The lvtn of rulv_inv_1 and rulv_buf_2 reaches both cell sides
-       and no lvt gate lies within 0.16 um of a side, and the abutment check
-       with the kit's cells in every flip passes on both cells. The
-       pfet_01v8_lvt case is pending with rulv_stinv_1: signoff lvs and
-       abutment.
+     - In part. The lvtn of every cell reaches both cell sides and no lvt
+       gate lies within 0.16 um of a side (``tests/test_layout.py``), and lvs
+       and abutment pass on all three cells, rulv_stinv_1 included, whose
+       lvtn covers the N region of both bodies. The device study chose
+       pfet_01v8 for rulv_stinv_1, so no pfet_01v8_lvt is drawn yet, and the
+       case of an lvt pfet stays unexercised by a layout.
    * - 7
      - high
      - A budget written for 8 cores needs 72 min to 114 min of CI on 2 cores,
@@ -117,8 +129,12 @@ Findings of the first review
        20%). The Liberty delays, slews, capacitances, energies and leakage
        are simulated again by signoff's arcs check. The kit driver survey's
        transition is compared with a chain of five stages of the same cell in
-       ``tests/test_kit_drivers.py`` (within 10%). The other second
-       calculations are pending with rulv_stinv_1 and the study.
+       ``tests/test_kit_drivers.py`` (within 10%). The hysteresis bench's
+       V_TH+, V_TH- and width are compared with a slow triangle-ramp transient
+       on the same extracted netlist at every corner in
+       ``tests/test_hysteresis_second.py`` (within 10%; they agree within 1%).
+       The study's and the lowest-swing supply's second calculations are
+       pending with the study of release 0.2.
    * - 10
      - medium
      - At a gmin of 1e-15 S the leakage of a 6:1 hvt inverter at ss moves by
@@ -138,7 +154,13 @@ Findings of the first review
      - A candidate that meets every specification row is admissible. Among
        those, the least energy per transition at harvester-typ wins, then the
        least area.
-     - Pending with the device study of rulv_stinv_1: its table.
+     - The device study (``rugged_swing.schmitt_study``, ``make
+       study-devices``) applies that rule to 25 candidates at three corners.
+       15 are admissible, and nfet_01v8_lvt with pfet_01v8, both at
+       L = 0.15 um, takes the least energy (1.58 fJ at harvester-typ) and the
+       least gate area. The table is in :doc:`schmitt_devices`, and
+       ``tests/test_schmitt_study.py`` checks the pick with unequal energies
+       in both orders.
    * - 12
      - medium
      - Eight locked rows belong to cells of release 0.2, so at release 0.1

@@ -102,8 +102,12 @@ def abstract(cell):
     # signal pins on li1
     li_drawn = shapes_on(cell, "li")
     li_regions = merged(li_drawn)
+    # a label off the pin layer names an inner net (X and Z of a Schmitt core), not a pin
+    li_pins = shapes_on(cell, "li.pin")
     for label in labels_on(cell, "li_label"):
         region = region_at(li_regions, label.origin, f"{cell.name} pin {label.text}")
+        if not any(pin.contain(label.origin) for pin in li_pins):
+            continue
         shapes = net_shapes(li_drawn, region)
         pins.setdefault(label.text, ("li", []))[1].extend(shapes)
         used["li"].extend(shapes)

@@ -17,4 +17,5 @@ class Function:
 FUNCTIONS = {
     "rulv_inv_1": Function(("A",), "Y", "!A"),
     "rulv_buf_2": Function(("A",), "X", "A"),
+    "rulv_stinv_1": Function(("A",), "Y", "!A"),
 }

@@ -104,8 +104,10 @@ def run_timed(deck_text, folder, name):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
 
-    # keep ngspice on one thread so that parallel corners share the cores fairly
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    # keep ngspice on one thread so that parallel corners share the cores fairly; it takes its
+    # thread count from a start-up file, not from OMP_NUM_THREADS
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     out_path, error_path = folder / f"{name}.out", folder / f"{name}.err"
     with open(out_path, "w") as out_file, open(error_path, "w") as error_file:
         try:

@@ -11,6 +11,7 @@ from liberty.types import EscapedString
 FUNCTIONS = {
     "rulv_inv_1": ("Y", "not"),
     "rulv_buf_2": ("X", "buf"),
+    "rulv_stinv_1": ("Y", "not"),
 }
 INPUTS = ("A",)
 SUPPLY_PINS = ("VPWR", "VGND", "VPB", "VNB")

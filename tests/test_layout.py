@@ -34,8 +34,10 @@ def test_rails_are_centred_on_row_edges(drawn):
     for name, canvas in drawn.items():
         print(f"checking the rails of {name}")
         rails = sorted(shapes(canvas, "m1"), key=lambda box: box[0][1])
+        rails = [box for box in rails if box[1][0] - box[0][0] == pytest.approx(canvas.width)]
         centres = [(box[0][1] + box[1][1]) / 2 for box in rails]
-        assert centres == pytest.approx([0.0, tpl.ROW_HEIGHT])
+        edges = [0.0, tpl.ROW_HEIGHT] + [tpl.DOUBLE_HEIGHT] * (canvas.height == tpl.DOUBLE_HEIGHT)
+        assert centres == pytest.approx(edges)
         for box in rails:
             assert box[1][1] - box[0][1] == pytest.approx(tpl.RAIL_WIDTH)
             assert box[0][0] == pytest.approx(0) and box[1][0] == pytest.approx(canvas.width)
@@ -97,3 +99,28 @@ def test_empty_rectangle_is_refused():
     canvas = Canvas("probe", 1)
     with pytest.raises(ValueError, match="empty li rectangle"):
         canvas.rect("li", 0.1, 0.1, 0.1, 0.3)
+
+
+def test_schmitt_feedback_devices_sit_on_diffusion_of_their_own(drawn):
+    canvas = drawn["rulv_stinv_1"]
+    print("checking the diffusion islands of rulv_stinv_1")
+    islands = shapes(canvas, "difftap")
+    assert len(islands) == 4
+    gates = [box for box in shapes(canvas, "poly") if box[1][1] - box[0][1] > tpl.ROW_HEIGHT]
+
+    # a gate line crosses exactly one island in each body, and no island holds gates of both nets
+    for (gx0, _), (gx1, _) in gates:
+        crossed = [box for box in islands if box[0][0] < gx0 and gx1 < box[1][0]]
+        assert len(crossed) == 2
+    feedback = sorted(islands, key=lambda box: box[0][0])[-2:]
+    main = sorted(islands, key=lambda box: box[0][0])[:2]
+    assert all(box[1][0] < min(f[0][0] for f in feedback) for box in main)
+
+
+def test_schmitt_inner_nets_are_labelled_but_not_pins(drawn):
+    canvas = drawn["rulv_stinv_1"]
+    labels = {label.text for label in canvas.cell.labels}
+    pins, _, _ = lef.abstract(canvas.cell)
+    print(f"labels {sorted(labels)}, pins {sorted(pins)}")
+    assert {"X", "Z"} <= labels
+    assert not {"X", "Z"} & set(pins)

@@ -59,3 +59,15 @@ def test_label_off_its_metal_fails(drawn, tmp_path):
 def test_main_reports_a_missing_gds(tmp_path, capsys):
     assert lef.main(["rulv_inv_1", "--gds", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
     assert "no such GDS file" in capsys.readouterr().err
+
+
+def test_inner_label_is_no_pin_but_must_sit_on_li(drawn):
+    canvas = drawn["rulv_stinv_1"]
+    pins, obstructions, _ = lef.abstract(canvas.cell)
+    print(f"pins of rulv_stinv_1: {sorted(pins)}")
+    assert "X" not in pins and "li" in obstructions
+    cell = canvas.cell.copy("rulv_stinv_1")
+    number, texttype = canvas.layer("li_label")
+    cell.add(gdstk.Label("X", (0.05, 4.4), layer=number, texttype=texttype))
+    with pytest.raises(lef.LefError, match="on no shape"):
+        lef.abstract(cell)

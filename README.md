@@ -1,6 +1,6 @@
 # rugged-swing
 
-rugged-swing is a SKY130 standard-cell library for sensor front ends that run from an energy harvester's rail of 0.4 V to 0.5 V. Its cells are placed in sky130_fd_sc_hd rows beside the kit's own cells and are characterised at the supply where they are used. Release 0.1 holds rulv_inv_1 and rulv_buf_2 so far, with Liberty at three harvester corners. rulv_stinv_1, a Schmitt-trigger inverter, and rulv_clkbuf_8 are planned for the same release.
+rugged-swing is a SKY130 standard-cell library for sensor front ends that run from an energy harvester's rail of 0.4 V to 0.5 V. Its cells are placed in sky130_fd_sc_hd rows beside the kit's own cells and are characterised at the supply where they are used. Release 0.1 holds rulv_inv_1, rulv_buf_2 and rulv_stinv_1 so far, with Liberty at three harvester corners. rulv_stinv_1 is a Schmitt-trigger inverter of double height, whose devices were chosen by the study in doc/schmitt_devices.rst. rulv_clkbuf_8 is planned for the same release.
 
 | corner | process | VDD | temperature | Liberty |
 | --- | --- | --- | --- | --- |
@@ -36,6 +36,7 @@ You can also run single steps:
 | pytest | the unit tests alone |
 | signoff | `signoff run signoff/rulv.toml` alone |
 | units | runs the unit-current bench with ngspice into build/units |
+| study-devices | runs the Schmitt device study into build/study/devices (about 4.5 CPU-minutes; CI does not run it) |
 | update-views | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, so that you can commit them |
 
 CI never calls `update-views`, so sign-off compares the committed views with the ones that CI has just built. Run it yourself when a change to a cell or to the characteriser is meant to change a view.
@@ -49,6 +50,8 @@ signoff run signoff/rulv.toml
 ```
 
 `signoff/hd_harvester.toml` names the kit cells whose layouts are extracted for the driver survey. Their Liberty at the harvester corners, and the sign-off run on that configuration, come with the kit-cell step of release 0.1.
+
+The configuration sets `[spice] init = ["set ngbehavior=a"]`. signoff starts ngspice in HSPICE compatibility for SKY130, and in that mode ngspice solves a fresh operating point at every point of a DC sweep, so the hysteresis bench of rulv_stinv_1 lost its branch at V_TH-. With ngspice's own behaviour the sweep follows its branch, and the characteriser's decks run the same way.
 
 The library is signed off only when the last line printed is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every failing check stands on the pending list in `signoff/pending`, which CI prints. That list also holds every cell, specification row and fault of the release plan that is not built yet, so no release is cut while it holds a row. Any other ending is a failure.
 
@@ -127,7 +130,7 @@ Add `--gds FILE` if you want to look at the flexcell inverter in KLayout.
 | lef/ | committed LEF views, copied from build/lef by `make update-views` |
 | lib/ | committed Liberty files, copied from build/lib by `make update-views` |
 | verilog/ | committed Verilog models, copied from build/verilog by `make update-views` |
-| benches/ | benches that are run by hand or by the tests, such as the edge-balance bench and the kit driver survey |
+| benches/ | benches that signoff, the tests or you run, such as the hysteresis bench of rulv_stinv_1, the edge-balance bench and the kit driver survey |
 | signoff/ | the signoff configurations, the locked limits, the kit cell list and the pending list |
 | tests/ | unit tests, with their own cases, fixtures taken from elsewhere and fault patches |
 | doc/ | the user documentation and cell datasheets |
