@@ -342,7 +342,8 @@ Results
 ~~~~~~~
 
 The table below was printed by the characteriser in a CI run of ``.ci/run``
-on a clean clone held to two cores (``taskset -c 0,1``). The table size
+on a clean clone held to two cores (``taskset -c 0,1``), at the landing of the
+characteriser, before rulv_stinv_1 was drawn. The table size
 counts the axis points after points were added at bends.
 
 .. list-table::
@@ -423,8 +424,9 @@ switches when the input reaches V_TH+ (about 67 % of VDD) or V_TH- (about
 47 %), and near a threshold it switches slowly. Its delay therefore grows
 with the input transition, to 0.6 to 0.8 times the transition at the slow end
 of the axis. That growth is close to straight on the geometric axis, and the
-bend rule found no interval past 5 %, so every table kept 7 x 7 points. An eight-core run of ``.venv/bin/python -m
-rugged_swing.characterize rulv_stinv_1`` on 2026-12-20 printed:
+kept 7 x 7 points. In the run of ``.ci/run`` on a clean clone held to two
+cores (``taskset -c 0,1``) at the landing of rulv_stinv_1 on 2026-12-20, the
+characteriser printed:
 
 .. list-table::
    :header-rows: 1
@@ -440,25 +442,30 @@ rugged_swing.characterize rulv_stinv_1`` on 2026-12-20 printed:
      - 34.5 ns to 9.94 us
      - 0.626 to 114
      - 7 x 7
-     - 55.4
+     - 46.1
    * - harvester-slow
      - 2.03 us
      - 1.01 us to 844 us
      - 0.565 to 95.3
      - 7 x 7
-     - 75.8
+     - 65.6
    * - harvester-fast
      - 1.89 ns
      - 0.944 ns to 52.9 ns
      - 0.770 to 156
      - 7 x 7
-     - 49.0
+     - 43.2
 
-Its input capacitance (10.2 fF to 12.5 fF over the corners) is many times
+All nine jobs of the three cells took 265.6 CPU-s of ngspice in that run, and
+the stage took 139 s, against the architecture's 10 CPU-minutes for the four
+cells of release 0.1.
+
+The input capacitance of rulv_stinv_1 (10.2 fF to 12.5 fF over the corners) is many times
 that of rulv_inv_1 (9 times at harvester-typ, 10.8 fF against 1.20 fF),
-because A drives 20 of the 28 unit gates. At harvester-slow, with a 275 us
-input transition and 95.3 fF, the table puts the rising output 158.7 us after
-the input's 50 % point, and signoff's arcs check simulated 158.5 us.
+because A drives 20 of the 28 unit gates. In a sign-off run of the same day,
+at harvester-slow with a 275 us input transition and 95.3 fF, the table put
+the rising output 158.7 us after the input's 50 % point, and signoff's arcs
+check simulated 158.5 us.
 
 Checks
 ~~~~~~
