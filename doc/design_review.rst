@@ -133,8 +133,12 @@ Findings of the first review
        V_TH+, V_TH- and width are compared with a slow triangle-ramp transient
        on the same extracted netlist at every corner in
        ``tests/test_hysteresis_second.py`` (within 10%; they agree within 1%).
-       The study's and the lowest-swing supply's second calculations are
-       pending with the study of release 0.2.
+       The device study's input capacitance of the chosen core (7.44 fF at
+       harvester-typ) is compared with the unit bench's gate capacitance of
+       the 20 unit gates on A (6.26 fF) in ``tests/test_schmitt_study.py``
+       (within 20%). The device study's energy has no second calculation. The
+       comparison study's and the lowest-swing supply's second calculations
+       are pending with the study of release 0.2.
    * - 10
      - medium
      - At a gmin of 1e-15 S the leakage of a 6:1 hvt inverter at ss moves by

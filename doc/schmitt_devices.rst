@@ -157,6 +157,12 @@ The transient uses Gear integration. With trapezoidal integration the supply
 current wandered by up to 100 pA over a slot, against a quiescent current of
 13 pA to 21 pA, which would have swamped the energy.
 
+As a second calculation, ``tests/test_schmitt_study.py`` sets the chosen
+core's input capacitance beside the unit bench's gate capacitance of the 20
+unit gates that A drives (10 nfet_01v8_lvt, 10 pfet_01v8), at harvester-typ.
+The test's run gave 7.44 fF from the study against 6.26 fF from the units, and
+it allows 20 %. The energy per transition has no such calculation.
+
 Gate area is the sum of W x L over the 28 fingers.
 
 Thresholds

@@ -13,6 +13,8 @@ FIGURES = ("width_pct", "swapped_width_pct", "vth_minus_pct", "vth_plus_pct")
 RAIL_TOLERANCE = 1e-3
 # on a stable branch an inverting output never moves with its input by more than this share of VDD
 AGAINST_TOLERANCE = 0.01
+# each leg's output must start and end within this share of VDD of its rails
+SWING_TOLERANCE = 0.1
 
 
 class HysteresisError(Exception):
@@ -94,6 +96,13 @@ def crossing(leg, level, vdd):
         raise HysteresisError(f"the output crosses {level:.4f} V {len(found)} times on the {direction} leg")
     if downward[0] != rising:
         raise HysteresisError(f"the output crosses {level:.4f} V the same way as the input on the {direction} leg")
+
+    # check that the output starts and ends at the rails that an inverter gives this leg
+    start, end = (vdd, 0.0) if rising else (0.0, vdd)
+    for value, rail, where in ((outputs[0], start, "starts"), (outputs[-1], end, "ends")):
+        if abs(value - rail) > SWING_TOLERANCE * vdd:
+            raise HysteresisError(f"the output {where} the {direction} leg at {value:.4f} V, "
+                                  f"not within {SWING_TOLERANCE:.0%} of VDD of {rail:g} V")
     return found[0], rising
 
 

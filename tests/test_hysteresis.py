@@ -255,3 +255,27 @@ def test_short_sweep_fails():
     print("two points are no sweep")
     with pytest.raises(HysteresisError, match="three or more"):
         hysteresis.figures(([0.0, VDD], [VDD, 0.0]), pair()[1], VDD)
+
+
+@pytest.mark.parametrize("leg", [up_leg, down_leg])
+def test_output_short_of_a_rail_fails_just_past_the_swing_limit(leg):
+    inputs, outputs = leg()
+    limit = hysteresis.SWING_TOLERANCE * VDD
+    for index in (0, -1):
+        print(f"{leg.__name__}: output {index} moved off its rail by just inside and just past {limit:.3f} V")
+        # move the whole plateau at that end, so that no single step jumps
+        rail = outputs[index]
+        toward_middle = 1 if rail < HALF else -1
+        order = range(len(outputs)) if index == 0 else range(len(outputs) - 1, -1, -1)
+        plateau = []
+        for i in order:
+            if outputs[i] != rail:
+                break
+            plateau.append(i)
+        inside, outside = list(outputs), list(outputs)
+        for i in plateau:
+            inside[i] += toward_middle * (limit - 1e-6)
+            outside[i] += toward_middle * (limit + 1e-6)
+        hysteresis.crossing((inputs, inside), HALF, VDD)
+        with pytest.raises(HysteresisError, match="not within 10% of VDD"):
+            hysteresis.crossing((inputs, outside), HALF, VDD)

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from rugged_swing import schmitt_study, spice
+from rugged_swing import units as units_bench
 from rugged_swing.schmitt_study import Candidate, Row, StudyError
 
 ROWS = schmitt_study.load_rows()
@@ -314,3 +315,16 @@ def test_cut_core_loses_width_at_harvester_typ(tmp_path):
     assert whole["width_pct"] >= 16
     assert cut["width_pct"] < 16
     assert cut["width_pct"] < whole["width_pct"] - 5
+
+
+@pytest.mark.sim
+def test_input_capacitance_agrees_with_the_unit_gates(tmp_path):
+    # A drives 10 nfet_01v8_lvt and 10 pfet_01v8 unit gates (MN0, MN1, MP0, MP1); the unit bench's
+    # gate capacitance per finger times that count must give the study's figure within 20%,
+    # close enough to catch a factor of 2 or the charge of one edge only
+    corner = spice.corner("harvester-typ")
+    units = units_bench.measure(corner, ["nfet_01v8_lvt", "pfet_01v8"], tmp_path / "units")
+    hand = 10 * (units["nfet_01v8_lvt"]["gate_capacitance"] + units["pfet_01v8"]["gate_capacitance"]) * 1e15
+    found, _ = schmitt_study.run_energy(CHOSEN, corner, tmp_path / "study")
+    print(f"input capacitance {found['input_capacitance_ff']:.3f} fF from the study, {hand:.3f} fF from 20 unit gates")
+    assert found["input_capacitance_ff"] == pytest.approx(hand, rel=0.2)

@@ -36,7 +36,7 @@ You can also run single steps:
 | pytest | the unit tests alone |
 | signoff | `signoff run signoff/rulv.toml` alone |
 | units | runs the unit-current bench with ngspice into build/units |
-| study-devices | runs the Schmitt device study into build/study/devices (about 4.5 CPU-minutes; CI does not run it) |
+| study-devices | runs the Schmitt device study into build/study/devices (265 CPU-s of ngspice in the run that doc/schmitt_devices.rst names; CI does not run it) |
 | update-views | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, so that you can commit them |
 
 CI never calls `update-views`, so sign-off compares the committed views with the ones that CI has just built. Run it yourself when a change to a cell or to the characteriser is meant to change a view.
