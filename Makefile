@@ -7,11 +7,11 @@ JOBS := $(shell nproc)
 TYPICAL_LIB := build/lib/rulv__tt_025C_0v50.lib
 
 
-.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib units study-devices signoff pytest update-views clean
+.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib kit-char kit-lib units study-devices signoff pytest update-views clean
 
-all: venv cells views extract units signoff
+all: venv cells views kit-lib extract units signoff
 
-test: venv cells views extract pytest signoff
+test: venv cells views kit-lib extract pytest signoff
 
 venv: $(VENV)
 
@@ -64,6 +64,21 @@ build/lib/.written: build/char/.done rugged_swing/liberty.py
 	$(PYTHON) -m rugged_swing.liberty --char build/char --out build/lib --prefix rulv $(CELLS)
 	touch $@
 
+# the kit cells of the list at the harvester corners, flops included
+kit-char: build/kit_char/.done
+
+build/kit_char/.done: $(VENV) build/extracted/.kit build/survey/kit_drivers.json signoff/hd_harvester.cells.toml \
+		rugged_swing/kit_char.py rugged_swing/kit.py rugged_swing/sequential.py rugged_swing/characterize.py \
+		rugged_swing/spice.py rugged_swing/units.py
+	$(PYTHON) -m rugged_swing.kit_char --out build/kit_char --jobs $(JOBS)
+	touch $@
+
+kit-lib: build/lib/.kit_written
+
+build/lib/.kit_written: build/kit_char/.done rugged_swing/liberty.py
+	$(PYTHON) -m rugged_swing.liberty --char build/kit_char --out build/lib --prefix hd_harvester $(KIT_CELLS)
+	touch $@
+
 # the models take their specify delays from the typical Liberty just built
 verilog: build/verilog/.written
 
@@ -87,9 +102,10 @@ pytest: $(VENV)
 
 signoff:
 	signoff run signoff/rulv.toml
+	signoff run signoff/hd_harvester.toml
 
 # copy built views into the committed folders; CI never calls this
-update-views: views
+update-views: views kit-lib
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/

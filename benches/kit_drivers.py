@@ -16,7 +16,7 @@ import sympy
 from liberty.boolean_functions import parse_boolean_function
 from liberty.parser import parse_liberty
 
-from rugged_swing import spice
+from rugged_swing import kit, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELL_LIST = ROOT / "signoff" / "hd_harvester.cells.toml"
@@ -603,7 +603,12 @@ def main(argv=None):
     )
     arguments = parser.parse_args(argv)
 
-    names = listed_cells()
+    # drive nothing from the tie, tap, fill and decap cells, which have no input
+    try:
+        names = [cell.name for cell in kit.kit_cells(listed_cells(), EXTRACTED) if not isinstance(cell, kit.Physical)]
+    except kit.CharError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     unknown = [name for name in arguments.cell or [] if name not in names]
     if unknown:
         parser.error(f"not in {CELL_LIST.relative_to(ROOT)}: {', '.join(unknown)}")

@@ -109,8 +109,11 @@ Findings of the first review
      - Sequential constraints use a 3 x 3 grid, bisection to 10% and one
        process per table, with a budget line of their own. ``make test`` runs
        both sign-off configurations.
-     - Pending with the kit-cell characterisation: its stage time, and
-       ``signoff run signoff/hd_harvester.toml`` in CI.
+     - The kit-cell stage of ``.ci/run`` prints its time, and ``make test``
+       runs ``signoff run signoff/hd_harvester.toml`` after
+       ``signoff/rulv.toml``. The constraints are searched as the fix says
+       (see Kit cells at the harvester corners), but the stage is over its
+       budget line, as that page gives.
    * - 9
      - medium
      - The second calculations were aimed at figures that signoff simulates
@@ -208,13 +211,17 @@ run as ``.venv/bin/python benches/edge_balance.py``.
        The flow times it with the kit's Liberty, no clock period is stated,
        and no check fails on negative slack. At 2.5 kHz the period at ss,
        0.4 V is 0.4 ms, about the clock-to-Q of dfrtp_1 alone.
-     - None for dfrtp_1 in this repository. As a scale, the kit's inv_1 at
-       FO4 at harvester-slow shows a rise delay of 91.7 us and a fall delay of
-       84.6 us.
-     - Not built yet (the block, the characteriser). The block's description
-       must state a clock period for each corner, and ``make test`` must fail
-       on negative setup or hold slack at either corner. The kit cells must be
-       characterised at both harvester corners before the block is timed.
+     - dfrtp_1 at harvester-slow, on its extracted layout with four inv_1
+       loads and a 20 us clock ramp, takes 0.961 ms from clock to Q rising in
+       a plain transient (``tests/test_kit_second.py``), more than a 0.4 ms
+       period. On the kit's SPICE netlist without wiring the same transient
+       gives 0.456 ms.
+     - In part. The kit cells of the block's list are characterised at the
+       three harvester corners into ``lib/hd_harvester__*.lib`` and signed
+       off by ``signoff/hd_harvester.toml`` in ``make test`` (see
+       :doc:`kit_cells`). The block is not built yet: its description must
+       state a clock period for each corner, and ``make test`` must fail on
+       negative setup or hold slack at every corner.
    * - 3
      - The Liberty input-transition axis ends at 20 times the rulv cell's
        intrinsic delay, while a kit cell's pull-up of pfet_01v8_hvt (0.0043 nA

@@ -341,7 +341,9 @@ def geometric(start, end, points):
     return [start * (end / start) ** (index / (points - 1)) for index in range(points)]
 
 
-def midpoints(axis):
+def midpoints(axis, arithmetic=False):
+    if arithmetic:
+        return [(low + high) / 2 for low, high in zip(axis, axis[1:])]
     return [math.sqrt(low * high) for low, high in zip(axis, axis[1:])]
 
 
@@ -359,10 +361,10 @@ def load_axis(unit_load, load_end, points=POINTS):
     return geometric(unit_load, load_end, points)
 
 
-def fine(axis):
-    """The axis with its geometric midpoints between, in order."""
+def fine(axis, arithmetic=False):
+    """The axis with its midpoints between, in order: geometric, or arithmetic where Liberty readers check."""
     merged = []
-    for low, middle in zip(axis, midpoints(axis)):
+    for low, middle in zip(axis, midpoints(axis, arithmetic)):
         merged += [low, middle]
     return merged + [axis[-1]]
 
@@ -389,6 +391,33 @@ def bends(fine_axis, tables, axis):
                 added.append(index)
                 break
     return added
+
+
+def misses(fine_slews, fine_loads, tables, pct):
+    """Midpoint rows and columns of the fine grid where the table read between its points, as a Liberty reader
+    interpolates it, misses the simulated value by more than pct of that value."""
+    rows, columns = set(), set()
+    for table in tables:
+        table = np.asarray(table)
+        for row, column in itertools.product(range(len(fine_slews)), range(len(fine_loads))):
+            if row % 2 == 0 and column % 2 == 0:
+                continue
+
+            # interpolate between the grid points around the midpoint, in each axis that it lies between
+            low_row, high_row = (row - 1, row + 1) if row % 2 else (row, row)
+            low_column, high_column = (column - 1, column + 1) if column % 2 else (column, column)
+            u = (fine_slews[row] - fine_slews[low_row]) / (fine_slews[high_row] - fine_slews[low_row]) if row % 2 else 0
+            v = ((fine_loads[column] - fine_loads[low_column]) / (fine_loads[high_column] - fine_loads[low_column])
+                 if column % 2 else 0)
+            guess = ((1 - u) * (1 - v) * table[low_row, low_column] + u * (1 - v) * table[high_row, low_column]
+                     + (1 - u) * v * table[low_row, high_column] + u * v * table[high_row, high_column])
+            actual = table[row, column]
+            if abs(guess - actual) > max(pct / 100 * abs(actual), BEND_S):
+                if row % 2:
+                    rows.add(row)
+                if column % 2:
+                    columns.add(column)
+    return sorted(rows), sorted(columns)
 
 
 # Waveforms and measurements
@@ -492,6 +521,26 @@ def measure_edge(waves, pin, input_edge, output_edge, vdd, start, end):
 
 # Tables
 
+RETRIES = (0.9, 0.8)  # largest steps of the runs again after "Timestep too small"
+
+
+def run_with_retries(deck_of, folder, name, log=print):
+    """Run a deck and, where a transient stopped with a step too small, run it again with shorter steps.
+
+    ngspice now and then ends a step a few femtoseconds short of a source's corner and stops there, which
+    another step size avoids. Other failures are not retried.
+    """
+    factors = (1.0,) + RETRIES
+    for attempt, shorter in enumerate(factors):
+        try:
+            return spice.run_timed(deck_of(shorter), folder, name)[1]
+        except spice.SpiceError:
+            log_text = (pathlib.Path(folder) / f"{name}.log").read_text()
+            if "Timestep too small" not in log_text or attempt == len(factors) - 1:
+                raise
+            log(f"{name}: a transient stopped with a step too small; running it again with steps of"
+                f" {factors[attempt + 1]:.0%}")
+
 
 def predict(sizing, arc, output_edge, load):
     delay, transition, delay_slope, slope = sizing.model[arc.label][output_edge]
@@ -510,7 +559,7 @@ def windows(sizing, arc, slew, load):
     ramp, settle = exact(ramp), exact(settle)
     start = ramp
     stop = exact(start + 2 * (ramp + settle))
-    step = exact((ramp + settle) / SAMPLES_PER_SLOT)
+    step = clear_step(exact((ramp + settle) / SAMPLES_PER_SLOT), start)
     return ramp, settle, start, stop, step
 
 
@@ -518,11 +567,26 @@ def exact(value):
     return float(f"{value:.6e}")
 
 
+BREAKPOINT_SHARE = 0.01
+
+
+def clear_step(step, first):
+    """The largest time step, moved off a first breakpoint that a whole number of steps would all but meet.
+
+    ngspice takes steps of the largest size from zero, and one that ends a tiny fraction of a step short of a
+    source's corner leaves a step too small to take ("Timestep too small").
+    """
+    share = first / step - math.floor(first / step)
+    if min(share, 1 - share) >= BREAKPOINT_SHARE:
+        return step
+    return exact(first / (math.floor(first / step) + 0.5))
+
+
 def point_name(arc, index):
     return f"p_{arc.label}_{index}"
 
 
-def table_deck(cell, corner, arcs, points, sizing, gmin=1e-16):
+def table_deck(cell, corner, arcs, points, sizing, gmin=1e-16, shorter=1.0):
     """One run of the given (input transition, load) points for every arc, each writing its waveforms."""
     vdd = corner.vdd
     lines = circuit(cell, corner, f"Tables of {cell.name} at {corner.name}", gmin)
@@ -532,6 +596,7 @@ def table_deck(cell, corner, arcs, points, sizing, gmin=1e-16):
         lines += [f"alter @vin_{pin}[pulse] = {held(level, vdd)}" for pin, level in arc.side]
         for index, (slew, load) in enumerate(points):
             ramp, settle, start, stop, step = windows(sizing, arc, slew, load)
+            step = exact(step * shorter)
             lines += [
                 f"alter cload = {load:.6e}",
                 f"alter @vin_{arc.pin}[pulse] = [ 0 {vdd:g} {start:.6e} {ramp:.6e} {ramp:.6e} {settle:.6e}"
@@ -633,7 +698,33 @@ def grouped(arcs):
                 yield pin, arc.sense, arc.when, [arc]
 
 
-def characterize(cell, corner, slowest_driver, unit_load, folder, gmin=1e-16, log=print):
+@dataclasses.dataclass(frozen=True)
+class BendRule:
+    """What the bend test judges: delays alone or transitions too, at geometric or arithmetic midpoints, and
+    along each axis against the interval's largest value or, with between_pct, against each midpoint's own."""
+    transitions: bool = False
+    arithmetic: bool = False
+    between_pct: float = None
+
+    def tables(self):
+        names = [f"cell_{edge}" for edge in EDGES]
+        return names + ([f"{edge}_transition" for edge in EDGES] if self.transitions else [])
+
+    def bent(self, fine_slews, fine_loads, tables):
+        if self.between_pct is None:
+            return bends(fine_slews, tables, 1), bends(fine_loads, tables, 2)
+        return misses(fine_slews, fine_loads, tables, self.between_pct)
+
+
+# The kit cells' rule reads each table between its points as the arcs check does, with 1% to spare for the
+# two simulations' own differences, because that check found kit slews bent by 5.7% and 7.3% at the arithmetic
+# midpoints of both axes while the rulv cells' rule was met.
+RULV_BENDS = BendRule()
+KIT_BENDS = BendRule(transitions=True, arithmetic=True, between_pct=BEND_PCT - 1)
+
+
+def characterize(cell, corner, slowest_driver, unit_load, folder, gmin=1e-16, log=print, rule=RULV_BENDS,
+                 points=POINTS):
     """Sizing run, table runs and the cell's figures at one corner."""
     folder = pathlib.Path(folder)
     check_ports(cell)
@@ -647,8 +738,8 @@ def characterize(cell, corner, slowest_driver, unit_load, folder, gmin=1e-16, lo
     names = [f"leak_{index}" for index in range(len(states))]
     names += [name for arc in arcs for name in sizing_names(arc)]
     sizing = size(cell, arcs, spice.parse_values(output, names), states, unit_load)
-    slews = input_axis(sizing.intrinsic, slowest_driver)
-    loads = load_axis(unit_load, sizing.load_end)
+    slews = input_axis(sizing.intrinsic, slowest_driver, points)
+    loads = load_axis(unit_load, sizing.load_end, points)
     log(
         f"{cell.name} at {corner.name}: intrinsic delay {sizing.intrinsic:.4g} s, input axis {slews[0]:.4g} s"
         f" to {slews[-1]:.4g} s, load axis {loads[0]:.4g} F to {loads[-1]:.4g} F"
@@ -657,11 +748,11 @@ def characterize(cell, corner, slowest_driver, unit_load, folder, gmin=1e-16, lo
     # simulate the axes and their midpoints, and add each midpoint where a delay bends, until none does
     measured = {arc.label: {} for arc in arcs}
     for number in range(1, PASSES + 1):
-        fine_slews, fine_loads = fine(slews), fine(loads)
+        fine_slews, fine_loads = fine(slews, rule.arithmetic), fine(loads, rule.arithmetic)
         needed = [point for point in itertools.product(fine_slews, fine_loads) if point not in measured[arcs[0].label]]
         log(f"{cell.name} at {corner.name}: table run {number}, {len(needed) * len(arcs)} points")
-        deck = table_deck(cell, corner, arcs, needed, sizing, gmin)
-        _, table_seconds = spice.run_timed(deck, folder, f"tables_{number}")
+        table_seconds = run_with_retries(
+            lambda shorter: table_deck(cell, corner, arcs, needed, sizing, gmin, shorter), folder, f"tables_{number}", log)
         seconds += table_seconds
         for arc in arcs:
             for index, (slew, load) in enumerate(needed):
@@ -672,8 +763,8 @@ def characterize(cell, corner, slowest_driver, unit_load, folder, gmin=1e-16, lo
             path.unlink()
 
         grids = {arc.label: assemble(measured[arc.label], fine_slews, fine_loads) for arc in arcs}
-        delay_tables = [grids[arc.label][f"cell_{edge}"] for arc in arcs for edge in EDGES]
-        bent_rows, bent_columns = bends(fine_slews, delay_tables, 1), bends(fine_loads, delay_tables, 2)
+        delay_tables = [grids[arc.label][name] for arc in arcs for name in rule.tables()]
+        bent_rows, bent_columns = rule.bent(fine_slews, fine_loads, delay_tables)
         if not bent_rows and not bent_columns:
             break
         log(f"{cell.name} at {corner.name}: {len(bent_rows)} input and {len(bent_columns)} load points added at bends")

@@ -489,3 +489,97 @@ def test_table_step_agrees_with_a_finer_run(tmp_path, corner_name, slew, load):
         coarse, fine = found["table"][table], found["fine"][table]
         print(f"{table}: {coarse:.5g} at the table's step, {fine:.5g} at a hundredth of it")
         assert coarse == pytest.approx(fine, rel=0.01)
+
+
+# Between points, as a Liberty reader interpolates
+
+
+def planted_fine_table(deviation, row, column):
+    """A plane on a 2 x 2 grid with its midpoints, one of them moved so that the plane misses it by the given
+    share of its new value (up for a positive share, down for a negative one)."""
+    slews, loads = characterize.fine([1.0, 3.0], True), characterize.fine([1.0, 5.0], True)
+    table = np.array([[10.0 + 2 * slew + loads_value for loads_value in loads] for slew in slews])
+    table[row, column] /= 1 - deviation if deviation >= 0 else 1 + abs(deviation)
+    return slews, loads, table
+
+
+@pytest.mark.parametrize("deviation, expected", [
+    (0.0, ([], [])), (0.039, ([], [])), (-0.039, ([], [])), (0.041, ([1], [1])), (-0.041, ([1], [1])),
+])
+def test_between_points_judged_against_the_midpoint(deviation, expected):
+    print(f"the cross midpoint moved by {deviation:+.1%} against a limit of 4%")
+    slews, loads, table = planted_fine_table(deviation, 1, 1)
+    assert characterize.misses(slews, loads, [table], 4.0) == expected
+
+
+@pytest.mark.parametrize("row, column, expected", [(1, 0, ([1], [])), (0, 1, ([], [1])), (2, 1, ([], [1]))])
+def test_between_points_adds_only_the_axis_between(row, column, expected):
+    print(f"a miss of 10% at fine point ({row}, {column})")
+    slews, loads, table = planted_fine_table(0.10, row, column)
+    assert characterize.misses(slews, loads, [table], 4.0) == expected
+
+
+def test_between_points_takes_the_worst_table_in_either_order():
+    print("two tables, one bent at the cross midpoint, in both orders")
+    slews, loads, bent = planted_fine_table(0.10, 1, 1)
+    _, _, straight = planted_fine_table(0.0, 1, 1)
+    assert characterize.misses(slews, loads, [straight, bent], 4.0) == ([1], [1])
+    assert characterize.misses(slews, loads, [bent, straight], 4.0) == ([1], [1])
+
+
+@pytest.mark.parametrize("first, moved", [
+    (91.005, True), (90.995, True), (91.011, False), (90.989, False), (91.5, False),
+])
+def test_step_kept_off_the_first_breakpoint(first, moved):
+    print(f"a first breakpoint at {first} steps of 1")
+    step = characterize.clear_step(1.0, first)
+    if moved:
+        assert step != 1.0
+        share = first / step % 1
+        assert 0.4 < share < 0.6
+    else:
+        assert step == 1.0
+
+
+# Runs again after a step too small
+
+
+def planted_runs(monkeypatch, tmp_path, outcomes):
+    """spice.run_timed that writes each outcome's log and fails where the outcome names a failure."""
+    calls = []
+
+    def run_timed(deck, folder, name):
+        calls.append(deck)
+        text = outcomes[len(calls) - 1]
+        (pathlib.Path(folder) / f"{name}.log").write_text(text)
+        if text:
+            raise spice.SpiceError(f"{name}: ngspice reported a failure: tran simulation(s) aborted")
+        return "", 1.5
+
+    monkeypatch.setattr(spice, "run_timed", run_timed)
+    return calls
+
+
+@pytest.mark.parametrize("failures, factors", [(0, [1.0]), (1, [1.0, 0.9]), (2, [1.0, 0.9, 0.8])])
+def test_step_too_small_runs_again_with_shorter_steps(monkeypatch, tmp_path, failures, factors):
+    print(f"{failures} runs that stop with a step too small, then one that passes")
+    outcomes = ["Timestep too small; trouble with node"] * failures + [""]
+    calls = planted_runs(monkeypatch, tmp_path, outcomes)
+    seconds = characterize.run_with_retries(lambda shorter: shorter, tmp_path, "tables_1", log=print)
+    assert calls == factors
+    assert seconds == 1.5
+
+
+def test_step_too_small_three_times_fails(monkeypatch, tmp_path):
+    print("every run stops with a step too small")
+    planted_runs(monkeypatch, tmp_path, ["Timestep too small"] * 3)
+    with pytest.raises(spice.SpiceError, match="aborted"):
+        characterize.run_with_retries(lambda shorter: shorter, tmp_path, "tables_1", log=print)
+
+
+def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
+    print("a run that fails for another reason")
+    calls = planted_runs(monkeypatch, tmp_path, ["Error: singular matrix", ""])
+    with pytest.raises(spice.SpiceError):
+        characterize.run_with_retries(lambda shorter: shorter, tmp_path, "tables_1", log=print)
+    assert calls == [1.0]

@@ -12,11 +12,21 @@ from rugged_swing import liberty
 CASES = pathlib.Path(__file__).parent / "cases" / "liberty"
 CELLS = ["rulv_inv_1", "rulv_xor2_1"]
 TYPICAL = "rulv__tt_025C_0v50.lib"
+TIE = "sky130_fd_sc_hd__conb_1"
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+FLOP = "sky130_fd_sc_hd__dfrtp_1"
+KIT_CELLS = [TIE, FLOP, TAP]
+KIT_TYPICAL = "hd_harvester__tt_025C_0v50.lib"
 
 
 def write_library(char, out):
     assert liberty.main(["--char", str(char), "--out", str(out), "--prefix", "rulv", *CELLS]) == 0
     return out / TYPICAL
+
+
+def write_kit_library(char, out, cells=KIT_CELLS):
+    assert liberty.main(["--char", str(char), "--out", str(out), "--prefix", "hd_harvester", *cells]) == 0
+    return out / KIT_TYPICAL
 
 
 def planted(name):
@@ -27,10 +37,31 @@ def timing_groups(cell, pin, related):
     return [group for group in cell.get_group("pin", pin).get_groups("timing") if group["related_pin"] == related]
 
 
+def read_with_opensta(library_file, cell, folder):
+    script = folder / "read.tcl"
+    script.write_text(f"read_liberty {library_file}\nreport_lib_cell {library_file.stem}/{cell}\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    complaints = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
+    assert run.returncode == 0 and not complaints, output
+    return output
+
+
+def read_with_yosys(library_file):
+    run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {library_file}"], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
 @pytest.fixture
 def library_file(tmp_path):
     print("writing the typical library from the planted characterisation")
     return write_library(CASES, tmp_path / "lib")
+
+
+@pytest.fixture
+def kit_library_file(tmp_path):
+    print("writing the typical kit library from the planted tie, tap and flop")
+    return write_kit_library(CASES, tmp_path / "lib")
 
 
 def test_library_names():
@@ -70,21 +101,86 @@ def test_figures_match_the_characterisation(library_file):
     assert energy == pytest.approx(arc["rise_energy_j"][1][5] * 1e15, rel=1e-5)
 
 
+def test_kit_figures_match_the_characterisation(kit_library_file):
+    print(f"reading {kit_library_file.name} back")
+    library = parse_liberty(kit_library_file.read_text())
+    flop = planted(FLOP)
+    cell = library.get_group("cell", FLOP)
+
+    # check the ff group and the clock flags
+    ff = cell.get_group("ff")
+    assert [name.value for name in ff.args] == ["IQ", "IQ_N"]
+    assert (ff["next_state"].value, ff["clocked_on"].value, ff["clear"].value) == ("D", "CLK", "!RESET_B")
+    assert [cell.get_group("pin", pin)["clock"].value for pin in ("CLK", "D", "RESET_B")] == ["true", "false", "false"]
+
+    # check a setup and a negative hold figure in ns
+    constraints = {group["timing_type"]: group for group in cell.get_group("pin", "D").get_groups("timing")}
+    setup, hold = (next(c for c in flop["constraints"] if c["timing_type"] == kind) for kind in ("setup_rising", "hold_rising"))
+    values = constraints["setup_rising"].get_group("fall_constraint").get_array("values")
+    assert values[2][1] == pytest.approx(setup["fall_constraint"][2][1] * 1e9, rel=1e-5)
+    values = constraints["hold_rising"].get_group("rise_constraint").get_array("values")
+    print(f"hold, related by constrained slew: {values.tolist()}")
+    assert values[0][2] < 0
+    assert values[0][2] == pytest.approx(hold["rise_constraint"][0][2] * 1e9, rel=1e-5)
+
+    # check the clock pulse width in ns and the clock's own energy in fJ
+    clock = cell.get_group("pin", "CLK")
+    pulse = clock.get_groups("timing")[0]
+    assert (pulse["timing_type"], pulse["related_output_pin"].value) == ("min_pulse_width", "Q")
+    assert pulse.get_group("rise_constraint").get_array("values")[0][1] == pytest.approx(
+        flop["constraints"][4]["rise_constraint"][1] * 1e9, rel=1e-5)
+    energy = clock.get_group("internal_power").get_group("fall_power").get_array("values")[0][3]
+    assert energy == pytest.approx(flop["input_power"]["CLK"]["fall_energy_j"][3] * 1e15, rel=1e-5)
+
+    # check that the clear arc holds only its falling tables
+    clear = timing_groups(cell, "Q", "RESET_B")[0]
+    assert sorted(group.group_name for group in clear.groups) == ["cell_fall", "fall_transition"]
+    assert clear.get_group("cell_fall").get_array("values")[3][5] == pytest.approx(
+        flop["arcs"][1]["cell_fall"][3][5] * 1e9, rel=1e-5)
+
+    # check the tie outputs and the tap's two supplies
+    tie = library.get_group("cell", TIE)
+    assert [tie.get_group("pin", pin)["function"].value for pin in ("HI", "LO")] == ["1", "0"]
+    tap = library.get_group("cell", TAP)
+    assert [group.args[0] for group in tap.get_groups("pg_pin")] == ["VGND", "VPWR"]
+    assert not any("related_bias_pin" in group for group in tap.get_groups("pg_pin"))
+
+
+def test_physical_cells_leave_the_defaults(tmp_path):
+    print("writing the rulv cells with and without the tie and tap cells")
+    alone = parse_liberty(write_library(CASES, tmp_path / "alone").read_text())
+    mixed = parse_liberty(write_kit_library(CASES, tmp_path / "mixed", CELLS + [TIE, TAP]).read_text())
+    assert mixed["default_max_transition"] == alone["default_max_transition"]
+    names = [[group.args[0] for group in library.groups if "template" in group.group_name] for library in (alone, mixed)]
+    assert names[0] == names[1]
+
+    print("writing the tie and tap cells alone")
+    physical = parse_liberty(write_kit_library(CASES, tmp_path / "physical", [TIE, TAP]).read_text())
+    assert "default_max_transition" not in physical
+    assert not [group for group in physical.groups if "template" in group.group_name]
+
+
 def test_opensta_reads_without_warning(library_file, tmp_path):
     print("reading the library with OpenSTA")
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {library_file}\nreport_lib_cell rulv__tt_025C_0v50/rulv_xor2_1\n")
-    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    complaints = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
-    assert run.returncode == 0 and not complaints, output
+    output = read_with_opensta(library_file, "rulv_xor2_1", tmp_path)
     assert "when B" in output
+
+
+def test_opensta_reads_the_kit_library_without_warning(kit_library_file, tmp_path):
+    print("reading the kit library with OpenSTA")
+    output = read_with_opensta(kit_library_file, FLOP, tmp_path)
+    for arc in ("setup", "hold", "recovery", "removal", "width", "Reg Clk to Q", "Reg Set/Clr"):
+        assert arc in output, output
 
 
 def test_yosys_reads(library_file):
     print("reading the library with Yosys")
-    run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {library_file}"], capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
+    read_with_yosys(library_file)
+
+
+def test_yosys_reads_the_kit_library(kit_library_file):
+    print("reading the kit library with Yosys")
+    read_with_yosys(kit_library_file)
 
 
 def test_two_runs_give_the_same_bytes(tmp_path):
@@ -93,13 +189,26 @@ def test_two_runs_give_the_same_bytes(tmp_path):
     assert write_library(CASES, tmp_path / "second").read_bytes() == first
 
 
+def test_record_order_leaves_the_bytes(tmp_path):
+    print("writing the kit library from the planted records and from reordered copies")
+    first = write_kit_library(CASES, tmp_path / "first").read_bytes()
+    shutil.copytree(CASES / "harvester-typ", tmp_path / "char" / "harvester-typ")
+    path = tmp_path / "char" / "harvester-typ" / f"{FLOP}.json"
+    record = json.loads(path.read_text())
+    for key in ("arcs", "constraints", "leakage"):
+        record[key].reverse()
+    record["pins"] = dict(reversed(record["pins"].items()))
+    path.write_text(json.dumps(record))
+    assert write_kit_library(tmp_path / "char", tmp_path / "second").read_bytes() == first
+
+
 def garble(folder):
     (folder / "rulv_xor2_1.json").write_text('{"cell": "rulv_xor2_1", "corner": ')
 
 
-def edit(change):
+def edit(change, cell="rulv_inv_1"):
     def apply(folder):
-        path = folder / "rulv_inv_1.json"
+        path = folder / f"{cell}.json"
         record = json.loads(path.read_text())
         change(record)
         path.write_text(json.dumps(record))
@@ -125,17 +234,97 @@ FAULTS = {
 }
 
 
+def tie_arc(record):
+    record["arcs"].append({"pin": "HI", "related_pin": "HI", "when": "", "timing_sense": "positive_unate"})
+
+
+def drop_supply(record):
+    record["pg_pins"].pop("VGND")
+
+
+def garble_tie(record):
+    record["pins"]["LO"]["function"] = "Z"
+
+
+def drop_transition(record):
+    record["arcs"][0].pop("rise_transition")
+
+
+def shorten_constraint(record):
+    record["constraints"][0]["rise_constraint"].pop()
+
+
+def rename_constraint(record):
+    record["constraints"][1]["timing_type"] = "hold_falling"
+
+
+def rename_arc(record):
+    record["arcs"][1]["timing_type"] = "three_state_enable"
+
+
+def shorten_pulse(record):
+    record["constraints"][4]["rise_constraint"].pop()
+
+
+def name_unknown_pin(record):
+    record["leakage"][0]["when"] = "CLK&D&RESET_B&QN"
+
+
+def drop_clocked_on(record):
+    record["ff"].pop("clocked_on")
+
+
+def drop_input_energy(record):
+    record["input_power"]["CLK"].pop("fall_energy_j")
+
+
+def garble_clock(record):
+    record["pins"]["CLK"]["clock"] = "yes"
+
+
+KIT_FAULTS = {
+    "arc on a physical cell": (edit(tie_arc, TIE), "a physical cell has no arcs"),
+    "missing ground pin": (edit(drop_supply, TAP), "pg_pins must hold VPWR and VGND"),
+    "tie function": (edit(garble_tie, TIE), "pin LO: function 'Z' is neither"),
+    "rise table without its transition": (edit(drop_transition, FLOP), "but no rise_transition"),
+    "2x3 constraint table": (edit(shorten_constraint, FLOP), "rise_constraint has the wrong shape, expected 3 rows of 3"),
+    "unknown constraint timing_type": (edit(rename_constraint, FLOP), "timing_type 'hold_falling' is not one of"),
+    "unknown arc timing_type": (edit(rename_arc, FLOP), "timing_type 'three_state_enable' is not one of"),
+    "short pulse table": (edit(shorten_pulse, FLOP), "rise_constraint has the wrong shape, expected 3 values"),
+    "leakage of an unknown pin": (edit(name_unknown_pin, FLOP), "names QN, which are not pins"),
+    "missing clocked_on": (edit(drop_clocked_on, FLOP), "ff: no field 'clocked_on'"),
+    "missing input energy": (edit(drop_input_energy, FLOP), "input_power CLK: no field 'fall_energy_j'"),
+    "garbled clock flag": (edit(garble_clock, FLOP), "pin CLK: clock 'yes' is neither true nor false"),
+}
+
+
+def plant_fault(faults, fault, folder):
+    print(f"planting a {fault}")
+    shutil.copytree(CASES / "harvester-typ", folder / "harvester-typ")
+    damage, message = faults[fault]
+    damage(folder / "harvester-typ")
+    return message
+
+
 @pytest.mark.parametrize("fault", FAULTS)
 def test_bad_characterisation_fails(fault, tmp_path, capsys):
-    print(f"planting a {fault}")
-    shutil.copytree(CASES / "harvester-typ", tmp_path / "char" / "harvester-typ")
-    damage, message = FAULTS[fault]
-    damage(tmp_path / "char" / "harvester-typ")
+    message = plant_fault(FAULTS, fault, tmp_path / "char")
     code = liberty.main(["--char", str(tmp_path / "char"), "--out", str(tmp_path / "lib"), *CELLS])
     error = capsys.readouterr().err
     print(error.strip())
     assert code == 1 and message in error
     assert not (tmp_path / "lib" / TYPICAL).exists()
+
+
+@pytest.mark.parametrize("fault", KIT_FAULTS)
+def test_bad_kit_characterisation_fails(fault, tmp_path, capsys):
+    message = plant_fault(KIT_FAULTS, fault, tmp_path / "char")
+    arguments = ["--char", str(tmp_path / "char"), "--out", str(tmp_path / "lib"), "--prefix", "hd_harvester"]
+    code = liberty.main(arguments + KIT_CELLS)
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert code == 1 and message in error
+    assert not (tmp_path / "lib" / KIT_TYPICAL).exists()
 
 
 def test_one_library_per_corner(tmp_path):

@@ -1,0 +1,339 @@
+Kit cells at the harvester corners
+==================================
+
+sky130_fd_sc_hd ships Liberty only at 1.28 V and above, so at a harvester rail
+its delays are unknown. This library characterises the kit cells that its
+wake-up block may use, at the same three corners as its own cells, and writes
+them into three Liberty files of their own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+     - Liberty
+   * - harvester-typ
+     - tt
+     - 0.50 V
+     - 25 C
+     - ``lib/hd_harvester__tt_025C_0v50.lib``
+   * - harvester-slow
+     - ss
+     - 0.40 V
+     - 25 C
+     - ``lib/hd_harvester__ss_025C_0v40.lib``
+   * - harvester-fast
+     - ff
+     - 0.55 V
+     - 100 C
+     - ``lib/hd_harvester__ff_100C_0v55.lib``
+
+The cells are listed once, in ``signoff/hd_harvester.cells.toml``. The
+Makefile, the characteriser, the driver survey and ``signoff/hd_harvester.toml``
+all read that list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cells
+     - use
+     - views
+   * - dfrtp_1, dfstp_1
+     - flip-flops of the block
+     - clock-to-Q, reset-to-Q or set-to-Q, setup, hold, recovery, removal,
+       pulse widths, pin capacitance, leakage per state, energy
+   * - nand2_1, nor2_1, xor2_1, xnor2_1, a21oi_1, o21ai_0
+     - gates that the block's synthesis may use
+     - every input-to-output arc, pin capacitance, leakage per state, energy
+   * - inv_1, buf_2, clkbuf_8
+     - the study's references, on the block's dont-use list
+     - as the gates
+   * - conb_1
+     - tie cell of the flow
+     - area, supply pins, the functions 1 and 0 of HI and LO, leakage
+   * - tapvpwrvgnd_1, fill_1, fill_2, fill_4, fill_8, decap_3, decap_4,
+       decap_6, decap_8, decap_12
+     - physical cells
+     - area, supply pins and leakage, no pins and no arcs
+
+The sky130hd platform of OpenROAD-flow-scripts inserts the tap cell and the
+four fill cells (``FILL_CELLS``). It inserts no decap cell unless a design adds
+one to ``FILL_CELLS``, and the decap cells are characterised so that such a
+design has their views too. Function strings, pin names and areas are the
+kit's: the functions come from its Liberty and the areas from the SIZE of its
+LEF macros.
+
+Netlists
+--------
+
+Every cell is simulated on the kit's own layout, extracted by signoff with
+wiring capacitance (``parasitics = "c"``), which is the netlist that signoff
+simulates again. No kit cell is copied into this repository. The build reads
+the kit from ``$PDK_ROOT`` and writes the netlists into ``build/extracted``.
+
+The wiring capacitance matters at these supplies. At harvester-slow, with four
+inv_1 loads and a 20 us clock ramp, dfrtp_1 takes 0.961 ms from clock to Q
+rising on the extracted netlist and 0.456 ms on the kit's SPICE netlist,
+which has no wiring (``tests/test_kit_second.py``, in the run of
+2026-12-21). The plan's figure of about 0.44 ms for the block's clock period
+came from the second.
+
+Combinational cells
+-------------------
+
+The gates are characterised by the same code as the rulv cells (see
+Characterisation), on the same axis rule: the input axis runs from half the
+cell's intrinsic delay to the slowest FO4 output transition of the survey,
+and the load axis from one unit gate to the load at which the cell's output
+transition is 20 intrinsic delays. Every input is run in every side state in
+which it alone switches the output. Where all side states of an input give
+the same sense, the input gets one arc whose every table entry is that of the
+slowest side state at that point. The xor2_1 and xnor2_1 inputs are
+positive-unate in one side state and negative-unate in the other, so they
+keep one arc per side state, each with its ``when``.
+
+The rule that adds table points differs from the rulv cells'. The
+characteriser simulates every midpoint of the table, along each axis and
+halfway along both, at the arithmetic mean of neighbouring index values, which
+is where the arcs check looks between points. It reads the table there as a
+Liberty reader does, by bilinear interpolation between the surrounding
+points, and adds the midpoint's row or column wherever a delay or a
+transition misses the simulated value by more than 4% of that value. The
+rulv cells' rule judges delays only, along one axis at a time, against 5% of
+the largest delay of the interval. Under that rule the arcs check found the
+fall transition of inv_1 at harvester-slow 5.7% off and the rise transition
+of nand2_1 at harvester-fast 7.3% off halfway between points. The 1% below the
+check's 5% is room for the small differences between two simulations of the
+same point.
+
+At harvester-fast the gates start from 5 x 5 tables, because their edges are
+the shortest, and points are added where the rule asks. The flops keep 7 x 7
+at every corner.
+
+Flip-flops
+----------
+
+``rugged_swing.sequential`` characterises dfrtp_1 and dfstp_1. Each ngspice
+run holds a list of trials, each a transient with piecewise-linear sources on
+CLK, D and the reset or set pin, and the waveforms are measured in Python.
+Every trial starts with the reset or set pin asserted, so that Q starts at a
+known level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - axes
+     - how it is made
+   * - clock-to-Q, rise and fall
+     - 7 x 7, clock transition by load
+     - the pin is released, then D is taken on two clock rises, so that Q
+       leaves its reset level and comes back
+   * - reset-to-Q (dfrtp_1) or set-to-Q (dfstp_1)
+     - 7 x 7, pin transition by load
+     - Q is clocked away from the reset level, CLK and D are set to a side
+       state, and the pin is asserted
+   * - setup and hold, for a rising and a falling D
+     - 3 x 3, clock transition by D transition
+     - bisection, below
+   * - recovery and removal
+     - 3 x 3, clock transition by pin transition
+     - bisection, below
+   * - pulse widths: CLK high and low, the reset or set pin low
+     - 3 points of the pin's transition
+     - bisection, below
+   * - pin capacitance
+     - one figure per pin and edge
+     - charge over swing of each input on its own edge, at the quickest
+       transition
+   * - clock energy
+     - 7 points of the clock transition
+     - a rise with D equal to Q and a fall, with Q standing
+   * - leakage
+     - 12 states of CLK, D, the pin and Q
+     - the mean supply current over the last tenth of a long hold in each
+       state
+
+The constraint grids take the first, middle and last points of the 7-point
+input axis. Like the kit's own templates, a constraint table's first index is
+the clock transition (``related_pin_transition``) and its second the
+constrained pin's.
+
+The reset-to-Q and set-to-Q delays depend on the levels of CLK and D, and
+which state is slowest changes with the pin's transition as well as with the
+load. Once the axes are known, all four side states are run at the four
+corners of the grid. The table is made in the state that is slowest at the
+quickest transition and lightest load, and also in any state that is more
+than 2% slower at another corner. Each delay and energy entry is that of the
+slowest of them, and each transition entry the greatest of theirs, since the
+transition of the slowest state alone jumps where another state takes over,
+and no added point mends a jump.
+
+Bisection
+~~~~~~~~~
+
+Each constraint point is searched by bisection of the offset between the two
+edges (the 50% times of the constrained pin and of the clock, or the pulse
+width). All points of a table advance together, one ngspice run per round,
+and every table has runs of its own.
+
+A trial passes in one of two ways:
+
+- Where Q must switch (setup, hold, recovery and the three pulse widths), Q
+  must end within 10% of VDD of its new level, and its last crossing of half
+  VDD must come no more than 10% later after the clock or pin edge than in
+  the trial at the easy end of the range (its settled clock-to-Q).
+- Where Q must stand (removal), Q must stay within 10% of VDD of its level
+  throughout.
+
+The search starts by trying both ends of a range of 3 clock-to-Q delays plus
+both ramps on either side of zero. The easy end must pass and the hard end
+must fail, or the characterisation stops with an error rather than report
+the end of the range. A pulse width is never shorter than its own ramps, so
+where a pulse of exactly its own ramp already works, that ramp is the
+figure. The search stops when the passing and failing offsets are within 10%
+of the point's time scale, which is the flop's least clock-to-Q or 40% of the
+slower ramp at that point, whichever is longer. The passing offset is the
+table entry. A search of more than 24 rounds stops with an error.
+
+signoff's arcs check asks that the cell works at each figure and is disturbed
+30% short of it, or one tenth of a clock-to-Q or a twentieth of the ramp if
+that is more. The 10% push-out of the pass rule lies between the two, and the
+step of the search is below the shortest of those margins.
+
+Physical cells
+--------------
+
+The tie, tap, fill and decap cells get area, supply pins and leakage, and no
+arcs. The leakage is the supply current at the operating point of the
+extracted netlist. The fill and tap cells hold no device and show none. The
+decap cells show the leakage of their two devices, and conb_1's outputs are
+checked to sit at their rails.
+
+Building and checking
+---------------------
+
+.. code-block:: console
+
+   make kit-extract
+   make kit-char
+   make kit-lib
+   signoff run signoff/hd_harvester.toml
+
+``make kit-char`` writes one JSON record per cell and corner into
+``build/kit_char``, and ``make kit-lib`` writes the three Liberty files into
+``build/lib`` with the same writer as the rulv Liberty. ``make update-views``
+copies them into ``lib/``, and the rebuilt check of
+``signoff/hd_harvester.toml`` compares the two. ``make test`` runs that
+configuration after ``signoff/rulv.toml``.
+
+Budget
+------
+
+The plan gives the kit cells 20 CPU-minutes for all three corners. The stage
+takes about five times that, and the table below says where the time goes. It
+lists the ngspice CPU time of each cell at each corner, in CPU-s, as
+``make kit-char`` printed it on 8 cores in the run of 2026-12-21. a21oi_1 and
+o21ai_0 at harvester-fast are from a second run of those two jobs, after
+their first stopped with a step too small, and that first run's time is not
+counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - typical
+     - slow
+     - fast
+     - CPU-s in all
+   * - dfrtp_1
+     - 500
+     - 763
+     - 523
+     - 1786
+   * - dfstp_1
+     - 448
+     - 547
+     - 588
+     - 1584
+   * - xor2_1
+     - 300
+     - 354
+     - 106
+     - 760
+   * - xnor2_1
+     - 138
+     - 319
+     - 149
+     - 606
+   * - a21oi_1
+     - 169
+     - 261
+     - 84
+     - 514
+   * - o21ai_0
+     - 66
+     - 164
+     - 125
+     - 355
+   * - clkbuf_8
+     - 59
+     - 96
+     - 83
+     - 237
+   * - nor2_1
+     - 37
+     - 61
+     - 27
+     - 124
+   * - buf_2
+     - 26
+     - 38
+     - 15
+     - 80
+   * - nand2_1
+     - 20
+     - 32
+     - 25
+     - 77
+   * - inv_1
+     - 17
+     - 22
+     - 8
+     - 47
+   * - the eleven physical cells
+     - 
+     - 
+     - 
+     - 11
+   * - all
+     - 
+     - 
+     - 
+     - 6182 (103 CPU-min)
+
+The flops take more than half. Their two delay tables share their axes, and
+at harvester-slow the tables of dfrtp_1 grew to 12 x 13 points, which took
+450 CPU-s of the 763. The search of the nine constraints at nine points each
+takes 140 CPU-s to 180 CPU-s a corner. Of the gates, xor2_1 and xnor2_1 at
+harvester-typ and harvester-slow take the most, with tables of up to 14 x 16
+points.
+
+The rule that adds table points is what costs the time. Under the rulv cells'
+rule the stage took about 2,500 CPU-s on the same machine, and the arcs check
+then found transitions 5.7% and 7.3% off between points. No table point was
+cut for the budget, because the arcs check found fewer points too few, and no
+check was changed. The 2-core time of the stage is printed by ``.ci/run``.
+
+Figures
+-------
+
+The table below is generated from the Liberty files by:
+
+.. code-block:: console
+
+   .venv/bin/python -m rugged_swing.kit_figures --lib build/lib --out doc/kit_cells_table.rst
+
+.. include:: kit_cells_table.rst

@@ -1,0 +1,3 @@
+* sky130_fd_sc_hd__nand2_1 netlist for kit tests, ports only
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+.ends sky130_fd_sc_hd__nand2_1

@@ -2,11 +2,13 @@
 
 rugged-swing is a SKY130 standard-cell library for sensor front ends that run from an energy harvester's rail of 0.4 V to 0.5 V. Its cells are placed in sky130_fd_sc_hd rows beside the kit's own cells and are characterised at the supply where they are used. Release 0.1 holds rulv_inv_1, rulv_buf_2 and rulv_stinv_1 so far, with Liberty at three harvester corners. rulv_stinv_1 is a Schmitt-trigger inverter of double height, whose devices were chosen by the study in doc/schmitt_devices.rst. rulv_clkbuf_8 is planned for the same release.
 
-| corner | process | VDD | temperature | Liberty |
-| --- | --- | --- | --- | --- |
-| harvester-typ | tt | 0.50 V | 25 C | `lib/rulv__tt_025C_0v50.lib` |
-| harvester-slow | ss | 0.40 V | 25 C | `lib/rulv__ss_025C_0v40.lib` |
-| harvester-fast | ff | 0.55 V | 100 C | `lib/rulv__ff_100C_0v55.lib` |
+| corner | process | VDD | temperature | Liberty | kit cells' Liberty |
+| --- | --- | --- | --- | --- | --- |
+| harvester-typ | tt | 0.50 V | 25 C | `lib/rulv__tt_025C_0v50.lib` | `lib/hd_harvester__tt_025C_0v50.lib` |
+| harvester-slow | ss | 0.40 V | 25 C | `lib/rulv__ss_025C_0v40.lib` | `lib/hd_harvester__ss_025C_0v40.lib` |
+| harvester-fast | ff | 0.55 V | 100 C | `lib/rulv__ff_100C_0v55.lib` | `lib/hd_harvester__ff_100C_0v55.lib` |
+
+The kit's sky130_fd_sc_hd has no Liberty below 1.28 V, so the kit cells that the wake-up block may use, its flip-flops among them, are characterised at the same corners into the `hd_harvester` files (doc/kit_cells.rst).
 
 ## Building and testing
 
@@ -17,7 +19,7 @@ make all
 make test
 ```
 
-`make all` builds the venv, draws the cells, writes the LEF views, extracts the layouts, surveys the kit's drivers, characterises the cells into Liberty, writes the Verilog models from the typical Liberty and runs the unit-current bench, and then runs sign-off. The block will join it with its flow. `make test` builds the same views, runs the unit tests with pytest and then the same sign-off. `.ci/run` installs what these need and calls `make test`.
+`make all` builds the venv, draws the cells, writes the LEF views, extracts the layouts, surveys the kit's drivers, characterises the rulv cells and the listed kit cells into Liberty, writes the Verilog models from the typical Liberty and runs the unit-current bench, and then runs sign-off. The block will join it with its flow. `make test` builds the same views, runs the unit tests with pytest and then the same sign-off. `.ci/run` installs what these need and calls `make test`.
 
 You can also run single steps:
 
@@ -31,25 +33,28 @@ You can also run single steps:
 | survey | runs the kit driver survey into build/survey (see doc/characterisation.rst) |
 | char | characterises the extracted cells at the three corners into build/char |
 | lib | writes the Liberty files from build/char into build/lib |
+| kit-char | characterises the kit cells of `signoff/hd_harvester.cells.toml` at the three corners into build/kit_char |
+| kit-lib | writes the kit cells' Liberty files from build/kit_char into build/lib |
 | verilog | writes the Verilog models, with delays from the typical Liberty, into build/verilog |
 | views | LEF, Liberty and Verilog |
 | pytest | the unit tests alone |
-| signoff | `signoff run signoff/rulv.toml` alone |
+| signoff | `signoff run signoff/rulv.toml`, then `signoff run signoff/hd_harvester.toml` |
 | units | runs the unit-current bench with ngspice into build/units |
 | study-devices | runs the Schmitt device study into build/study/devices (265 CPU-s of ngspice in the run that doc/schmitt_devices.rst names; CI does not run it) |
-| update-views | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, so that you can commit them |
+| update-views | copies the built LEF, Liberty (rulv and kit cells) and Verilog into lef/, lib/ and verilog/, so that you can commit them |
 
 CI never calls `update-views`, so sign-off compares the committed views with the ones that CI has just built. Run it yourself when a change to a cell or to the characteriser is meant to change a view.
 
 ## Sign-off
 
-Sign-off is the machine's `signoff` command, configured in `signoff/rulv.toml`:
+Sign-off is the machine's `signoff` command, configured in `signoff/rulv.toml` for the library's cells and in `signoff/hd_harvester.toml` for the kit cells' Liberty at the harvester corners:
 
 ```
 signoff run signoff/rulv.toml
+signoff run signoff/hd_harvester.toml
 ```
 
-`signoff/hd_harvester.toml` names the kit cells whose layouts are extracted for the driver survey. Their Liberty at the harvester corners, and the sign-off run on that configuration, come with the kit-cell step of release 0.1.
+`make test` runs both, in that order. The kit cells are simulated on their own layouts as signoff extracts them (`parasitics = "c"`), and that configuration sets the same `gmin` and `abstol` as the library's.
 
 The configuration sets `[spice] init = ["set ngbehavior=a"]`. signoff starts ngspice in HSPICE compatibility for SKY130, and in that mode ngspice solves a fresh operating point at every point of a DC sweep, so the hysteresis bench of rulv_stinv_1 lost its branch at V_TH-. With ngspice's own behaviour the sweep follows its branch, and the characteriser's decks run the same way.
 
