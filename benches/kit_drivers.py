@@ -6,22 +6,19 @@ import itertools
 import json
 import os
 import pathlib
-import re
 import resource
 import sys
 import time
-import tomllib
 
 import sympy
 from liberty.boolean_functions import parse_boolean_function
-from liberty.parser import parse_liberty
 
 from rugged_swing import kit, spice
+from rugged_swing.kit import plain
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELL_LIST = ROOT / "signoff" / "hd_harvester.cells.toml"
 EXTRACTED = ROOT / "build" / "extracted"
-LIBERTY = pathlib.Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 FANOUT = 4
 
@@ -59,8 +56,6 @@ FLOP_FIGURES = (
     "rise_delay", "fall_delay", "rise_transition", "fall_transition",
     "before_rise_level", "before_fall_level", "end_level",
 )
-CELL_HEADER = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([\w]+)"?[ \t]*\)[ \t]*\{', re.MULTILINE)
-BRACE = re.compile(r"[{}]")
 
 
 class BenchError(Exception):
@@ -92,51 +87,15 @@ class KitCell:
     flop: Flop = None
 
 
-def listed_cells(path=CELL_LIST):
-    with open(path, "rb") as handle:
-        names = tomllib.load(handle)["library"]["cells"]
-    if not names:
-        raise BenchError(f"{path} lists no cells")
-    return list(names)
-
-
-def liberty_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set, so the kit's Liberty cannot be found")
-    path = pathlib.Path(root) / LIBERTY
-    if not path.is_file():
-        raise BenchError(f"the kit's Liberty {path} is missing")
-    return path
-
-
-def cut_cell_groups(text, names):
-    # Cut the listed cell groups out of the file before parsing, because the parser needs 12 s
-    # for all 12 MB and 0.2 s for these groups.
-    starts = {match.group(1): match.start() for match in CELL_HEADER.finditer(text) if match.group(1) in names}
-    groups = []
-    for name in names:
-        if name not in starts:
-            raise BenchError(f"the kit's Liberty has no cell {name}")
-        depth = 0
-        for brace in BRACE.finditer(text, starts[name]):
-            depth += 1 if brace.group() == "{" else -1
-            if depth == 0:
-                groups.append(text[starts[name]:brace.end()])
-                break
-        else:
-            raise BenchError(f"the kit's Liberty group of {name} is not closed")
-    return 'library ("cut") {\n' + "\n".join(groups) + "\n}\n"
-
-
-def plain(value):
-    return str(getattr(value, "value", value))
-
-
 def read_liberty(names, path=None):
-    path = path or liberty_path()
-    library = parse_liberty(cut_cell_groups(path.read_text(), names))
-    return {plain(group.args[0]): group for group in library.get_groups("cell")}
+    try:
+        groups = kit.liberty_groups(names, path)
+    except kit.CharError as error:
+        raise BenchError(str(error)) from error
+    missing = [name for name in names if name not in groups]
+    if missing:
+        raise BenchError(f"the kit's Liberty has no cell {', '.join(missing)}")
+    return groups
 
 
 def netlist_ports(name, folder=EXTRACTED):
@@ -605,7 +564,8 @@ def main(argv=None):
 
     # drive nothing from the tie, tap, fill and decap cells, which have no input
     try:
-        names = [cell.name for cell in kit.kit_cells(listed_cells(), EXTRACTED) if not isinstance(cell, kit.Physical)]
+        names = [cell.name for cell in kit.kit_cells(kit.listed_cells(CELL_LIST), EXTRACTED)
+                 if not isinstance(cell, kit.Physical)]
     except kit.CharError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

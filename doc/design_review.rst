@@ -1,11 +1,13 @@
 Design review
 =============
 
-The release plan (rugged-swing architecture) has had two reviews. The first
+The release plan (rugged-swing architecture) has had three reviews. The first
 filed twelve findings, each with a failing case and a fix that the plan now
 carries (the design review of the release plan). The second filed four cases
-against the plan as fixed (Cases from a second review of the plan). This page
-keeps one row for each, with what in this repository checks it today. A row
+against the plan as fixed (Cases from a second review of the plan), and the
+third five findings against the block and corner changes that answered them.
+This page keeps one row for each, with what in this repository checks it
+today. A row
 that is pending names the part that will bring its check. ``signoff/pending``
 lists every cell, row and fault that is not built yet.
 
@@ -181,7 +183,8 @@ Cases from the second review
 ----------------------------
 
 Every simulated figure in this table comes from the edge-balance bench below,
-run as ``.venv/bin/python benches/edge_balance.py``.
+run as ``.venv/bin/python benches/edge_balance.py``, except the clock-to-Q of
+case 2, which ``tests/test_kit_second.py`` prints.
 
 .. list-table::
    :header-rows: 1
@@ -254,6 +257,62 @@ run as ``.venv/bin/python benches/edge_balance.py``.
      - Not built yet (rulv_clkbuf_8 and rulv_clkbuf_16). The library must set
        a limit on the rise/fall transition ratio of clock buffers at both
        corners, and the clock buffers' device pair must be chosen by it.
+
+Findings of the review of the block and corner changes
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix in the plan
+     - checked now by
+   * - 13
+     - high
+     - The block's corners held no fast corner with minimum RC, so hold is
+       never judged where the cells are fastest.
+     - harvester-fast (ff, 0.55 V, 100 C) is locked for the rulv cells, the
+       kit cells and the block.
+     - In part. The rulv cells and the kit cells are characterised and signed
+       off at harvester-fast, and the Schmitt rows hold there. The block's
+       corners and slack checks are pending with the block.
+   * - 14
+     - high
+     - signoff's clock-slew bar of 150 ps is far below the clock edges of a
+       block at 0.5 V.
+     - The block's locked limits set ``slower_variant`` with its reason.
+     - Pending with the block (signoff clocks on ``signoff/wakeup.toml``).
+   * - 15
+     - high
+     - The sky130hd platform names cells past the dont-use list, among them
+       conb_1, which had no Liberty.
+     - The adder map is emptied, the buffer settings name rulv_buf_2, conb_1
+       and the physical cells get harvester views, and a test checks the
+       netlists.
+     - In part. conb_1, the tap, fill and decap cells are in
+       ``lib/hd_harvester__*.lib`` with area, supply pins, tie functions and
+       leakage, and signoff's liberty and logic checks pass on them. The
+       flow's settings and the netlist test are pending with the block.
+   * - 16
+     - high
+     - Released asynchronously, dfrtp_1 and dfstp_1 leave reset on different
+       clock edges.
+     - A two-stage reset synchroniser, and the reset scheme in the locked
+       limits.
+     - Pending with the block. The recovery and removal tables that its slack
+       check needs are in ``lib/hd_harvester__*.lib``, and signoff's arcs
+       check finds each cell working at them and disturbed 30% short.
+   * - 17
+     - medium
+     - The budget lines did not sum to the plan's total, and a third corner
+       adds time.
+     - Characterisation lines cover three corners, and ``.ci/run`` prints
+       each stage's time.
+     - ``.ci/run`` prints the stage times. The kit-cell stage takes about five
+       times its line (see Kit cells at the harvester corners).
 
 Edge-balance bench
 ------------------

@@ -208,9 +208,15 @@ Physical cells
 
 The tie, tap, fill and decap cells get area, supply pins and leakage, and no
 arcs. The leakage is the supply current at the operating point of the
-extracted netlist. The fill and tap cells hold no device and show none. The
-decap cells show the leakage of their two devices, and conb_1's outputs are
-checked to sit at their rails.
+extracted netlist. No current path runs between the rails of any of them:
+the fill and tap cells hold no device, conb_1 ties each output to a rail
+through poly, and each decap transistor has its drain and source on one rail.
+The fill, tap and tie cells therefore show no leakage at all, and the decap
+cells show 1.2e-6 pW to 5.5e-6 pW, the same for every size, which is the
+solver's floor rather than a leakage of their devices.
+``tests/test_kit_second.py`` holds every physical cell to that (none, or
+below 1e-4 pW for a decap). signoff does not simulate these cells again,
+since they have no arc. conb_1's outputs are checked to sit at their rails.
 
 Building and checking
 ---------------------

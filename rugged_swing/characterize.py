@@ -489,6 +489,23 @@ def integral(time, values, start, end):
     return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2)
 
 
+def settled_edge(time, output, vdd, edge, start, end):
+    """The 50% time and the 20%-80% transition of one output edge, which must end on its rail in the window."""
+    half, low, high = DELAY_POINT * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    at = crossing(time, output, half, edge, start, end)
+    first = crossing(time, output, low if edge == "rise" else high, edge, start, end)
+    second = crossing(time, output, high if edge == "rise" else low, edge, first, end)
+
+    # the output must have settled on its rail by the end of the window
+    final = float(np.interp(end, time, output))
+    target = vdd if edge == "rise" else 0.0
+    if abs(final - target) > SETTLED_SHARE * vdd:
+        raise MeasureError(
+            f"output is at {final:.4g} V at the end of its window, not within {SETTLED_SHARE:.0%} of {target:g} V"
+        )
+    return at, second - first
+
+
 def measure_edge(waves, pin, input_edge, output_edge, vdd, start, end):
     """Delay, output transition, supply and input charge of one edge within its window."""
     time = waves["time"]
@@ -498,22 +515,11 @@ def measure_edge(waves, pin, input_edge, output_edge, vdd, start, end):
     feed = waves.get(f"i(vin_{pin.lower()})")
     if any(wave is None for wave in (source, output, supply, feed)):
         raise MeasureError(f"a waveform of pin {pin}, the output or a source is missing")
-    half, low, high = DELAY_POINT * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
-    input_at = crossing(time, source, half, input_edge, start, end)
-    output_at = crossing(time, output, half, output_edge, start, end)
-    first = crossing(time, output, low if output_edge == "rise" else high, output_edge, start, end)
-    second = crossing(time, output, high if output_edge == "rise" else low, output_edge, first, end)
-
-    # the output must have settled on its rail by the end of the window
-    final = float(np.interp(end, time, output))
-    target = vdd if output_edge == "rise" else 0.0
-    if abs(final - target) > SETTLED_SHARE * vdd:
-        raise MeasureError(
-            f"output is at {final:.4g} V at the end of its window, not within {SETTLED_SHARE:.0%} of {target:g} V"
-        )
+    input_at = crossing(time, source, DELAY_POINT * vdd, input_edge, start, end)
+    output_at, transition = settled_edge(time, output, vdd, output_edge, start, end)
     return {
         "delay": output_at - input_at,
-        "transition": second - first,
+        "transition": transition,
         "supply_charge": -integral(time, supply, start, end),
         "input_charge": -integral(time, feed, start, end),
     }
@@ -864,32 +870,38 @@ def main(argv=None):
             flush=True,
         )
 
-    def log(text):
-        print(f"characterize: {text}", flush=True)
+    def log(text, error=False):
+        print(f"characterize: {text}", file=sys.stderr if error else sys.stdout, flush=True)
 
     # run one single-threaded job per cell and corner
+    pairs = list(itertools.product(cells, corners))
+    done, failed = run_jobs(pairs, lambda cell, corner: characterize(
+        cell, corner, drivers[corner.name], loads[corner.name], out / "run" / corner.name / cell.name,
+        arguments.gmin, log), out, arguments.jobs, log)
+    summary(done, cells, corners)
+    return 1 if failed else 0
+
+
+def run_jobs(pairs, work, out, jobs, log):
+    """Run work(cell, corner) for each pair on a pool of threads, each job one ngspice process at a time, and
+    write each result to out/CORNER/CELL.json. Returns the results and whether any job failed."""
     failed, done = False, []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        jobs = {}
-        for cell, corner in itertools.product(cells, corners):
-            folder = out / "run" / corner.name / cell.name
-            jobs[pool.submit(characterize, cell, corner, drivers[corner.name], loads[corner.name], folder,
-                             arguments.gmin, log)] = (cell, corner)
-        for job in concurrent.futures.as_completed(jobs):
-            cell, corner = jobs[job]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {pool.submit(work, cell, corner): (cell, corner) for cell, corner in pairs}
+        for future in concurrent.futures.as_completed(futures):
+            cell, corner = futures[future]
             try:
-                result = job.result()
+                result = future.result()
             except (CharError, spice.SpiceError) as error:
-                print(f"characterize: {cell.name} at {corner.name}: {error}", file=sys.stderr, flush=True)
+                log(f"{cell.name} at {corner.name}: {error}", error=True)
                 failed = True
                 continue
-            path = out / corner.name / f"{cell.name}.json"
+            path = pathlib.Path(out) / corner.name / f"{cell.name}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(result, indent=1) + "\n")
             log(f"{cell.name} at {corner.name}: {result['cpu_s']:.1f} CPU-s, wrote {path}")
             done.append(result)
-    summary(done, cells, corners)
-    return 1 if failed else 0
+    return done, failed
 
 
 def summary(results, cells, corners):

@@ -121,6 +121,8 @@ def lef_areas(names, path=None):
 
 def netlist_of(name, extracted):
     netlist = pathlib.Path(extracted) / f"{name}.spice"
+    if not netlist.is_file():
+        raise CharError(f"{netlist} is missing (run make kit-extract first)")
     return netlist, characterize.read_ports(netlist, name)
 
 

@@ -1,8 +1,6 @@
 # Kit cell characterisation at the harvester corners
 import argparse
-import concurrent.futures
 import itertools
-import json
 import os
 import pathlib
 import sys
@@ -58,31 +56,15 @@ def main(argv=None):
     print(f"kit_char: {len(cells)} cells ({', '.join(f'{count} {kind}' for kind, count in kinds.items())})"
           f" at {len(corners)} corners on {arguments.jobs} jobs", flush=True)
 
-    def log(text):
-        print(f"kit_char: {text}", flush=True)
+    def log(text, error=False):
+        print(f"kit_char: {text}", file=sys.stderr if error else sys.stdout, flush=True)
 
     # start the longest jobs first, so that the last ones to finish are short: flops, then gates by arc count
     order = sorted(itertools.product(cells, corners), key=lambda pair: expected_cost(pair[0]), reverse=True)
-    failed, done, started = False, [], time.time()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        jobs = {}
-        for cell, corner in order:
-            folder = out / "run" / corner.name / cell.name
-            jobs[pool.submit(job, cell, corner, drivers[corner.name], loads[corner.name], folder, arguments.gmin,
-                             log)] = (cell, corner)
-        for future in concurrent.futures.as_completed(jobs):
-            cell, corner = jobs[future]
-            try:
-                result = future.result()
-            except (CharError, spice.SpiceError) as error:
-                print(f"kit_char: {cell.name} at {corner.name}: {error}", file=sys.stderr, flush=True)
-                failed = True
-                continue
-            path = out / corner.name / f"{cell.name}.json"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps(result, indent=1) + "\n")
-            log(f"{cell.name} at {corner.name}: {result['cpu_s']:.1f} CPU-s, wrote {path}")
-            done.append(result)
+    started = time.time()
+    done, failed = characterize.run_jobs(order, lambda cell, corner: job(
+        cell, corner, drivers[corner.name], loads[corner.name], out / "run" / corner.name / cell.name,
+        arguments.gmin, log), out, arguments.jobs, log)
     summary(done, time.time() - started)
     return 1 if failed else 0
 

@@ -8,9 +8,9 @@ import numpy as np
 
 from . import spice
 from .characterize import (
-    EDGES, END_FACTOR, KIT_BENDS, HEAVY_UNITS, PASSES, PRELIMINARY, RAMP_PER_SLEW, SETTLE_FACTOR, SETTLED_SHARE, SLEW_HIGH,
-    SLEW_LOW, DELAY_POINT, BEND_PCT, CharError, MeasureError, clear_step, crossing, exact, fine, input_axis, integral,
-    kept, load_axis, read_raw, run_with_retries,
+    EDGES, END_FACTOR, KIT_BENDS, HEAVY_UNITS, PASSES, PRELIMINARY, RAMP_PER_SLEW, SETTLE_FACTOR, SETTLED_SHARE,
+    DELAY_POINT, BEND_PCT, CharError, MeasureError, clear_step, crossing, exact, fine, input_axis, integral,
+    kept, load_axis, read_raw, run_with_retries, settled_edge,
 )
 
 # the pass rule of every constraint search
@@ -166,27 +166,11 @@ def wave(waves, role):
     return waves[key]
 
 
-def output_edge(waves, vdd, edge, start, end):
-    """Delay origin-free figures of one output edge: its 50% time and its 20%-80% transition."""
-    time, output = waves["time"], wave(waves, "output")
-    half, low, high = DELAY_POINT * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
-    at = crossing(time, output, half, edge, start, end)
-    first = crossing(time, output, low if edge == "rise" else high, edge, start, end)
-    second = crossing(time, output, high if edge == "rise" else low, edge, first, end)
-    final = float(np.interp(end, time, output))
-    target = vdd if edge == "rise" else 0.0
-    if abs(final - target) > SETTLED_SHARE * vdd:
-        raise MeasureError(
-            f"output is at {final:.4g} V at the end of its window, not within {SETTLED_SHARE:.0%} of {target:g} V"
-        )
-    return at, second - first
-
-
 def edge_figures(waves, vdd, role, input_edge, out_edge, start, end, load, leakage):
     """Delay, transition and internal energy of an output edge caused by one input edge."""
     time = waves["time"]
     input_at = crossing(time, wave(waves, role), DELAY_POINT * vdd, input_edge, start, end)
-    output_at, transition = output_edge(waves, vdd, out_edge, start, end)
+    output_at, transition = settled_edge(time, wave(waves, "output"), vdd, out_edge, start, end)
     if "i(vdd)" not in waves:
         raise MeasureError("waveform i(vdd) is missing")
     energy = -vdd * integral(time, waves["i(vdd)"], start, end) - leakage * vdd * (end - start)

@@ -232,7 +232,7 @@ def test_ports_must_match_pins(groups, tmp_path, ports):
 
 def test_missing_netlist_fails(groups, tmp_path):
     print("a NAND without its extracted netlist")
-    with pytest.raises(CharError, match=rf"{NAND}\.spice is missing \(run make extract first\)"):
+    with pytest.raises(CharError, match=rf"{NAND}\.spice is missing \(run make kit-extract first\)"):
         kit.describe(NAND, groups[NAND], 3.7536, tmp_path)
 
 

@@ -107,3 +107,22 @@ def test_wiring_capacitance_slows_the_flop(tmp_path):
               f" fall {found[name]['fall'] * 1e3:.3g} ms")
     for edge in ("rise", "fall"):
         assert found["extracted"][edge] > 1.5 * found["kit"][edge]
+
+
+@pytest.mark.parametrize("suffix", ["tt_025C_0v50", "ss_025C_0v40", "ff_100C_0v55"])
+def test_physical_cells_have_no_path_between_the_rails(suffix):
+    print(f"leakage of the physical cells at {suffix}, against none at all by hand")
+    library = kit_figures.read_library(LIB / f"hd_harvester__{suffix}.lib")
+
+    # fill, tap and tie cells hold no transistor between the rails, and a decap's two transistors have drain and
+    # source on one rail, so the only current left is the solver's own floor
+    for name in kit.listed_cells():
+        cell = library.cell(name)
+        if kit_figures.kind_of(cell) != "physical" and not name.endswith("conb_1"):
+            continue
+        watts = kit_figures.cell_leakage(library, cell, name)
+        print(f"  {name}: {watts * 1e12:.3g} pW")
+        if "decap" in name:
+            assert 0 <= watts < 1e-16
+        else:
+            assert watts == 0
