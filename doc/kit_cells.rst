@@ -239,7 +239,7 @@ Budget
 ------
 
 The plan gives the kit cells 20 CPU-minutes for all three corners. The stage
-takes about five times that, and the table below says where the time goes. It
+takes four to five times that, and the table below says where the time goes. It
 lists the ngspice CPU time of each cell at each corner, in CPU-s, as
 ``make kit-char`` printed it on 8 cores in the run of 2026-12-21. a21oi_1 and
 o21ai_0 at harvester-fast are from a second run of those two jobs, after
@@ -331,7 +331,11 @@ The rule that adds table points is what costs the time. Under the rulv cells'
 rule the stage took about 2,500 CPU-s on the same machine, and the arcs check
 then found transitions 5.7% and 7.3% off between points. No table point was
 cut for the budget, because the arcs check found fewer points too few, and no
-check was changed. The 2-core time of the stage is printed by ``.ci/run``.
+check was changed.
+
+On 2 cores, in a clean clone at the commit that brought these cells, the
+kit-cell stage of ``.ci/run`` took 2,587 s (4,993 CPU-s of ngspice), and the
+whole run 3,087 s. The two retried jobs were retried there too.
 
 Figures
 -------
