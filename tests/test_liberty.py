@@ -191,7 +191,7 @@ def test_two_runs_give_the_same_bytes(tmp_path):
 
 def test_record_order_leaves_the_bytes(tmp_path):
     print("writing the kit library from the planted records and from reordered copies")
-    first = write_kit_library(CASES, tmp_path / "first").read_bytes()
+    first = without_source(write_kit_library(CASES, tmp_path / "first"))
     shutil.copytree(CASES / "harvester-typ", tmp_path / "char" / "harvester-typ")
     path = tmp_path / "char" / "harvester-typ" / f"{FLOP}.json"
     record = json.loads(path.read_text())
@@ -199,7 +199,12 @@ def test_record_order_leaves_the_bytes(tmp_path):
         record[key].reverse()
     record["pins"] = dict(reversed(record["pins"].items()))
     path.write_text(json.dumps(record))
-    assert write_kit_library(tmp_path / "char", tmp_path / "second").read_bytes() == first
+    assert without_source(write_kit_library(tmp_path / "char", tmp_path / "second")) == first
+
+
+def without_source(path):
+    # the comment names the folder that the records came from, which differs here by design
+    return [line for line in path.read_text().splitlines() if not line.lstrip().startswith("comment :")]
 
 
 def garble(folder):
