@@ -533,8 +533,8 @@ RETRIES = (0.9, 0.8)  # largest steps of the runs again after "Timestep too smal
 def run_with_retries(deck_of, folder, name, log=print):
     """Run a deck and, where a transient stopped with a step too small, run it again with shorter steps.
 
-    ngspice now and then ends a step a few femtoseconds short of a source's corner and stops there, which
-    another step size avoids. Other failures are not retried.
+    ngspice now and then ends a step 0.07 ps to 0.2 ps short of a source's corner and stops there, and in the
+    runs that showed it another step size avoided it. Other failures are not retried.
     """
     factors = (1.0,) + RETRIES
     for attempt, shorter in enumerate(factors):
@@ -579,8 +579,9 @@ BREAKPOINT_SHARE = 0.01
 def clear_step(step, first):
     """The largest time step, moved off a first breakpoint that a whole number of steps would all but meet.
 
-    ngspice takes steps of the largest size from zero, and one that ends a tiny fraction of a step short of a
-    source's corner leaves a step too small to take ("Timestep too small").
+    In one run that stopped with "Timestep too small", the source's first corner lay 3e-6 of a largest step
+    from 91 of them. Moving the step off such a corner avoids that case; runs that stop anyway are run again
+    by run_with_retries.
     """
     share = first / step - math.floor(first / step)
     if min(share, 1 - share) >= BREAKPOINT_SHARE:
