@@ -102,11 +102,13 @@ Liberty reader does, by bilinear interpolation between the surrounding
 points, and adds the midpoint's row or column wherever a delay or a
 transition misses the simulated value by more than 4% of that value. The
 rulv cells' rule judges delays only, along one axis at a time, against 5% of
-the largest delay of the interval. Under that rule the arcs check found the
-fall transition of inv_1 at harvester-slow 5.7% off and the rise transition
-of nand2_1 at harvester-fast 7.3% off halfway between points. The 1% below the
-check's 5% is room for the small differences between two simulations of the
-same point.
+the largest delay of the interval. On tables made under that rule,
+``signoff run signoff/hd_harvester.toml`` found the fall transition of inv_1
+at harvester-slow 5.7% off halfway between points, and with transitions added
+to that rule it still found the rise transition of nand2_1 at harvester-fast
+7.3% off (runs of 2026-12-21, during this change). The 1% below the check's
+5% is room for the differences between two simulations of the same point: at
+that inv_1 point the characteriser's value lay 1.3% from signoff's.
 
 At harvester-fast the gates start from 5 x 5 tables, because their edges are
 the shortest, and points are added where the rule asks. The flops keep 7 x 7
@@ -327,9 +329,10 @@ takes 140 CPU-s to 180 CPU-s a corner. Of the gates, xor2_1 and xnor2_1 at
 harvester-typ and harvester-slow take the most, with tables of up to 14 x 16
 points.
 
-The rule that adds table points is what costs the time. Under the rulv cells'
-rule the stage took about 2,500 CPU-s on the same machine, and the arcs check
-then found transitions 5.7% and 7.3% off between points. No table point was
+The rule that adds table points is what costs the time. Under the earlier
+rules tried during this change, a whole ``make kit-char`` took about 2,500
+CPU-s on the same machine, and the arcs check then found the transitions
+above off between points. No table point was
 cut for the budget, because the arcs check found fewer points too few, and no
 check was changed.
 
