@@ -7,7 +7,7 @@ JOBS := $(shell nproc)
 TYPICAL_LIB := build/lib/rulv__tt_025C_0v50.lib
 
 
-.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib kit-char kit-lib units study-devices signoff pytest update-views clean
+.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib kit-char kit-lib units study-devices signoff pytest update-views bench-char profile-char clean
 
 all: venv cells views kit-lib extract units signoff
 
@@ -96,6 +96,15 @@ build/units/units.json: $(VENV) rugged_swing/units.py rugged_swing/spice.py
 # the Schmitt device study behind the choice of devices (doc/schmitt_devices.rst); not run by CI
 study-devices: $(VENV)
 	$(PYTHON) -m rugged_swing.schmitt_study --out build/study/devices --jobs $(JOBS)
+
+# CPU seconds per cell and corner of the last characterisation, from its records; a benchmark, not a test
+bench-char: $(VENV)
+	$(PYTHON) -m rugged_swing.bench_char
+
+# the profile of three slow jobs behind doc/characterisation.rst; not run by CI
+profile-char: $(VENV) build/extracted/.done build/extracted/.kit build/survey/kit_drivers.json
+	$(PYTHON) -m rugged_swing.profile rulv_buf_2:harvester-typ sky130_fd_sc_hd__xor2_1:harvester-slow \
+		sky130_fd_sc_hd__dfrtp_1:harvester-slow
 
 pytest: $(VENV)
 	$(PYTHON) -m pytest -q

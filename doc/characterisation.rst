@@ -519,9 +519,29 @@ liberty-parser's data model, into ``build/lib``:
    * - harvester-fast (ff, 0.55 V, 100 C)
      - ``rulv__ff_100C_0v55``
 
-Times are in ns, capacitances in fF and leakage in pW. Internal power tables
-hold energy in fF V\ :sup:`2`, that is fJ. Every table carries its own
-indices, because two cells have different axes.
+The files are written in the kit's own units: times in ns, capacitances in
+pF, leakage in nW and currents in mA. Internal power tables hold energy in
+pF V\ :sup:`2`, that is pJ. The kit's units are needed because OpenROAD reads
+the platform's wire capacitance per micron in the units of the first Liberty
+file it loads. With fF in the first file, every wire was estimated 1,000 times
+too light. Values are written to six significant digits, so a load of
+0.00077 pF or a leakage of 1e-06 nW keeps its figure. Every table carries its
+own indices, because two cells have different axes.
+
+Each output's ``max_capacitance`` is the least of the three corners' values,
+and the same figure is written into every corner's file. With each corner's
+own value, a 38 fF net on o21ai_0 passed at the slow corner, where the flow
+repairs, and failed at the typical one. The writer stops when a cell is
+missing at one of the corners or when a value is missing or not a number.
+
+``python -m rugged_swing.limits lib/rulv__*.lib lib/hd_harvester__*.lib``
+checks that the limits agree. The rulv and hd_harvester files of one corner
+are one set. At every corner, each output driven at up to its input's
+``max_transition`` and loaded with up to its ``max_capacitance`` (the greatest
+of any corner) must have an output transition no greater than the least
+``max_transition`` of any input in the set. The tables are read as OpenSTA
+reads them, by bilinear interpolation. A limit past the end of a table's axis
+is reported as well, because a tool would extrapolate there.
 
 ``python -m rugged_swing.verilog --lib build/lib/rulv__tt_025C_0v50.lib``
 writes each model with a ``specify`` path whose rise and fall delays are the

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The release plan (rugged-swing architecture) has had three reviews. The first
+The release plan (rugged-swing architecture) has had four reviews. The first
 filed twelve findings, each with a failing case and a fix that the plan now
 carries (the design review of the release plan). The second filed four cases
-against the plan as fixed (Cases from a second review of the plan), and the
-third five findings against the block and corner changes that answered them.
+against the plan as fixed (Cases from a second review of the plan), the
+third five findings against the block and corner changes that answered them,
+and the fourth four findings against the changes that a trial block brought.
 This page keeps one row for each, with what in this repository checks it
 today. A row
 that is pending names the part that will bring its check. ``signoff/pending``
@@ -237,13 +238,13 @@ case 2, which ``tests/test_kit_second.py`` prints.
        below 57.6 us and this edge lies at least 2.6 times beyond it.
      - Covered. The kit driver survey (``benches/kit_drivers.py``, see
        :doc:`characterisation`) measures the slowest FO4 output transition of
-       every listed kit cell at each corner, and the characteriser ends each
-       input-transition axis at the slower of that figure and the cell's own
-       slowest edge. Each input carries ``max_transition`` and each output
-       ``max_capacitance`` at the axis ends. ``tests/test_characterize.py``
-       checks the axis end with a survey value just above and just below the
-       cell's own range and stops on a missing or garbled survey, and signoff's
-       liberty and arcs checks pass on the tables at all three corners.
+       every listed kit cell at each corner, and the characteriser ends every
+       cell's input-transition axis at that figure, the corner's transition
+       limit, which each input carries as ``max_transition``. Each output's
+       ``max_capacitance`` is set by the limit as finding 20 describes.
+       ``tests/test_characterize.py`` checks the axis end and start just inside
+       and past the limit and stops on a missing or garbled survey, and
+       signoff's liberty and arcs checks judge the tables at all three corners.
    * - 4
      - The clock buffers are planned with pfet_01v8 and nfet_01v8_lvt, whose
        N/P unit current ratio is 2.39 at tt, 0.5 V and 0.43 at ss, 0.4 V. No
@@ -313,6 +314,66 @@ Findings of the review of the block and corner changes
        each stage's time.
      - ``.ci/run`` prints the stage times. The kit-cell stage takes about five
        times its line (see Kit cells at the harvester corners).
+
+Findings of the review of the trial block's changes
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix in the plan
+     - checked now by
+   * - 18
+     - high
+     - The kit's hvtp band along VPWR needs a strip across an rulv cell, and
+       with the P diffusion ending at y = 2.485 um no strip of hvtp.1's width
+       keeps hvtp.4's distance from the cell's own pfet gates.
+     - The single-height P diffusion ends at y = 2.35 um or lower, and the
+       strip runs from y = 2.53 um to 2.91 um.
+     - Pending (``plan:cell:rulv_clkbuf_8`` brings the template change with
+       the next cell). The routed block's DRC will be its proof in a
+       placement.
+   * - 19
+     - high
+     - The flow's buffer_ports puts rulv_buf_2 between the sense port and
+       rulv_stinv_1, whose gain turns millivolts of noise on a slow edge into
+       chatter inside the Schmitt window.
+     - The nets from sense and to wake are dont_touch, and the final netlist
+       must show rulv_stinv_1's input as the sense port's only load.
+     - Pending (``plan:block``). The block's netlist test will check it.
+   * - 20
+     - high
+     - Ending the input axis at each driver's own transition at its heaviest
+       load reached 22 ms at harvester-slow and grew the kit-cell stage by a
+       quarter. With max_capacitance at the load axis's end, ordinary routed
+       nets broke the inputs' limits (14.7 us against 9.94 us at
+       harvester-typ).
+     - The input axis ends at the survey's FO4 transition, the corner's
+       transition limit. Each output's max_capacitance is the load at which
+       its slowest output transition, driven at that limit, reaches it, and
+       the load axis ends there.
+     - Covered. ``rugged_swing.characterize.max_capacitance`` reads the load
+       from the tables (tests in ``tests/test_characterize.py``), and
+       ``rugged_swing.limits`` checks that every output within its limits
+       stays within every input's limit at every corner, on planted
+       libraries and on the committed ``lib/`` files
+       (``tests/test_limits.py``). The stage times that ``.ci/run`` prints
+       show the stage's cost.
+   * - 21
+     - medium
+     - With max_capacitance set per corner, a 38 fF o21ai_0 net passes at
+       harvester-slow, where the flow repairs, and fails at harvester-typ.
+     - Every corner's file carries the least of the three corners'
+       max_capacitance for each output.
+     - Covered. ``rugged_swing.liberty`` writes the least value
+       (``tests/test_liberty.py``, with the least value at the first corner
+       and at the last), and ``tests/test_limits.py`` fails a planted library
+       that keeps per-corner values. The routed block's electrical check will
+       judge it in a placement (``plan:block``).
 
 Edge-balance bench
 ------------------

@@ -24,8 +24,10 @@ RAMP_PER_SLEW = 1 / (SLEW_HIGH - SLEW_LOW)
 
 POINTS = 7
 START_SHARE = 0.5  # the input axis starts at this share of the intrinsic delay
-END_FACTOR = 20  # the load axis ends where the output transition is this many intrinsic delays
 HEAVY_UNITS = 30  # sizing load, in unit gates
+# The load axis ends a quarter past the sizing's estimate of the load at which an output reaches the transition
+# limit, so that the table, not the estimate, sets max_capacitance.
+LOAD_MARGIN = 1.25
 BEND_PCT = 5.0  # the arcs check's tolerance
 BEND_S = 2e-12
 PASSES = 6  # table runs, each checking the midpoints of the axes that the last one left
@@ -41,6 +43,9 @@ PRELIMINARY = {
     "harvester-slow": (100e-9, 5e-3),
     "harvester-fast": (5e-9, 20e-6),
 }
+
+# the sizing runs' largest step, as a share of a table point's (a tenth of it is the test's reference)
+PRELIMINARY_STEP_SHARE = 1.0
 
 # unit gate of the load axis: one logic unit of each side
 UNIT_GATE = ("nfet_01v8_lvt", "pfet_01v8")
@@ -218,12 +223,14 @@ def edge_meas(prefix, arc, vdd):
 
 def sizing_names(arc):
     prefix = f"s_{arc.label}"
-    return [f"{prefix}_{kind}{number}" for kind in ("d", "t", "hd", "ht") for number in (1, 2)]
+    kinds = ("d", "t", "hd", "ht", "ld", "lt", "lhd", "lht")
+    return [f"{prefix}_{kind}{number}" for kind in kinds for number in (1, 2)]
 
 
-def sizing_deck(cell, corner, arcs, states, unit_load, gmin=1e-16):
+def sizing_deck(cell, corner, arcs, states, unit_load, limit, gmin=1e-16):
     vdd = corner.vdd
     ramp, slot = PRELIMINARY[corner.name]
+    limit_ramp = exact(limit * RAMP_PER_SLEW)
     lines = circuit(cell, corner, f"Sizing of {cell.name} at {corner.name}", gmin)
     lines += [".control", "set num_threads=1"]
 
@@ -237,11 +244,14 @@ def sizing_deck(cell, corner, arcs, states, unit_load, gmin=1e-16):
         lines.append(f"* arc {arc.label}")
         lines += [f"alter @vin_{pin}[pulse] = {held(level, vdd)}" for pin, level in arc.side]
 
-        # find the time scale with the corner's short ramp
+        # find the time scale with the corner's short ramp; the largest step is a table slot's share, not the
+        # ramp, because a step of the ramp took 100,000 points a run at harvester-slow, and the runs after it
+        # take the same share of their own slots
+        preliminary_step = exact((ramp + slot) / SAMPLES_PER_SLOT * PRELIMINARY_STEP_SHARE)
         lines += [
             f"alter cload = {unit_load:g}",
             f"alter @vin_{arc.pin}[pulse] = [ 0 {vdd:g} {ramp:g} {ramp:g} {ramp:g} {slot:g} {4 * slot:g} ]",
-            f"tran {ramp:g} {2 * (ramp + slot) + ramp:g} 0 {ramp:g}",
+            f"tran {preliminary_step:g} {2 * (ramp + slot) + ramp:g} 0 {preliminary_step:g}",
         ]
         lines += edge_meas(f"p_{arc.label}", arc, vdd)
 
@@ -250,14 +260,13 @@ def sizing_deck(cell, corner, arcs, states, unit_load, gmin=1e-16):
         lines += [
             f"let ramp = min(abs({p}_d1), abs({p}_d2)) / 10",
             f"let slot = 20 * (max(abs({p}_d1), abs({p}_d2)) + max({p}_t1, {p}_t2))",
-            f"let step = min({p}_t1, {p}_t2) / 50",
         ]
         for tag, units_count in (("", 1), ("h", HEAVY_UNITS)):
             lines += [
                 f"let s = slot * {units_count}",
                 "let period = 4 * s",
                 "let stop = 2 * (ramp + s) + ramp",
-                f"let st = step * {units_count}",
+                f"let st = (ramp + s) / {SAMPLES_PER_SLOT} * {PRELIMINARY_STEP_SHARE:g}",
                 # keep the figures as strings, because the next run starts a plot without these vectors
                 f"set ramp_{tag}x = $&ramp",
                 f"set s_{tag}x = $&s",
@@ -265,7 +274,22 @@ def sizing_deck(cell, corner, arcs, states, unit_load, gmin=1e-16):
                 f"set stop_{tag}x = $&stop",
                 f"set st_{tag}x = $&st",
             ]
-        for tag, units_count in (("", 1), ("h", HEAVY_UNITS)):
+
+        # drive the input at the corner's transition limit, at one unit gate and at the heavy load, for the load
+        # at which the output reaches that limit; a sizing figure needs no finer step than a table point's
+        for tag, units_count in (("l", 1), ("lh", HEAVY_UNITS)):
+            lines += [
+                f"let s = {limit_ramp:.6e} + slot * {units_count}",
+                f"let period = 4 * ({limit_ramp:.6e} + s)",
+                f"let stop = 2 * ({limit_ramp:.6e} + s) + {limit_ramp:.6e}",
+                f"let st = ({limit_ramp:.6e} + s) / {SAMPLES_PER_SLOT} * {PRELIMINARY_STEP_SHARE:g}",
+                f"set ramp_{tag}x = {limit_ramp:.6e}",
+                f"set s_{tag}x = $&s",
+                f"set period_{tag}x = $&period",
+                f"set stop_{tag}x = $&stop",
+                f"set st_{tag}x = $&st",
+            ]
+        for tag, units_count in (("", 1), ("h", HEAVY_UNITS), ("l", 1), ("lh", HEAVY_UNITS)):
             names = [f"{prefix}_{tag}{kind}{number}" for kind in ("d", "t") for number in (1, 2)]
             lines += [
                 f"alter cload = {unit_load * units_count:g}",
@@ -294,7 +318,24 @@ class Sizing:
     model: dict  # arc label -> per-edge (delay, transition, delay slope, transition slope)
 
 
-def size(cell, arcs, values, states, unit_load):
+def limit_load(unit_load, heavy_load, transition, heavy_transition, limit, what):
+    """The load at which an output transition, straight between two sizing loads, reaches the limit.
+
+    Between a light and a heavy load the transition bends upwards, so the straight line through them reaches the
+    limit beyond the true load when both lie below it and before it when the heavy one lies past it. The table
+    then settles max_capacitance either way (max_capacitance below).
+    """
+    if not (transition > 0 and heavy_transition > transition):
+        raise CharError(f"{what}: output transition {transition:g} s at one unit gate and {heavy_transition:g} s"
+                        f" at {HEAVY_UNITS} do not grow with the load")
+    if transition >= limit:
+        raise CharError(f"{what}: output transition {transition:g} s at one unit gate, driven at the limit, is"
+                        f" already past the corner's transition limit of {limit:g} s")
+    slope = (heavy_transition - transition) / (heavy_load - unit_load)
+    return unit_load + (limit - transition) / slope
+
+
+def size(cell, arcs, values, states, unit_load, limit):
     """Intrinsic delay, load-axis end and a linear edge model from the sizing run's figures."""
     leakage = {}
     for index, state in enumerate(states):
@@ -319,17 +360,18 @@ def size(cell, arcs, values, states, unit_load):
             slope = (heavy_transition - transition) / (heavy - unit_load)
             delay_slope = (heavy_delay - delay) / (heavy - unit_load)
             entry[arc.output_edge(edge)] = (delay, transition, delay_slope, slope)
+
+            # the load at which this edge, driven at the limit, reaches the limit
+            ends.append(limit_load(unit_load, heavy, values[f"{prefix}_lt{number}"], values[f"{prefix}_lht{number}"],
+                                   limit, f"{cell.name} arc {arc.label}, {arc.output_edge(edge)}"))
         model[arc.label] = entry
         delays.append(sum(abs(entry[edge][0]) for edge in EDGES) / 2)
 
     intrinsic = max(delays)
-    for arc in arcs:
-        for delay, transition, _, slope in model[arc.label].values():
-            ends.append(unit_load + (END_FACTOR * intrinsic - transition) / slope)
     load_end = min(ends)
     if load_end < 2 * unit_load:
         raise CharError(
-            f"{cell.name}: the load at which the output transition reaches {END_FACTOR} intrinsic delays"
+            f"{cell.name}: the load at which the output transition reaches the limit of {limit:g} s"
             f" ({load_end:g} F) is less than two unit gates ({unit_load:g} F)"
         )
     return Sizing(unit_load, intrinsic, load_end, leakage, model)
@@ -347,18 +389,48 @@ def midpoints(axis, arithmetic=False):
     return [math.sqrt(low * high) for low, high in zip(axis, axis[1:])]
 
 
-def input_axis(intrinsic, slowest_driver, points=POINTS):
-    """From half the intrinsic delay to the slower of the slowest driver and the cell's own slowest edge."""
-    if not (isinstance(intrinsic, (int, float)) and math.isfinite(intrinsic) and intrinsic > 0):
-        raise CharError(f"intrinsic delay {intrinsic!r} is not a positive time")
-    if not (isinstance(slowest_driver, (int, float)) and math.isfinite(slowest_driver) and slowest_driver > 0):
-        raise CharError(f"slowest driver transition {slowest_driver!r} is not a positive time")
-    own = END_FACTOR * intrinsic
-    return geometric(START_SHARE * intrinsic, max(slowest_driver, own), points)
+def input_axis(scale, limit, points=POINTS):
+    """From half the cell's time scale to the corner's transition limit, the slowest FO4 edge of the survey."""
+    if not (isinstance(scale, (int, float)) and math.isfinite(scale) and scale > 0):
+        raise CharError(f"time scale {scale!r} is not a positive time")
+    if not (isinstance(limit, (int, float)) and math.isfinite(limit) and limit > 0):
+        raise CharError(f"transition limit {limit!r} is not a positive time")
+    if START_SHARE * scale >= limit:
+        raise CharError(f"the input axis would start at {START_SHARE * scale:g} s, past the transition limit of"
+                        f" {limit:g} s")
+    return geometric(START_SHARE * scale, limit, points)
 
 
 def load_axis(unit_load, load_end, points=POINTS):
-    return geometric(unit_load, load_end, points)
+    return geometric(unit_load, LOAD_MARGIN * load_end, points)
+
+
+def max_capacitance(loads, tables, limit):
+    """The least load at which any row of any transition table, read straight between its points as a Liberty
+    reader does, reaches the limit; the load axis's end where none does."""
+    loads = np.asarray(loads, dtype=float)
+    if loads.ndim != 1 or len(loads) < 2 or not np.all(np.isfinite(loads)) or np.any(np.diff(loads) <= 0):
+        raise CharError(f"load axis {loads.tolist()} is not rising")
+    if not (isinstance(limit, (int, float)) and math.isfinite(limit) and limit > 0):
+        raise CharError(f"transition limit {limit!r} is not a positive time")
+    if not tables:
+        raise CharError("no transition table to read max_capacitance from")
+    least = loads[-1]
+    for table in tables:
+        table = np.asarray(table, dtype=float)
+        if table.ndim != 2 or table.shape[1] != len(loads) or not np.all(np.isfinite(table)):
+            raise CharError(f"a transition table of shape {table.shape} does not fit {len(loads)} loads")
+        if np.any(table[:, 0] > limit):
+            raise CharError(f"an output transition of {table[:, 0].max():g} s at the lightest load is past the"
+                            f" limit of {limit:g} s")
+        for row in table:
+            over = np.nonzero(row > limit)[0]
+            if len(over):
+                high = over[0]
+                low = high - 1
+                share = (limit - row[low]) / (row[high] - row[low])
+                least = min(least, loads[low] + share * (loads[high] - loads[low]))
+    return float(least)
 
 
 def fine(axis, arithmetic=False):
@@ -564,7 +636,7 @@ def windows(sizing, arc, slew, load):
     # round as the deck writes them, so that the windows meet the run's own times
     ramp, settle = exact(ramp), exact(settle)
     start = ramp
-    stop = exact(start + 2 * (ramp + settle))
+    stop = exact(start + ramp + settle)
     step = clear_step(exact((ramp + settle) / SAMPLES_PER_SLOT), start)
     return ramp, settle, start, stop, step
 
@@ -583,6 +655,10 @@ def clear_step(step, first):
     from 91 of them. Moving the step off such a corner avoids that case; runs that stop anyway are run again
     by run_with_retries.
     """
+    # leave a corner within the first half step alone: moving the step to twice its time, as the rule below
+    # would, took 100,000 points a run where a flop's first ramp was short
+    if first < step / 2:
+        return step
     share = first / step - math.floor(first / step)
     if min(share, 1 - share) >= BREAKPOINT_SHARE:
         return step
@@ -604,14 +680,19 @@ def table_deck(cell, corner, arcs, points, sizing, gmin=1e-16, shorter=1.0):
         for index, (slew, load) in enumerate(points):
             ramp, settle, start, stop, step = windows(sizing, arc, slew, load)
             step = exact(step * shorter)
-            lines += [
-                f"alter cload = {load:.6e}",
-                f"alter @vin_{arc.pin}[pulse] = [ 0 {vdd:g} {start:.6e} {ramp:.6e} {ramp:.6e} {settle:.6e}"
-                f" {4 * stop:.6e} ]",
-                f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
-                f"write {point_name(arc, index)}.raw v(in_{arc.pin}) v(out) i(vdd) i(vin_{arc.pin})",
-                "destroy all",
-            ]
+
+            # run each input edge on its own from the operating point, because a node left floating by the
+            # other edge (a21oi_1's pull-up stack) drifts for microseconds and would carry that edge's history
+            for input_edge, (first, second) in (("rise", (0, vdd)), ("fall", (vdd, 0))):
+                lines += [
+                    f"alter cload = {load:.6e}",
+                    f"alter @vin_{arc.pin}[pulse] = [ {first:g} {second:g} {start:.6e} {ramp:.6e} {ramp:.6e}"
+                    f" {settle:.6e} {4 * stop:.6e} ]",
+                    f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+                    f"write {point_name(arc, index)}_{input_edge}.raw v(in_{arc.pin}) v(out) i(vdd)"
+                    f" i(vin_{arc.pin})",
+                    "destroy all",
+                ]
         lines.append(f"alter @vin_{arc.pin}[pulse] = {held(0, vdd)}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -632,10 +713,10 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_
 def measure_point(folder, arc, index, slew, load, sizing, vdd):
     """Figures of one point of one arc, and the input's charge on each edge, from its waveforms."""
     ramp, settle, start, stop, step = windows(sizing, arc, slew, load)
-    waves = read_raw(pathlib.Path(folder) / f"{point_name(arc, index)}.raw")
-    middle = start + ramp + settle
     figures, input_charge = {}, {}
-    for input_edge, (begin, end) in (("rise", (start, middle)), ("fall", (middle, stop))):
+    for input_edge in EDGES:
+        waves = read_raw(pathlib.Path(folder) / f"{point_name(arc, index)}_{input_edge}.raw")
+        begin, end = start, stop
         output_edge = arc.output_edge(input_edge)
         try:
             found = measure_edge(waves, arc.pin, input_edge, output_edge, vdd, begin, end)
@@ -730,9 +811,9 @@ RULV_BENDS = BendRule()
 KIT_BENDS = BendRule(transitions=True, arithmetic=True, between_pct=BEND_PCT - 1)
 
 
-def characterize(cell, corner, slowest_driver, unit_load, folder, gmin=1e-16, log=print, rule=RULV_BENDS,
+def characterize(cell, corner, limit, unit_load, folder, gmin=1e-16, log=print, rule=RULV_BENDS,
                  points=POINTS):
-    """Sizing run, table runs and the cell's figures at one corner."""
+    """Sizing run, table runs and the cell's figures at one corner, within the corner's transition limit."""
     folder = pathlib.Path(folder)
     check_ports(cell)
     arcs = arcs_of(cell.function, cell.inputs)
@@ -741,11 +822,12 @@ def characterize(cell, corner, slowest_driver, unit_load, folder, gmin=1e-16, lo
 
     # size the axes
     log(f"{cell.name} at {corner.name}: sizing {len(arcs)} arcs and {len(states)} leakage states")
-    output, seconds = spice.run_timed(sizing_deck(cell, corner, arcs, states, unit_load, gmin), folder, "sizing")
+    output, seconds = spice.run_timed(sizing_deck(cell, corner, arcs, states, unit_load, limit, gmin), folder,
+                                      "sizing")
     names = [f"leak_{index}" for index in range(len(states))]
     names += [name for arc in arcs for name in sizing_names(arc)]
-    sizing = size(cell, arcs, spice.parse_values(output, names), states, unit_load)
-    slews = input_axis(sizing.intrinsic, slowest_driver, points)
+    sizing = size(cell, arcs, spice.parse_values(output, names), states, unit_load, limit)
+    slews = input_axis(sizing.intrinsic, limit, points)
     loads = load_axis(unit_load, sizing.load_end, points)
     log(
         f"{cell.name} at {corner.name}: intrinsic delay {sizing.intrinsic:.4g} s, input axis {slews[0]:.4g} s"
@@ -810,7 +892,9 @@ def characterize(cell, corner, slowest_driver, unit_load, folder, gmin=1e-16, lo
             "fall_capacitance_f": fall,
             "max_transition_s": slews[-1],
         }
-    pins[cell.output] = {"direction": "output", "function": cell.function, "max_capacitance_f": loads[-1]}
+    transitions = [tables_of[arc.label][f"{edge}_transition"] for arc in arcs for edge in EDGES]
+    pins[cell.output] = {"direction": "output", "function": cell.function,
+                         "max_capacitance_f": max_capacitance(loads, transitions, limit)}
 
     leakage = [{"when": when_of(dict(state)), "power_w": current * vdd} for state, current in sizing.leakage.items()]
     return {
@@ -826,7 +910,7 @@ def characterize(cell, corner, slowest_driver, unit_load, folder, gmin=1e-16, lo
         "cell_leakage_power_w": sum(entry["power_w"] for entry in leakage) / len(leakage),
         "intrinsic_delay_s": sizing.intrinsic,
         "unit_load_f": unit_load,
-        "slowest_driver_s": slowest_driver,
+        "slowest_driver_s": limit,
         "cpu_s": seconds,
     }
 

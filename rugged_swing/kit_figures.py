@@ -2,12 +2,13 @@
 import argparse
 import bisect
 import pathlib
-import re
 import sys
 import tomllib
 from dataclasses import dataclass
 
 from liberty.parser import parse_liberty
+
+from .liberty import LibertyError, unit_value
 
 # corner name, Liberty file suffix and heading, in the order of the document
 CORNERS = (
@@ -24,10 +25,9 @@ MAX_ITERATIONS = 50
 DELAY_TABLES = ("cell_rise", "cell_fall")
 TRANSITION_TABLES = ("rise_transition", "fall_transition")
 DELAY_AXES = ("input_net_transition", "total_output_net_capacitance")
-TIME_PREFIXES = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
-POWER_PREFIXES = {"fW": 1e-15, "pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "mW": 1e-3, "W": 1.0}
 MICRO = 1e-6
 PICO = 1e-12
+FEMTO = 1e-15
 
 
 class FiguresError(Exception):
@@ -38,20 +38,14 @@ def plain(value):
     return str(getattr(value, "value", value))
 
 
-def unit(text, prefixes, what, where):
-    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([A-Za-z]+)\s*", text)
-    if not match or match[2] not in prefixes:
-        raise FiguresError(f"{where}: {what} {text!r} is not understood")
-    return float(match[1]) * prefixes[match[2]]
-
-
 @dataclass
 class Library:
     name: str
     path: pathlib.Path
     group: object
-    # seconds per time unit and watts per leakage unit; loads stay in the library's own unit
+    # seconds, farads and watts per unit of the library
     time: float
+    capacitance: float
     leakage: float
 
     def cell(self, name):
@@ -124,12 +118,17 @@ def read_library(path):
         raise FiguresError(f"{path}: top group is {group.group_name}, not a named library")
     name = plain(group.args[0])
 
-    # take Liberty's default of 1ns when the time unit is left out
-    time = unit(plain(group.get("time_unit", "1ns")), TIME_PREFIXES, "time_unit", path)
-    if "leakage_power_unit" not in group:
-        raise FiguresError(f"{path}: no leakage_power_unit")
-    leakage = unit(plain(group["leakage_power_unit"]), POWER_PREFIXES, "leakage_power_unit", path)
-    return Library(name, path, group, time, leakage)
+    # read the units, taking Liberty's default of 1ns when the time unit is left out
+    for key in ("capacitive_load_unit", "leakage_power_unit"):
+        if key not in group:
+            raise FiguresError(f"{path}: no {key}")
+    try:
+        time = unit_value("time_unit", group.get("time_unit", "1ns"))
+        capacitance = unit_value("capacitive_load_unit", group["capacitive_load_unit"])
+        leakage = unit_value("leakage_power_unit", group["leakage_power_unit"])
+    except LibertyError as error:
+        raise FiguresError(f"{path}: {error}") from error
+    return Library(name, path, group, time, capacitance, leakage)
 
 
 def number(value, where):
@@ -180,7 +179,7 @@ def read_table(library, group, where):
     return Table(
         where,
         [point * scale for point in transitions],
-        loads,
+        [point * library.capacitance for point in loads],
         [[float(value) * scale for value in line] for line in values],
     )
 
@@ -195,7 +194,7 @@ def bracket(points, x, name, where, shown):
 
 def interpolate(table, transition, load):
     i, u = bracket(table.transitions, transition, "transition", table.where, lambda x: f"{x * 1e9:.6g} ns")
-    j, v = bracket(table.loads, load, "load", table.where, lambda x: f"{x:.6g}")
+    j, v = bracket(table.loads, load, "load", table.where, lambda x: f"{x / FEMTO:.6g} fF")
     values = table.values
     return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
@@ -235,13 +234,13 @@ def read_arcs(library, cell, name, timing_type):
     return arcs
 
 
-def pin_capacitance(cell, name, pin):
+def pin_capacitance(library, cell, name, pin):
     found = [group for group in cell.get_groups("pin") if plain(group.args[0]) == pin]
     if not found:
         raise FiguresError(f"{name}: no pin {pin}")
     if "capacitance" not in found[0]:
         raise FiguresError(f"{name}: pin {pin} has no capacitance")
-    return number(found[0]["capacitance"], f"{name}: pin {pin} capacitance")
+    return number(found[0]["capacitance"], f"{name}: pin {pin} capacitance") * library.capacitance
 
 
 def cell_leakage(library, cell, name):
@@ -279,7 +278,7 @@ def combinational_figures(library, name):
     # settle a chain on each arc at four of its own input loads
     measured = []
     for arc in arcs:
-        load = FANOUT * pin_capacitance(cell, name, arc.related)
+        load = FANOUT * pin_capacitance(library, cell, name, arc.related)
         transition = fixed_point(arc, load)
         measured.append((arc, transition, mean(arc, DELAY_TABLES, transition, load)))
     arc, transition, delay = slowest(measured)
@@ -311,7 +310,7 @@ def flop_figures(library, name):
     arcs = read_arcs(library, cell, name, "rising_edge")
     if not arcs:
         raise FiguresError(f"{library.path}: {name} has no rising_edge arc")
-    load = FANOUT * pin_capacitance(cell, name, DATA_PIN)
+    load = FANOUT * pin_capacitance(library, cell, name, DATA_PIN)
 
     # clock at the quickest transition of the tables, where the constraints are read too
     clock_transition = min(arc.tables["cell_rise"].transitions[0] for arc in arcs)

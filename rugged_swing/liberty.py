@@ -10,12 +10,17 @@ from liberty.types import Attribute, EscapedString, Group
 
 from .spice import PROCESSES
 
-# library units, each with the factor from the characteriser's SI value
+# Write the kit's own units, each with the factor from the characteriser's SI value. OpenROAD reads the platform's
+# wire capacitance per micron in the units of the first Liberty file it loads, so with femtofarads here it took
+# every wire as 1,000 times too light.
 TIME_UNIT = ("1ns", 1e9)
-CAPACITANCE_UNIT = ("ff", 1e15)
-LEAKAGE_UNIT = ("1pW", 1e12)
-# Readers take internal power tables as capacitive_load_unit x voltage_unit^2, so energies go in fJ.
-ENERGY_SCALE = 1e15
+CAPACITANCE_UNIT = ("pf", 1e12)
+LEAKAGE_UNIT = ("1nW", 1e9)
+# Readers take internal power tables as capacitive_load_unit x voltage_unit^2, so energies go in pJ.
+ENERGY_SCALE = 1e12
+# SI factor of each prefix, and the symbol of each unit attribute that the readers convert
+UNIT_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+UNIT_SYMBOLS = {"time_unit": "s", "capacitive_load_unit": "f", "leakage_power_unit": "W"}
 
 MIN_POINTS = 5  # the fast corner's gates may take 5 x 5 tables
 # constraint and input power tables are characterised on a few slews only
@@ -43,6 +48,25 @@ PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 class LibertyError(Exception):
     pass
+
+
+def unit_value(name, value):
+    """SI value of a library unit attribute as liberty-parser reads it, "1ns" or [1, "pf"] for capacitive_load_unit."""
+    # join the multiplier and name of capacitive_load_unit, whose name is lower case by the standard
+    if name == "capacitive_load_unit":
+        if not isinstance(value, list) or len(value) != 2:
+            raise LibertyError(f"capacitive_load_unit {value!r} is not a multiplier and a unit, as in (1, pf)")
+        shown = f"{getattr(value[0], 'value', value[0])}{getattr(value[1], 'value', value[1])}".lower()
+    else:
+        shown = str(getattr(value, "value", value))
+
+    symbol = UNIT_SYMBOLS[name]
+    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([A-Za-z]*)\s*", shown)
+    if not match or not match[2].endswith(symbol) or match[2][:-len(symbol)] not in UNIT_PREFIXES:
+        raise LibertyError(f"{name} {shown!r} is not a unit that can be read")
+    if float(match[1]) <= 0:
+        raise LibertyError(f"{name} {shown!r} has no positive multiplier")
+    return float(match[1]) * UNIT_PREFIXES[match[2][:-len(symbol)]]
 
 
 def number(value):
@@ -601,7 +625,7 @@ def input_power_group(power):
     return Group("internal_power", [], groups=tables)
 
 
-def pin_group(record, name):
+def pin_group(record, name, capacitances):
     pin = record["pins"][name]
     kind = kind_of(record)
     attributes = [
@@ -629,7 +653,7 @@ def pin_group(record, name):
     else:
         attributes += [
             quoted("function", pin["function"]),
-            simple("max_capacitance", number(pin["max_capacitance_f"] * scale)),
+            simple("max_capacitance", number(capacitances[record["cell"], name] * scale)),
         ]
         arcs = sorted((arc for arc in record["arcs"] if arc["pin"] == name), key=arc_order)
         groups += [timing_group(record, arc) for arc in arcs]
@@ -654,7 +678,7 @@ def ff_group(ff):
     return Group("ff", [EscapedString(variable) for variable in ff["variables"]], attributes=attributes)
 
 
-def cell_group(record):
+def cell_group(record, capacitances):
     leakage_scale = LEAKAGE_UNIT[1]
     attributes = [
         simple("area", number(record["area_um2"])),
@@ -674,11 +698,11 @@ def cell_group(record):
 
     # list the inputs ahead of the outputs
     pins = sorted(record["pins"], key=lambda name: (record["pins"][name]["direction"] != "input", name))
-    groups += [pin_group(record, name) for name in pins]
+    groups += [pin_group(record, name, capacitances) for name in pins]
     return Group("cell", [record["cell"]], attributes=attributes, groups=groups)
 
 
-def library(name, records, source="build/char"):
+def library(name, records, capacitances, source="build/char"):
     records = sorted(records, key=lambda record: record["cell"])
     corner = records[0]["corner"]
     vdd = number(corner["vdd"])
@@ -723,19 +747,66 @@ def library(name, records, source="build/char"):
         simple("voltage", vdd),
         simple("temperature", temp),
     ])
-    groups = [conditions] + templates(records) + [cell_group(record) for record in records]
+    groups = [conditions] + templates(records) + [cell_group(record, capacitances) for record in records]
     return Group("library", [name], attributes=attributes, groups=groups)
+
+
+def least_capacitances(corners):
+    """The least max_capacitance_f of every output pin over the corners, by cell and pin name."""
+    cells = {
+        corner_name: {field(record, "cell", corner_name): record for record in records}
+        for corner_name, records in corners.items()
+    }
+    names = sorted(set().union(*cells.values()))
+    least = {}
+    for name in names:
+        missing = [corner_name for corner_name, records in cells.items() if name not in records]
+        if missing:
+            raise LibertyError(f"{name}: missing at corner {', '.join(missing)}, so its max_capacitance has no least")
+        records = {corner_name: records[name] for corner_name, records in cells.items()}
+        kinds = sorted({kind_of(record) for record in records.values()})
+        if len(kinds) > 1:
+            raise LibertyError(f"{name}: of kinds {', '.join(kinds)} at different corners")
+        if kinds == ["physical"]:
+            continue
+
+        # take each output pin's value at every corner
+        outputs = {
+            corner_name: sorted(pin for pin, data in field(record, "pins", f"{corner_name}: {name}").items()
+                                if field(data, "direction", f"{corner_name}: {name} pin {pin}") == "output")
+            for corner_name, record in records.items()
+        }
+        pins = sorted(set().union(*outputs.values()))
+        for pin in pins:
+            values = []
+            for corner_name, record in records.items():
+                where = f"{corner_name}: {name} pin {pin}"
+                if pin not in outputs[corner_name]:
+                    raise LibertyError(f"{where}: not an output pin at this corner")
+                value = finite(field(record["pins"][pin], "max_capacitance_f", where), f"{where}: max_capacitance_f")
+                if value <= 0:
+                    raise LibertyError(f"{where}: max_capacitance_f {value:g} is not a positive load")
+                values.append(value)
+            least[name, pin] = min(values)
+    return least
 
 
 def write(corners, prefix, out, source="build/char"):
     out = pathlib.Path(out)
-    out.mkdir(parents=True, exist_ok=True)
     names = {corner_name: library_name(prefix, records[0]["corner"]) for corner_name, records in corners.items()}
+
+    # Give every corner's file the least max_capacitance of the corners. With each corner's own value a 38 fF net
+    # on o21ai_0 passed at the slow corner, where the flow repairs, and failed at the typical one.
+    capacitances = least_capacitances(corners)
+    print(f"liberty: max_capacitance of {len(capacitances)} output(s) is the least over {len(corners)} corner(s)",
+          flush=True)
+
+    out.mkdir(parents=True, exist_ok=True)
     paths = []
     for corner_name, records in corners.items():
         name = names[corner_name]
         path = out / f"{name}.lib"
-        path.write_text(str(library(name, records, source)) + "\n")
+        path.write_text(str(library(name, records, capacitances, source)) + "\n")
         print(f"liberty: {corner_name} -> {path} ({len(records)} cell(s))", flush=True)
         paths.append(path)
     return paths

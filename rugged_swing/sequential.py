@@ -8,9 +8,9 @@ import numpy as np
 
 from . import spice
 from .characterize import (
-    EDGES, END_FACTOR, KIT_BENDS, HEAVY_UNITS, PASSES, PRELIMINARY, RAMP_PER_SLEW, SETTLE_FACTOR, SETTLED_SHARE,
+    EDGES, KIT_BENDS, HEAVY_UNITS, PASSES, PRELIMINARY, RAMP_PER_SLEW, SETTLE_FACTOR, SETTLED_SHARE,
     DELAY_POINT, BEND_PCT, CharError, MeasureError, clear_step, crossing, exact, fine, input_axis, integral,
-    kept, load_axis, read_raw, run_with_retries, settled_edge,
+    kept, limit_load, load_axis, max_capacitance, read_raw, run_with_retries, settled_edge,
 )
 
 # the pass rule of every constraint search
@@ -307,6 +307,7 @@ class Sizing:
     unit_load: float
     intrinsic: float
     least_delay: float
+    least_transition: float
     load_end: float
     model: dict  # arc name -> output edge -> (delay, transition, delay slope, transition slope)
     side: list  # side states of the asynchronous arc to tabulate, each {"clock": level, "data": level}
@@ -421,8 +422,9 @@ def slowest_side(delays):
     return picked
 
 
-def size(flop, corner, unit_load, folder, gmin, log):
-    """Two runs: one at the corner's preliminary scale, one with a ramp a tenth of the shorter delay."""
+def size(flop, corner, unit_load, limit, folder, gmin, log):
+    """Two runs: one at the corner's preliminary scale, one with a ramp a tenth of the shorter delay and with
+    the corner's transition limit."""
     vdd = corner.vdd
     ramp, slot = PRELIMINARY[corner.name]
     quick = ramp / RAMP_PER_SLEW
@@ -443,6 +445,11 @@ def size(flop, corner, unit_load, folder, gmin, log):
     loads = {"unit": unit_load, "heavy": HEAVY_UNITS * unit_load}
     settles = {"unit": exact(20 * scale), "heavy": exact(20 * HEAVY_UNITS * scale)}
     trials, where = sizing_trials(flop, vdd, quick, settles, loads, quick)
+    limit_loads = {f"limit_{tag}": load for tag, load in loads.items()}
+    limit_settles = {f"limit_{tag}": exact(settle + limit * RAMP_PER_SLEW) for tag, settle in settles.items()}
+    more_trials, more_where = sizing_trials(flop, vdd, limit, limit_settles, limit_loads, quick)
+    trials += more_trials
+    where.update(more_where)
     waves, more = run_trials(flop, corner, trials, folder, "sizing_2", gmin)
     seconds += more
 
@@ -472,17 +479,31 @@ def size(flop, corner, unit_load, folder, gmin, log):
     first = max(SIDE_STATES, key=lambda side: lines[side_name(side)][0])
     model["async"] = {edge: lines[side_name(first)]}
     intrinsic = max(sum(model["clock"][edge][0] for edge in EDGES) / 2, model["async"][edge][0])
-    ends = [unit_load + (END_FACTOR * intrinsic - transition) / slope
-            for arc in model.values() for _, transition, _, slope in arc.values()]
+
+    # the load axis ends where the first output edge, driven at the limit, reaches the limit
+    ends = []
+    limited = {tag: read_clock(flop, waves[f"clock_{tag}"], where[f"clock_{tag}"], vdd, load)
+               for tag, load in limit_loads.items()}
+    for output_edge in EDGES:
+        ends.append(limit_load(unit_load, loads["heavy"], limited["limit_unit"][output_edge][1],
+                               limited["limit_heavy"][output_edge][1], limit,
+                               f"{flop.name} at {corner.name}, clock-to-Q {output_edge}"))
+    for side in SIDE_STATES:
+        found = [read_async(flop, waves[f"async_{side_name(side)}_{tag}"], where[f"async_{side_name(side)}_{tag}"],
+                            vdd, load)[1] for tag, load in limit_loads.items()]
+        ends.append(limit_load(unit_load, loads["heavy"], *found, limit,
+                               f"{flop.name} at {corner.name}, asynchronous {edge} in side state {side_name(side)}"))
     load_end = min(ends)
     if load_end < 2 * unit_load:
         raise CharError(f"{flop.name} at {corner.name}: load axis ends at {load_end:g} F, below two unit gates")
 
+    # a flop's clock-to-Q dwarfs the edges that drive it, so its input axis starts from its own quickest edge
     least = min(model["clock"][edge][0] for edge in EDGES)
+    least_transition = min(transition for arc in model.values() for _, transition, _, _ in arc.values())
     log(f"{flop.name} at {corner.name}: clock-to-Q {model['clock']['rise'][0]:.4g} s rise, "
         f"{model['clock']['fall'][0]:.4g} s fall")
     sides = [first]
-    return Sizing(unit_load, intrinsic, least, load_end, model, sides), seconds
+    return Sizing(unit_load, intrinsic, least, least_transition, load_end, model, sides), seconds
 
 
 # Delay tables
@@ -891,13 +912,14 @@ def pins_and_clock_energy(flop, corner, sizing, slews, currents, folder, gmin):
 # Whole flop
 
 
-def characterize_flop(flop, corner, slowest_driver, unit_load, folder, gmin=1e-16, log=print):
-    """Sizing, leakage, delay tables, constraints, pin capacitance and clock energy at one corner."""
+def characterize_flop(flop, corner, limit, unit_load, folder, gmin=1e-16, log=print):
+    """Sizing, leakage, delay tables, constraints, pin capacitance and clock energy at one corner, within the
+    corner's transition limit."""
     folder = pathlib.Path(folder)
     vdd = corner.vdd
     log(f"{flop.name} at {corner.name}: sizing")
-    sizing, seconds = size(flop, corner, unit_load, folder, gmin, log)
-    slews = input_axis(sizing.intrinsic, slowest_driver)
+    sizing, seconds = size(flop, corner, unit_load, limit, folder, gmin, log)
+    slews = input_axis(sizing.least_transition, limit)
     loads = load_axis(unit_load, sizing.load_end)
     constraint_slews = [slews[index] for index in CONSTRAINT_POINTS]
     log(f"{flop.name} at {corner.name}: intrinsic delay {sizing.intrinsic:.4g} s, input axis {slews[0]:.4g} s"
@@ -935,10 +957,12 @@ def characterize_flop(flop, corner, slowest_driver, unit_load, folder, gmin=1e-1
             break
     else:
         raise CharError(f"{flop.name} at {corner.name}: the two delay tables keep asking for different axes")
-    return assemble(flop, corner, sizing, slews, loads, constraint_slews, tables, currents, folder, gmin, log, seconds)
+    return assemble(flop, corner, sizing, slews, loads, constraint_slews, tables, currents, folder, gmin, log, seconds,
+                    limit)
 
 
-def assemble(flop, corner, sizing, slews, loads, constraint_slews, tables, currents, folder, gmin, log, seconds):
+def assemble(flop, corner, sizing, slews, loads, constraint_slews, tables, currents, folder, gmin, log, seconds,
+             limit):
     vdd = corner.vdd
     constraints = {}
     for kind in KINDS:
@@ -984,7 +1008,9 @@ def assemble(flop, corner, sizing, slews, loads, constraint_slews, tables, curre
         pins[name] = {"direction": "input", "capacitance_f": (rise + fall) / 2, "rise_capacitance_f": rise,
                       "fall_capacitance_f": fall, "max_transition_s": slews[-1]}
     pins[flop.clock]["clock"] = True
-    pins[flop.output] = {"direction": "output", "function": flop.variables[0], "max_capacitance_f": loads[-1]}
+    transitions = [clock[f"{edge}_transition"] for edge in EDGES] + [tables["async"][f"{async_out}_transition"]]
+    pins[flop.output] = {"direction": "output", "function": flop.variables[0],
+                         "max_capacitance_f": max_capacitance(loads, transitions, limit)}
 
     leakage_list = [{"when": when, "power_w": current * vdd} for when, current in currents.items()]
     return {

@@ -1,11 +1,12 @@
 # Verilog models of the cells
 import argparse
 import pathlib
-import re
 import sys
 
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
+
+from .liberty import LibertyError, unit_value
 
 # output pin and gate primitive of each cell
 FUNCTIONS = {
@@ -15,8 +16,8 @@ FUNCTIONS = {
 }
 INPUTS = ("A",)
 SUPPLY_PINS = ("VPWR", "VGND", "VPB", "VNB")
-# nanoseconds per Liberty time unit, since the models use `timescale 1ns
-TIME_UNITS = {"ps": 1e-3, "ns": 1.0, "us": 1e3}
+# the models' `timescale unit
+NANOSECOND = 1e-9
 
 
 class VerilogError(Exception):
@@ -41,11 +42,11 @@ def read_library(path):
 
 
 def nanoseconds(library):
-    unit = text(library.get("time_unit", "1ns"))
-    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*(ps|ns|us)\s*", unit)
-    if not match:
-        raise VerilogError(f"library {text(library.args[0])}: time_unit {unit!r} is not understood")
-    return float(match[1]) * TIME_UNITS[match[2]]
+    # take Liberty's default of 1ns when the time unit is left out
+    try:
+        return unit_value("time_unit", library.get("time_unit", "1ns")) / NANOSECOND
+    except LibertyError as error:
+        raise VerilogError(f"library {text(library.args[0])}: {error}") from error
 
 
 def middle(group, where):

@@ -4,8 +4,8 @@ import pathlib
 import numpy as np
 import pytest
 
-from rugged_swing import characterize, spice
-from rugged_swing.characterize import Arc, CharError, MeasureError
+from rugged_swing import characterize, kit, spice
+from rugged_swing.characterize import EDGES, Arc, CharError, MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VDD = 0.5
@@ -217,14 +217,20 @@ def test_lef_area(tmp_path):
 # Sizing, axes and bends
 
 
-def sizing_values(labels, delays, transitions, heavy_transitions, leak=(1e-13, 2e-12)):
+def sizing_values(labels, delays, transitions, heavy_transitions, leak=(1e-13, 2e-12), limited=None):
     values = {f"leak_{index}": current for index, current in enumerate(leak)}
-    for label, delay, transition, heavy in zip(labels, delays, transitions, heavy_transitions):
+    limited = limited or [(5e-8, 2e-7)] * len(labels)
+    for label, delay, transition, heavy, (limit_unit, limit_heavy) in zip(labels, delays, transitions,
+                                                                        heavy_transitions, limited):
         for number in (1, 2):
             values[f"s_{label}_d{number}"] = delay
             values[f"s_{label}_t{number}"] = transition
             values[f"s_{label}_hd{number}"] = delay * 10
             values[f"s_{label}_ht{number}"] = heavy
+            values[f"s_{label}_ld{number}"] = delay * 2
+            values[f"s_{label}_lt{number}"] = limit_unit
+            values[f"s_{label}_lhd{number}"] = delay * 20
+            values[f"s_{label}_lht{number}"] = limit_heavy
     return values
 
 
@@ -232,11 +238,13 @@ def nand_arcs():
     return characterize.arcs_of("!(A&B)", ("A", "B"))
 
 
-def sized(delays, heavy):
+def sized(delays, heavy, limited=None, limit=1e-6):
     arcs = nand_arcs()
     states = characterize.input_states(("A", "B"))
-    values = sizing_values([arc.label for arc in arcs], delays, [1e-8, 1e-8], heavy, leak=(1, 2, 3, 4))
-    return characterize.size(None, arcs, values, states, 1e-15)
+    values = sizing_values([arc.label for arc in arcs], delays, [1e-8, 1e-8], heavy, leak=(1, 2, 3, 4),
+                           limited=limited)
+    cell = characterize.Cell("nand", None, (), ("A", "B"), "Y", "!(A&B)", 1)
+    return characterize.size(cell, arcs, values, states, 1e-15, limit)
 
 
 def test_intrinsic_delay_is_greatest_in_both_orders():
@@ -246,51 +254,122 @@ def test_intrinsic_delay_is_greatest_in_both_orders():
 
 
 def test_load_end_is_least_in_both_orders():
-    print("load-axis end from a weak and a strong arc, in both orders")
-    # the weak arc's transition grows three times as fast, so its end is the least
-    forward = sized([2e-8, 2e-8], [3e-7, 1e-7]).load_end
-    backward = sized([2e-8, 2e-8], [1e-7, 3e-7]).load_end
-    slope = (3e-7 - 1e-8) / (29e-15)
+    print("load-axis end from a weak and a strong arc driven at the limit, in both orders")
+    # the weak arc's transition grows three times as fast, so it reaches the limit first
+    forward = sized([2e-8, 2e-8], [1e-7, 1e-7], limited=[(5e-8, 6.5e-7), (5e-8, 2.5e-7)]).load_end
+    backward = sized([2e-8, 2e-8], [1e-7, 1e-7], limited=[(5e-8, 2.5e-7), (5e-8, 6.5e-7)]).load_end
+    slope = (6.5e-7 - 5e-8) / 29e-15
     assert forward == pytest.approx(backward)
-    assert forward == pytest.approx(1e-15 + (20 * 2e-8 - 1e-8) / slope)
+    assert forward == pytest.approx(1e-15 + (1e-6 - 5e-8) / slope)
 
 
 def test_sizing_rejects_bad_figures():
     print("sizing with a negative leakage and with a transition that does not grow")
     arcs = characterize.arcs_of("!A", ("A",))
     states = characterize.input_states(("A",))
+    cell = characterize.Cell("cell", None, (), ("A",), "Y", "!A", 1)
     values = sizing_values(["A"], [2e-8], [1e-8], [1e-7], leak=(-1e-13, 2e-12))
     with pytest.raises(CharError, match="not positive"):
-        characterize.size(characterize.Cell("cell", None, (), ("A",), "Y", "!A", 1), arcs, values, states, 1e-15)
+        characterize.size(cell, arcs, values, states, 1e-15, 1e-6)
     values = sizing_values(["A"], [2e-8], [1e-8], [1e-8])
     with pytest.raises(CharError, match="do not grow"):
-        characterize.size(characterize.Cell("cell", None, (), ("A",), "Y", "!A", 1), arcs, values, states, 1e-15)
+        characterize.size(cell, arcs, values, states, 1e-15, 1e-6)
+    values = sizing_values(["A"], [2e-8], [1e-8], [1e-7], limited=[(5e-8, 5e-8)])
+    with pytest.raises(CharError, match="do not grow"):
+        characterize.size(cell, arcs, values, states, 1e-15, 1e-6)
 
 
 def test_load_end_needs_room():
-    print("a cell whose transition at one unit gate is already past the end")
+    print("a cell whose transition, driven at the limit, is past the limit at two unit gates")
     arcs = characterize.arcs_of("!A", ("A",))
     states = characterize.input_states(("A",))
-    values = sizing_values(["A"], [1e-9], [5e-8], [1e-7])
+    values = sizing_values(["A"], [1e-9], [5e-8], [1e-7], limited=[(9e-7, 4e-6)])
     with pytest.raises(CharError, match="two unit gates"):
-        characterize.size(characterize.Cell("cell", None, (), ("A",), "Y", "!A", 1), arcs, values, states, 1e-15)
+        characterize.size(characterize.Cell("cell", None, (), ("A",), "Y", "!A", 1), arcs, values, states, 1e-15,
+                          1e-6)
 
 
-@pytest.mark.parametrize("driver, end", [(2.01e-6, 2.01e-6), (1.99e-6, 2.0e-6)])
-def test_input_axis_reaches_the_slower_of_driver_and_own_edge(driver, end):
-    print(f"input axis with a driver of {driver:g} s against an own range ending at 2e-06 s")
-    axis = characterize.input_axis(1e-7, driver)
-    assert axis[0] == pytest.approx(5e-8)
-    assert axis[-1] == pytest.approx(end)
+@pytest.mark.parametrize("transition, fails", [(0.999e-6, False), (1.001e-6, True)])
+def test_limit_load_at_one_unit_gate(transition, fails):
+    print(f"an edge of {transition:g} s at one unit gate, driven at a limit of 1e-06 s")
+    if fails:
+        with pytest.raises(CharError, match="already past"):
+            characterize.limit_load(1e-15, 30e-15, transition, 2e-6, 1e-6, "edge")
+    else:
+        assert characterize.limit_load(1e-15, 30e-15, transition, 2e-6, 1e-6, "edge") > 1e-15
+
+
+@pytest.mark.parametrize("scale, limit", [(1e-7, 2e-6), (3e-6, 2e-6)])
+def test_input_axis_ends_at_the_limit(scale, limit):
+    print(f"input axis of a cell with a time scale of {scale:g} s and a limit of {limit:g} s")
+    axis = characterize.input_axis(scale, limit)
+    assert axis[0] == pytest.approx(scale / 2)
+    assert axis[-1] == limit
     assert len(axis) == characterize.POINTS
     ratios = np.diff(np.log(axis))
     assert ratios == pytest.approx(np.full(len(ratios), ratios[0]))
 
 
-@pytest.mark.parametrize("driver", [None, float("nan"), -1e-6, 0.0, "1e-6"])
-def test_input_axis_rejects_bad_driver(driver):
-    with pytest.raises(CharError, match="slowest driver"):
-        characterize.input_axis(1e-7, driver)
+@pytest.mark.parametrize("scale, fails", [(1.999e-6, False), (2.001e-6, True)])
+def test_input_axis_starts_below_the_limit(scale, fails):
+    print(f"input axis starting at half of {scale:g} s against a limit of 1e-06 s")
+    if fails:
+        with pytest.raises(CharError, match="past the transition limit"):
+            characterize.input_axis(scale, 1e-6)
+    else:
+        assert characterize.input_axis(scale, 1e-6)[0] < 1e-6
+
+
+@pytest.mark.parametrize("limit", [None, float("nan"), -1e-6, 0.0, "1e-6"])
+def test_input_axis_rejects_bad_limit(limit):
+    with pytest.raises(CharError, match="transition limit"):
+        characterize.input_axis(1e-7, limit)
+
+
+# max_capacitance
+
+LOADS = [1e-15, 2e-15, 4e-15, 8e-15]
+
+
+def test_max_capacitance_is_where_a_row_reaches_the_limit():
+    print("a transition table that reaches the limit halfway between its third and fourth loads")
+    table = [[1e-7, 2e-7, 4e-7, 8e-7], [2e-7, 3e-7, 5e-7, 9e-7]]
+    # the second row reaches 7e-7 at 4e-15 + (7e-7 - 5e-7) / (4e-7) * 4e-15
+    assert characterize.max_capacitance(LOADS, [table], 7e-7) == pytest.approx(6e-15)
+
+
+@pytest.mark.parametrize("end", [0.999e-6, 1.001e-6])
+def test_max_capacitance_just_inside_and_past_the_axis_end(end):
+    print(f"a row that ends at {end:g} s against a limit of 1e-06 s")
+    table = [[1e-7, 2e-7, 6e-7, end]]
+    found = characterize.max_capacitance(LOADS, [table], 1e-6)
+    if end > 1e-6:
+        assert found < 8e-15
+        assert found == pytest.approx(4e-15 + (1e-6 - 6e-7) / (end - 6e-7) * 4e-15)
+    else:
+        assert found == 8e-15
+
+
+def test_max_capacitance_is_least_in_both_orders():
+    print("a weak and a strong table, in both orders")
+    weak = [[1e-7, 4e-7, 8e-7, 16e-7]]
+    strong = [[1e-7, 2e-7, 4e-7, 8e-7]]
+    forward = characterize.max_capacitance(LOADS, [weak, strong], 6e-7)
+    backward = characterize.max_capacitance(LOADS, [strong, weak], 6e-7)
+    assert forward == backward == pytest.approx(2e-15 + (6e-7 - 4e-7) / 4e-7 * 2e-15)
+
+
+@pytest.mark.parametrize("loads, tables, limit, message", [
+    (LOADS, [[[1e-7, 2e-7, 4e-7]]], 1e-6, "does not fit"),
+    (LOADS, [[[1e-7, float("nan"), 4e-7, 8e-7]]], 1e-6, "does not fit"),
+    (LOADS, [], 1e-6, "no transition table"),
+    ([1e-15, 1e-15, 2e-15, 3e-15], [[[1e-7, 2e-7, 4e-7, 8e-7]]], 1e-6, "not rising"),
+    (LOADS, [[[1e-7, 2e-7, 4e-7, 8e-7]]], None, "transition limit"),
+    (LOADS, [[[2e-6, 3e-6, 4e-6, 8e-6]]], 1e-6, "lightest load"),
+])
+def test_max_capacitance_rejects_bad_input(loads, tables, limit, message):
+    with pytest.raises(CharError, match=message):
+        characterize.max_capacitance(loads, tables, limit)
 
 
 def test_survey_file_missing_or_garbled_stops_the_axis(tmp_path):
@@ -448,7 +527,7 @@ def test_leakage_moves_less_than_one_percent_with_gmin(tmp_path):
     states = characterize.input_states(cell.inputs)
     found = []
     for gmin in (1e-16, 1e-17):
-        deck = characterize.sizing_deck(cell, corner, [], states, 1e-15, gmin)
+        deck = characterize.sizing_deck(cell, corner, [], states, 1e-15, 1e-6, gmin)
         values = spice.parse_values(spice.run(deck, tmp_path / f"{gmin:g}", "leakage"), ["leak_0", "leak_1"])
         found.append(values)
     for name in ("leak_0", "leak_1"):
@@ -470,11 +549,11 @@ def test_table_step_agrees_with_a_finer_run(tmp_path, corner_name, slew, load):
     states = characterize.input_states(cell.inputs)
 
     # size as the characteriser does, so that the windows are the table's own
-    unit_load = 6e-16
-    deck = characterize.sizing_deck(cell, corner, arcs, states, unit_load)
+    unit_load, limit = 6e-16, {"harvester-typ": 9.94e-6, "harvester-slow": 8.437e-4}[corner_name]
+    deck = characterize.sizing_deck(cell, corner, arcs, states, unit_load, limit)
     names = ["leak_0", "leak_1"] + characterize.sizing_names(arcs[0])
     values = spice.parse_values(spice.run(deck, tmp_path / "sizing", "sizing"), names)
-    sizing = characterize.size(cell, arcs, values, states, unit_load)
+    sizing = characterize.size(cell, arcs, values, states, unit_load, limit)
 
     found = {}
     for name, samples in (("table", characterize.SAMPLES_PER_SLOT), ("fine", 100 * characterize.SAMPLES_PER_SLOT)):
@@ -529,6 +608,7 @@ def test_between_points_takes_the_worst_table_in_either_order():
 
 @pytest.mark.parametrize("first, moved", [
     (91.005, True), (90.995, True), (91.011, False), (90.989, False), (91.5, False),
+    (0.003, False), (0.499, False), (0.995, True),
 ])
 def test_step_kept_off_the_first_breakpoint(first, moved):
     print(f"a first breakpoint at {first} steps of 1")
@@ -583,3 +663,97 @@ def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
     with pytest.raises(spice.SpiceError):
         characterize.run_with_retries(lambda shorter: shorter, tmp_path, "tables_1", log=print)
     assert calls == [1.0]
+
+
+# Each edge from its own settled state, and the step of the sizing runs
+
+KIT_EXTRACTED = ROOT / "build" / "extracted"
+
+
+def kit_sizing(name, corner, unit_load, limit, folder):
+    """A kit cell sized as the characteriser sizes it, with its arcs."""
+    cell, = kit.kit_cells([name], KIT_EXTRACTED)
+    arcs = characterize.arcs_of(cell.function, cell.inputs)
+    states = characterize.input_states(cell.inputs)
+    deck = characterize.sizing_deck(cell, corner, arcs, states, unit_load, limit)
+    names = [f"leak_{index}" for index in range(len(states))]
+    names += [name for arc in arcs for name in characterize.sizing_names(arc)]
+    values = spice.parse_values(spice.run(deck, folder, "sizing"), names)
+    return cell, arcs, characterize.size(cell, arcs, values, states, unit_load, limit)
+
+
+@pytest.mark.sim
+def test_point_does_not_depend_on_the_slot(tmp_path, monkeypatch):
+    print("a21oi_1 A1 at harvester-fast, 178.4 ns and 0.77 fF, with the slot after each ramp as set and ten times"
+          " longer at the same step")
+    corner = spice.corner("harvester-fast")
+    cell, arcs, sizing = kit_sizing("sky130_fd_sc_hd__a21oi_1", corner, 0.770486e-15, 52.9e-9, tmp_path / "sizing")
+    arc, = [arc for arc in arcs if arc.pin == "A1"]
+    slew, load = 178.422e-9, 0.770486e-15
+
+    # an internal node of the pull-up stack drifts for microseconds, so a run that carried one edge's history into
+    # the next read the rising output 6% slow
+    found = {}
+    for factor in (1, 10):
+        monkeypatch.setattr(characterize, "SETTLE_FACTOR", 12 * factor)
+        monkeypatch.setattr(characterize, "SAMPLES_PER_SLOT", 400 * factor)
+        deck = characterize.table_deck(cell, corner, [arc], [(slew, load)], sizing)
+        spice.run(deck, tmp_path / f"x{factor}", "tables")
+        found[factor], _ = characterize.measure_point(tmp_path / f"x{factor}", arc, 0, slew, load, sizing, corner.vdd)
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        print(f"{name}: {found[1][name] * 1e9:.4f} ns, {found[10][name] * 1e9:.4f} ns with the longer slot")
+        assert found[1][name] == pytest.approx(found[10][name], rel=0.005)
+
+
+def test_each_transient_moves_the_pin_once_from_where_it_settled():
+    print("the table deck's transients: one input edge each, starting at the level it leaves")
+    cell = characterize.Cell("cell", ROOT / "tests" / "cases" / "characterize" / "rulv_inv_1.spice",
+                             ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), "Y", "!A", 1.0)
+    arc, = characterize.arcs_of(cell.function, cell.inputs)
+    sizing = characterize.Sizing(1e-15, 1e-8, 1e-13, {}, {arc.label: {edge: (1e-8, 1e-8, 0.0, 1e6) for edge in EDGES}})
+    deck = characterize.table_deck(cell, spice.corner("harvester-typ"), [arc], [(1e-8, 1e-15)], sizing)
+    pulses = [line.split("=")[1].split() for line in deck.splitlines() if line.startswith("alter @vin_A[pulse]")]
+    trans = [line for line in deck.splitlines() if line.startswith("tran ")]
+    starts = [(float(pulse[1]), float(pulse[2])) for pulse in pulses if float(pulse[1]) != float(pulse[2])]
+    assert len(trans) == 2
+    assert starts == [(0.0, 0.5), (0.5, 0.0)]
+
+
+@pytest.mark.sim
+def test_sizing_step_agrees_with_a_tenth_of_it(tmp_path, monkeypatch):
+    print("sizing of xor2_1 at harvester-slow at its step and at a tenth of it")
+    corner = spice.corner("harvester-slow")
+    found = {}
+    for share in (1.0, 0.1):
+        monkeypatch.setattr(characterize, "PRELIMINARY_STEP_SHARE", share)
+        _, _, found[share] = kit_sizing("sky130_fd_sc_hd__xor2_1", corner, 5.653e-16, 843.7e-6,
+                                        tmp_path / f"{share:g}")
+    coarse, fine = found[1.0], found[0.1]
+    print(f"intrinsic delay {coarse.intrinsic:.5g} s, {fine.intrinsic:.5g} s at a tenth of the step")
+    assert coarse.intrinsic == pytest.approx(fine.intrinsic, rel=0.01)
+    for label, edges in coarse.model.items():
+        for edge, (delay, transition, _, _) in edges.items():
+            print(f"{label} {edge}: delay {delay:.5g} s against {fine.model[label][edge][0]:.5g} s")
+            assert abs(delay) == pytest.approx(abs(fine.model[label][edge][0]), rel=0.01)
+
+
+@pytest.mark.sim
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending miss:xor2_1_fall_transition_step): the falling"
+                                       " output of xor2_1 at harvester-slow moves by more than 1% with the step")
+def test_xor2_point_agrees_with_a_tenth_of_the_step(tmp_path, monkeypatch):
+    print("xor2_1 A (B=0) at harvester-slow, 308 us and 2.95 fF, at the table's step and a tenth of it")
+    corner = spice.corner("harvester-slow")
+    cell, arcs, sizing = kit_sizing("sky130_fd_sc_hd__xor2_1", corner, 5.653e-16, 843.7e-6, tmp_path / "sizing")
+    arc, = [arc for arc in arcs if arc.label == "A_B0"]
+    slew, load = 3.08e-4, 2.95e-15
+    found = {}
+    for samples in (400, 4000):
+        monkeypatch.setattr(characterize, "SAMPLES_PER_SLOT", samples)
+        deck = characterize.table_deck(cell, corner, [arc], [(slew, load)], sizing)
+        spice.run(deck, tmp_path / f"s{samples}", "tables")
+        found[samples], _ = characterize.measure_point(tmp_path / f"s{samples}", arc, 0, slew, load, sizing,
+                                                       corner.vdd)
+    for name in characterize.TABLES:
+        print(f"{name}: {found[400][name]:.5g} at the table's step, {found[4000][name]:.5g} at a tenth of it")
+    for name in characterize.TABLES:
+        assert found[400][name] == pytest.approx(found[4000][name], rel=0.01)

@@ -20,6 +20,7 @@ KIT_CELLS = [FLOP, INVERTER, "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__tapvpw
 TRANSITIONS = (10.0, 100.0, 1000.0)
 LOADS = (1.0, 4.0, 16.0)
 NS = 1e-9
+FF = 1e-15
 
 
 def row(values):
@@ -64,6 +65,7 @@ def cell(name, inputs, arcs, output="Y", leakage="1.5", capacitance="1"):
 
 
 def library_text(cells):
+    # planted in fF and pW, units other than the written files' own, so that a reader must convert
     return f"""library (planted) {{
   time_unit : "1ns";
   capacitive_load_unit (1, ff);
@@ -89,9 +91,21 @@ def linear(offset, slope, per_load):
     return lambda t, c: offset + slope * t + per_load * c
 
 
-def planted(tmp_path, cells, name="planted.lib"):
+def in_picofarads(text):
+    # restate the loads and pin capacitances of a planted library in pF and its leakage in nW
+    def scaled(match):
+        return match[1] + ", ".join(f"{float(value) / 1000:.10g}" for value in match[2].split(",")) + match[3]
+
+    text = re.sub(r'(index_2 \(")([^"]*)("\))', scaled, text)
+    text = re.sub(r"(capacitance : )([^;]*)(;)", scaled, text)
+    text = re.sub(r"(cell_leakage_power : )([^;]*)(;)", scaled, text)
+    return text.replace("capacitive_load_unit (1, ff);", "capacitive_load_unit (1, pf);").replace('"1pW"', '"1nW"')
+
+
+def planted(tmp_path, cells, name="planted.lib", units="ff"):
     path = tmp_path / name
-    path.write_text(library_text(cells))
+    text = library_text(cells)
+    path.write_text(in_picofarads(text) if units == "pf" else text)
     return kit_figures.read_library(path)
 
 
@@ -112,19 +126,19 @@ def grid_table(tmp_path):
 
 def test_interpolation_at_a_grid_point(grid_table):
     print("reading the planted table at (100 ns, 4 fF)")
-    assert kit_figures.interpolate(grid_table, 100 * NS, 4.0) == pytest.approx(5 * NS)
-    assert kit_figures.interpolate(grid_table, 1000 * NS, 16.0) == pytest.approx(19 * NS)
+    assert kit_figures.interpolate(grid_table, 100 * NS, 4 * FF) == pytest.approx(5 * NS)
+    assert kit_figures.interpolate(grid_table, 1000 * NS, 16 * FF) == pytest.approx(19 * NS)
 
 
 def test_interpolation_between_points(grid_table):
     print("reading the planted table halfway and a quarter of the way between points")
     # halfway on both axes gives the mean of the four corners
-    assert kit_figures.interpolate(grid_table, 55 * NS, 2.5) == pytest.approx((1 + 2 + 3 + 5) / 4 * NS)
-    assert kit_figures.interpolate(grid_table, 550 * NS, 10.0) == pytest.approx((5 + 9 + 11 + 19) / 4 * NS)
+    assert kit_figures.interpolate(grid_table, 55 * NS, 2.5 * FF) == pytest.approx((1 + 2 + 3 + 5) / 4 * NS)
+    assert kit_figures.interpolate(grid_table, 550 * NS, 10 * FF) == pytest.approx((5 + 9 + 11 + 19) / 4 * NS)
 
     # a quarter along transition and three quarters along load
     expected = 0.75 * 0.25 * 5 + 0.25 * 0.25 * 11 + 0.75 * 0.75 * 9 + 0.25 * 0.75 * 19
-    assert kit_figures.interpolate(grid_table, 325 * NS, 13.0) == pytest.approx(expected * NS)
+    assert kit_figures.interpolate(grid_table, 325 * NS, 13 * FF) == pytest.approx(expected * NS)
 
 
 @pytest.mark.parametrize("transition, load", [(1000.01, 4.0), (100.0, 16.01)])
@@ -132,15 +146,16 @@ def test_interpolation_past_the_last_point_fails(grid_table, transition, load):
     print(f"reading the planted table at ({transition} ns, {load} fF)")
     message = "planted_inv arc A->Y cell_rise: .* past the table's last point"
     with pytest.raises(kit_figures.FiguresError, match=message):
-        kit_figures.interpolate(grid_table, transition * NS, load)
+        kit_figures.interpolate(grid_table, transition * NS, load * FF)
 
 
-def test_chain_settles_on_a_linear_table(tmp_path):
+@pytest.mark.parametrize("units", ["ff", "pf"])
+def test_chain_settles_on_a_linear_table(tmp_path, units):
     # At four loads of 1 fF the output transition is 20 + 0.4 t + 5 * 4 ns, so t = 40 / 0.6 = 66.67 ns,
-    # and the delay there is 4 + 0.15 t + 2 * 4 = 22 ns.
-    print("settling a chain on planted linear tables")
+    # and the delay there is 4 + 0.15 t + 2 * 4 = 22 ns, whichever unit the library states them in.
+    print(f"settling a chain on planted linear tables, with loads in {units}")
     linear_tables = tables(linear(5, 0.2, 2), linear(3, 0.1, 2), linear(30, 0.5, 5), linear(10, 0.3, 5))
-    library = planted(tmp_path, [cell("planted_inv", ["A"], [arc("A", linear_tables)])])
+    library = planted(tmp_path, [cell("planted_inv", ["A"], [arc("A", linear_tables)])], units=units)
     figures = kit_figures.combinational_figures(library, "planted_inv")
     print(f"transition {figures.transition / NS:.4f} ns, delay {figures.delay / NS:.4f} ns")
     assert figures.transition == pytest.approx(40 / 0.6 * NS, rel=1e-3)
@@ -185,8 +200,10 @@ def test_rulv_inv_1_at_typical_matches_a_hand_calculation():
         "cell_fall": [[51.178, 68.2028], [98.1072, 115.081]],
     }
     print(f"checking that {TYPICAL.name} still holds the table values of the hand calculation")
-    group = parse_liberty(TYPICAL.read_text()).get_group("cell", "rulv_inv_1")
-    assert float(group.get_group("pin", "A")["capacitance"]) == 1.19925
+    library = parse_liberty(TYPICAL.read_text())
+    group = library.get_group("cell", "rulv_inv_1")
+    farads = liberty.unit_value("capacitive_load_unit", library["capacitive_load_unit"])
+    assert float(group.get_group("pin", "A")["capacitance"]) * farads == pytest.approx(1.19925 * FF, rel=1e-9)
     timing = group.get_group("pin", "Y").get_group("timing")
     for name, expected in values.items():
         table = timing.get_group(name).get_array("values")
@@ -296,9 +313,27 @@ def test_tables_are_written(kit_folder, tmp_path, capsys):
     assert line.split()[1:4] == ["A", "0.112", "0.0795"]
 
 
+def restate(pattern, replacement):
+    def apply(path):
+        text = path.read_text()
+        changed = re.sub(pattern, replacement, text, count=1)
+        assert changed != text
+        path.write_text(changed)
+    return apply
+
+
+LOAD_UNIT = r"capacitive_load_unit \([^)]*\);"
+LEAKAGE_UNIT = r'leakage_power_unit : "[^"]*";'
 LIBRARY_FAULTS = {
     "missing file": (lambda path: path.unlink(), "no such Liberty file"),
     "garbled file": (lambda path: path.write_text(path.read_text()[:2000]), "not a readable Liberty file"),
+    "unknown load unit": (restate(LOAD_UNIT, "capacitive_load_unit (1, xf);"),
+                          "capacitive_load_unit '1xf' is not a unit that can be read"),
+    "missing load unit": (restate(LOAD_UNIT, ""), "no capacitive_load_unit"),
+    "energy as leakage unit": (restate(LEAKAGE_UNIT, 'leakage_power_unit : "1pJ";'),
+                               "leakage_power_unit '1pJ' is not a unit that can be read"),
+    "garbled time unit": (restate(r'time_unit : "[^"]*";', 'time_unit : "1 ns s";'),
+                          "time_unit '1 ns s' is not a unit that can be read"),
 }
 
 

@@ -57,10 +57,10 @@ def test_clock_to_q_at_slow_against_a_plain_transient(tmp_path):
 
     # four inverter inputs as the load, and the second clock transition of the table
     inverter = library.cell(INVERTER)
-    load = LOADS * kit_figures.pin_capacitance(inverter, INVERTER, "A")
+    load = LOADS * kit_figures.pin_capacitance(library, inverter, INVERTER, "A")
     slew = arc.tables["cell_rise"].transitions[1]
     stated = {edge: kit_figures.interpolate(arc.tables[f"cell_{edge}"], slew, load) for edge in ("rise", "fall")}
-    print(f"Liberty at {slew * 1e6:.4g} us and {load:.4g} fF: rise {stated['rise'] * 1e3:.4g} ms,"
+    print(f"Liberty at {slew * 1e6:.4g} us and {load * 1e15:.4g} fF: rise {stated['rise'] * 1e3:.4g} ms,"
           f" fall {stated['fall'] * 1e3:.4g} ms")
 
     # run the plain transient with a period well past both edges
@@ -81,7 +81,8 @@ def test_setup_against_a_bisection_at_half_the_step(tmp_path, monkeypatch):
 
     # size the flop again and search the first point with half the resolution
     flop, = kit.kit_cells([FLOP], EXTRACTED)
-    sizing, _ = sequential.size(flop, corner, record["unit_load_f"], tmp_path, 1e-16, print)
+    sizing, _ = sequential.size(flop, corner, record["unit_load_f"], record["slowest_driver_s"], tmp_path, 1e-16,
+                                print)
     step = sequential.RESOLUTION * max(sizing.least_delay,
                                        sequential.RAMP_SCALE * max(clock_slew, data_slew) * RAMP_PER_SLEW)
     monkeypatch.setattr(sequential, "RESOLUTION", sequential.RESOLUTION / 2)

@@ -7,7 +7,7 @@ import subprocess
 import pytest
 from liberty.parser import parse_liberty
 
-from rugged_swing import liberty
+from rugged_swing import kit, liberty
 
 CASES = pathlib.Path(__file__).parent / "cases" / "liberty"
 CELLS = ["rulv_inv_1", "rulv_xor2_1"]
@@ -17,6 +17,16 @@ TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 FLOP = "sky130_fd_sc_hd__dfrtp_1"
 KIT_CELLS = [TIE, FLOP, TAP]
 KIT_TYPICAL = "hd_harvester__tt_025C_0v50.lib"
+# SI values of the kit's units, which every file is written in
+NANOSECOND = 1e-9
+PICOFARAD = 1e-12
+NANOWATT = 1e-9
+PICOJOULE = 1e-12
+CORNERS = {
+    "harvester-typ": ("tt", 0.5, 25.0),
+    "harvester-slow": ("ss", 0.4, 25.0),
+    "harvester-fast": ("ff", 0.55, 100.0),
+}
 
 
 def write_library(char, out):
@@ -38,8 +48,10 @@ def timing_groups(cell, pin, related):
 
 
 def read_with_opensta(library_file, cell, folder):
+    # report in fF, so that a wrong capacitive_load_unit shows in the pin capacitances
     script = folder / "read.tcl"
-    script.write_text(f"read_liberty {library_file}\nreport_lib_cell {library_file.stem}/{cell}\n")
+    script.write_text(f"read_liberty {library_file}\nset_cmd_units -capacitance fF\n"
+                      f"report_lib_cell {library_file.stem}/{cell}\n")
     run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     output = run.stdout + run.stderr
     complaints = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
@@ -79,15 +91,16 @@ def test_figures_match_the_characterisation(library_file):
 
     # check one delay in ns
     table = timing_groups(cell, "Y", "A")[0].get_group("cell_fall")
-    assert table.get_array("values")[2][4] == pytest.approx(inverter["arcs"][0]["cell_fall"][2][4] * 1e9, rel=1e-5)
-    assert table.get_array("index_2")[0][6] == pytest.approx(inverter["index_load_f"][6] * 1e15, rel=1e-5)
+    expected = inverter["arcs"][0]["cell_fall"][2][4] / NANOSECOND
+    assert table.get_array("values")[2][4] == pytest.approx(expected, rel=1e-5)
+    assert table.get_array("index_2")[0][6] == pytest.approx(inverter["index_load_f"][6] / PICOFARAD, rel=1e-5)
 
-    # check one capacitance in fF and one leakage in pW
-    assert float(cell.get_group("pin", "A")["capacitance"]) == pytest.approx(0.74)
+    # check one capacitance in pF and one leakage in nW
+    assert float(cell.get_group("pin", "A")["capacitance"]) == pytest.approx(0.00074)
     states = {group["when"].value: group["value"] for group in cell.get_groups("leakage_power")}
-    assert states == {"A": pytest.approx(1.2), "!A": pytest.approx(3.4)}
+    assert states == {"A": pytest.approx(0.0012), "!A": pytest.approx(0.0034)}
 
-    # check the split arcs of the xor and one energy in fJ
+    # check the split arcs of the xor and one energy in pJ
     cell = library.get_group("cell", "rulv_xor2_1")
     groups = timing_groups(cell, "X", "A")
     print(f"rulv_xor2_1 A->X: {[(group['when'].value, group['sdf_cond'].value) for group in groups]}")
@@ -98,7 +111,85 @@ def test_figures_match_the_characterisation(library_file):
              and group["related_pin"] == "A"]
     arc = next(arc for arc in xor["arcs"] if arc["related_pin"] == "A" and arc["when"] == "B")
     energy = power[0].get_group("rise_power").get_array("values")[1][5]
-    assert energy == pytest.approx(arc["rise_energy_j"][1][5] * 1e15, rel=1e-5)
+    assert energy == pytest.approx(arc["rise_energy_j"][1][5] / PICOJOULE, rel=1e-5)
+
+
+def unit_values(library):
+    return {name: liberty.unit_value(name, library[name]) for name in liberty.UNIT_SYMBOLS}
+
+
+def test_units_are_the_kits(library_file):
+    print(f"reading the units of {library_file.name} and of the kit's typical Liberty")
+    written = parse_liberty(library_file.read_text())
+    assert unit_values(written) == {
+        "time_unit": NANOSECOND, "capacitive_load_unit": PICOFARAD, "leakage_power_unit": NANOWATT}
+    assert (written["voltage_unit"].value, written["current_unit"].value) == ("1V", "1mA")
+
+    # read the kit's header alone, since its cells take seconds to parse
+    text = kit.kit_file(kit.LIBERTY).read_text()
+    header = parse_liberty(text[:kit.CELL_HEADER.search(text).start()] + "}\n")
+    print(f"kit: {unit_values(header)}")
+    assert unit_values(header) == unit_values(written)
+    assert (header["voltage_unit"].value, header["current_unit"].value) == ("1V", "1mA")
+
+
+def test_small_values_keep_six_digits(tmp_path):
+    print("writing an inverter with a 0.771 fF input, a state leaking 1 fW and an energy of 0.25 aJ")
+    folder = tmp_path / "char" / "harvester-typ"
+    folder.mkdir(parents=True)
+    for name in CELLS:
+        record = planted(name)
+        if name == "rulv_inv_1":
+            record["pins"]["A"]["capacitance_f"] = 7.71234567e-16
+            record["leakage"][0]["power_w"] = 1e-15
+            record["arcs"][0]["rise_energy_j"][0][0] = 2.5e-19
+        (folder / f"{name}.json").write_text(json.dumps(record))
+    path = write_library(tmp_path / "char", tmp_path / "lib")
+
+    # check the text and the figures read back
+    text = path.read_text()
+    assert "capacitance : 0.000771235;" in text
+    cell = parse_liberty(text).get_group("cell", "rulv_inv_1")
+    assert float(cell.get_group("pin", "A")["capacitance"]) == pytest.approx(7.71235e-4, rel=1e-9)
+    states = {group["when"].value: group["value"] for group in cell.get_groups("leakage_power")}
+    assert states["A"] == pytest.approx(1e-6, rel=1e-9)
+    energy = cell.get_group("pin", "Y").get_group("internal_power").get_group("rise_power").get_array("values")
+    assert energy[0][0] == pytest.approx(2.5e-7, rel=1e-9)
+
+
+UNITS = [
+    ("time_unit", "100ps", 1e-10),
+    ("time_unit", "1us", 1e-6),
+    ("capacitive_load_unit", [1, "ff"], 1e-15),
+    ("capacitive_load_unit", [1.0, "pf"], 1e-12),
+    ("leakage_power_unit", "1pW", 1e-12),
+    ("leakage_power_unit", "10nW", 1e-8),
+]
+
+
+@pytest.mark.parametrize("name, value, expected", UNITS)
+def test_units_are_read(name, value, expected):
+    print(f"reading {name} {value!r}")
+    assert liberty.unit_value(name, value) == pytest.approx(expected, rel=1e-12)
+
+
+BAD_UNITS = {
+    "unknown prefix": ("time_unit", "1xs"),
+    "power for time": ("time_unit", "1nW"),
+    "garbled capacitance": ("capacitive_load_unit", [1, "pfarad"]),
+    "capacitance as one string": ("capacitive_load_unit", "1pf"),
+    "energy for power": ("leakage_power_unit", "1pJ"),
+    "zero multiplier": ("time_unit", "0ns"),
+    "no unit": ("leakage_power_unit", "1"),
+}
+
+
+@pytest.mark.parametrize("fault", BAD_UNITS)
+def test_unknown_unit_fails(fault):
+    name, value = BAD_UNITS[fault]
+    print(f"reading {name} {value!r}, a {fault}")
+    with pytest.raises(liberty.LibertyError, match=name):
+        liberty.unit_value(name, value)
 
 
 def test_kit_figures_match_the_characterisation(kit_library_file):
@@ -117,26 +208,26 @@ def test_kit_figures_match_the_characterisation(kit_library_file):
     constraints = {group["timing_type"]: group for group in cell.get_group("pin", "D").get_groups("timing")}
     setup, hold = (next(c for c in flop["constraints"] if c["timing_type"] == kind) for kind in ("setup_rising", "hold_rising"))
     values = constraints["setup_rising"].get_group("fall_constraint").get_array("values")
-    assert values[2][1] == pytest.approx(setup["fall_constraint"][2][1] * 1e9, rel=1e-5)
+    assert values[2][1] == pytest.approx(setup["fall_constraint"][2][1] / NANOSECOND, rel=1e-5)
     values = constraints["hold_rising"].get_group("rise_constraint").get_array("values")
     print(f"hold, related by constrained slew: {values.tolist()}")
     assert values[0][2] < 0
-    assert values[0][2] == pytest.approx(hold["rise_constraint"][0][2] * 1e9, rel=1e-5)
+    assert values[0][2] == pytest.approx(hold["rise_constraint"][0][2] / NANOSECOND, rel=1e-5)
 
-    # check the clock pulse width in ns and the clock's own energy in fJ
+    # check the clock pulse width in ns and the clock's own energy in pJ
     clock = cell.get_group("pin", "CLK")
     pulse = clock.get_groups("timing")[0]
     assert (pulse["timing_type"], pulse["related_output_pin"].value) == ("min_pulse_width", "Q")
     assert pulse.get_group("rise_constraint").get_array("values")[0][1] == pytest.approx(
-        flop["constraints"][4]["rise_constraint"][1] * 1e9, rel=1e-5)
+        flop["constraints"][4]["rise_constraint"][1] / NANOSECOND, rel=1e-5)
     energy = clock.get_group("internal_power").get_group("fall_power").get_array("values")[0][3]
-    assert energy == pytest.approx(flop["input_power"]["CLK"]["fall_energy_j"][3] * 1e15, rel=1e-5)
+    assert energy == pytest.approx(flop["input_power"]["CLK"]["fall_energy_j"][3] / PICOJOULE, rel=1e-5)
 
     # check that the clear arc holds only its falling tables
     clear = timing_groups(cell, "Q", "RESET_B")[0]
     assert sorted(group.group_name for group in clear.groups) == ["cell_fall", "fall_transition"]
     assert clear.get_group("cell_fall").get_array("values")[3][5] == pytest.approx(
-        flop["arcs"][1]["cell_fall"][3][5] * 1e9, rel=1e-5)
+        flop["arcs"][1]["cell_fall"][3][5] / NANOSECOND, rel=1e-5)
 
     # check the tie outputs and the tap's two supplies
     tie = library.get_group("cell", TIE)
@@ -164,6 +255,9 @@ def test_opensta_reads_without_warning(library_file, tmp_path):
     print("reading the library with OpenSTA")
     output = read_with_opensta(library_file, "rulv_xor2_1", tmp_path)
     assert "when B" in output
+
+    # the planted A pin falls at 1.27 fF and rises at 1.35 fF
+    assert "A input 1.27-1.35" in output, output
 
 
 def test_opensta_reads_the_kit_library_without_warning(kit_library_file, tmp_path):
@@ -334,8 +428,7 @@ def test_bad_kit_characterisation_fails(fault, tmp_path, capsys):
 
 def test_one_library_per_corner(tmp_path):
     print("writing the three harvester corners")
-    corners = {"harvester-typ": ("tt", 0.5, 25.0), "harvester-slow": ("ss", 0.4, 25.0), "harvester-fast": ("ff", 0.55, 100.0)}
-    for name, (process, vdd, temp) in corners.items():
+    for name, (process, vdd, temp) in CORNERS.items():
         (tmp_path / "char" / name).mkdir(parents=True)
         for cell in CELLS:
             record = planted(cell)
@@ -347,3 +440,76 @@ def test_one_library_per_corner(tmp_path):
     slow = parse_liberty((tmp_path / "lib" / "rulv__ss_025C_0v40.lib").read_text())
     assert slow["nom_voltage"] == pytest.approx(0.4)
     assert slow.get_group("operating_conditions")["voltage"] == pytest.approx(0.4)
+
+
+def corner_records(capacitances):
+    # the planted cells at the three corners, the inverter's max_capacitance_f given for each
+    corners = {}
+    for (name, (process, vdd, temp)), capacitance in zip(CORNERS.items(), capacitances):
+        records = []
+        for cell in CELLS:
+            record = planted(cell)
+            record["corner"] = {"name": name, "process": process, "vdd": vdd, "temp": temp}
+            if cell == "rulv_inv_1":
+                record["pins"]["Y"]["max_capacitance_f"] = capacitance
+            records.append(record)
+        corners[name] = records
+    return corners
+
+
+@pytest.mark.parametrize("capacitances", [(12e-15, 21e-15, 30e-15), (30e-15, 21e-15, 12e-15)],
+                         ids=["least at the first corner", "least at the last corner"])
+def test_every_corner_gets_the_least_max_capacitance(tmp_path, capacitances):
+    print(f"writing the inverter with max_capacitance_f {capacitances} at {', '.join(CORNERS)}")
+    for name, records in corner_records(capacitances).items():
+        (tmp_path / "char" / name).mkdir(parents=True)
+        for record in records:
+            (tmp_path / "char" / name / f"{record['cell']}.json").write_text(json.dumps(record))
+    assert liberty.main(["--char", str(tmp_path / "char"), "--out", str(tmp_path / "lib"), *CELLS]) == 0
+
+    # check 12 fF on the inverter and the xor's own 18 fF in every file
+    paths = sorted((tmp_path / "lib").glob("*.lib"))
+    assert len(paths) == 3
+    for path in paths:
+        library = parse_liberty(path.read_text())
+        found = [float(library.get_group("cell", cell).get_group("pin", pin)["max_capacitance"])
+                 for cell, pin in (("rulv_inv_1", "Y"), ("rulv_xor2_1", "X"))]
+        print(f"{path.name}: {found} pF")
+        assert found == [pytest.approx(0.012), pytest.approx(0.018)]
+
+
+def drop_inverter(corners):
+    corners["harvester-fast"] = [record for record in corners["harvester-fast"] if record["cell"] != "rulv_inv_1"]
+
+
+def garble_capacitance(corners):
+    corners["harvester-slow"][0]["pins"]["Y"]["max_capacitance_f"] = "21f"
+
+
+def drop_capacitance(corners):
+    corners["harvester-fast"][0]["pins"]["Y"].pop("max_capacitance_f")
+
+
+def zero_capacitance(corners):
+    corners["harvester-typ"][0]["pins"]["Y"]["max_capacitance_f"] = 0.0
+
+
+CAPACITANCE_FAULTS = {
+    "cell missing at one corner": (drop_inverter, "rulv_inv_1: missing at corner harvester-fast"),
+    "garbled value": (garble_capacitance, "harvester-slow: rulv_inv_1 pin Y: max_capacitance_f: '21f' is not a"),
+    "missing value": (drop_capacitance, "harvester-fast: rulv_inv_1 pin Y: no field 'max_capacitance_f'"),
+    "zero value": (zero_capacitance, "harvester-typ: rulv_inv_1 pin Y: max_capacitance_f 0 is not a positive load"),
+}
+
+
+@pytest.mark.parametrize("fault", CAPACITANCE_FAULTS)
+def test_bad_max_capacitance_fails(tmp_path, fault):
+    print(f"writing the three corners with a {fault}")
+    damage, message = CAPACITANCE_FAULTS[fault]
+    corners = corner_records((12e-15, 21e-15, 30e-15))
+    damage(corners)
+    with pytest.raises(liberty.LibertyError) as error:
+        liberty.write(corners, "rulv", tmp_path / "lib")
+    print(error.value)
+    assert message in str(error.value)
+    assert not (tmp_path / "lib").exists()

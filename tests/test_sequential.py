@@ -676,7 +676,7 @@ def test_async_point_keeps_greatest_delay_and_transition(order):
     states = [falling_output(5.0, 1.0), falling_output(3.0, 2.0)]
     waves = {f"p_0_{number}": states[state] for number, state in enumerate(order)}
     where = {name: (0.5, 19.0) for name in waves}
-    sizing = sequential.Sizing(1e-15, 1.0, 1.0, 1e-12, {}, [{"clock": 0, "data": 0}, {"clock": 1, "data": 0}])
+    sizing = sequential.Sizing(1e-15, 1.0, 1.0, 0.5, 1e-12, {}, [{"clock": 0, "data": 0}, {"clock": 1, "data": 0}])
     figures = sequential.read_point(CLEAR, sizing, "async", waves, where, "p_0", VDD, 1e-15,
                                     {"async": 0.0, "clock": (0.0, 0.0)})
     assert figures["cell_fall"] == pytest.approx(4.0, abs=1e-3)

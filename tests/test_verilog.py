@@ -36,6 +36,25 @@ def test_delays_come_from_the_middle_entry():
     assert "(A => Y) = (1230, 0.0457);" in text
 
 
+def test_delays_follow_the_time_unit(tmp_path):
+    print("reading the middle entries again from a copy in ps")
+    text = MIDDLE.read_text().replace('time_unit : "1ns";', 'time_unit : "1ps";')
+    text = text.replace('"9.99, 1234.5, 9.99"', '"9.99, 1234500, 9.99"')
+    text = text.replace('"8.88, 0.045678, 8.88"', '"8.88, 45.678, 8.88"')
+    path = tmp_path / "picoseconds.lib"
+    path.write_text(text)
+    assert "(A => Y) = (1230, 0.0457);" in verilog.model("rulv_inv_1", verilog.read_library(path))
+
+
+@pytest.mark.parametrize("unit", ["1xs", "1 fortnight", "1nW"])
+def test_unknown_time_unit_fails(tmp_path, unit):
+    print(f"reading a copy with time_unit {unit!r}")
+    path = tmp_path / "garbled.lib"
+    path.write_text(MIDDLE.read_text().replace('time_unit : "1ns";', f'time_unit : "{unit}";'))
+    with pytest.raises(verilog.VerilogError, match=f"library rulv__tt_025C_0v50: time_unit '{unit}' is not a unit"):
+        verilog.model("rulv_inv_1", verilog.read_library(path))
+
+
 def test_missing_cell_or_arc_fails(tmp_path):
     print("asking for a cell and an arc that the library lacks")
     with pytest.raises(verilog.VerilogError, match="cell rulv_buf_2 is not in library rulv__tt_025C_0v50"):

@@ -3,7 +3,7 @@ library (rulv__tt_025C_0v50) {
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
-  capacitive_load_unit (1, ff);
+  capacitive_load_unit (1, pf);
   lu_table_template (delay_template_3x3) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -14,7 +14,7 @@ library (rulv__tt_025C_0v50) {
     area : 3.7536;
     pin (A) {
       direction : input;
-      capacitance : 0.74;
+      capacitance : 0.00074;
     }
     pin (Y) {
       direction : output;
@@ -25,14 +25,14 @@ library (rulv__tt_025C_0v50) {
         timing_type : combinational;
         cell_rise (delay_template_3x3) {
           index_1 ("20, 180, 1620");
-          index_2 ("0.5, 3.22, 20.7");
+          index_2 ("0.0005, 0.00322, 0.0207");
           values ("9.99, 9.99, 9.99", \
                   "9.99, 1234.5, 9.99", \
                   "9.99, 9.99, 9.99");
         }
         cell_fall (delay_template_3x3) {
           index_1 ("20, 180, 1620");
-          index_2 ("0.5, 3.22, 20.7");
+          index_2 ("0.0005, 0.00322, 0.0207");
           values ("8.88, 8.88, 8.88", \
                   "8.88, 0.045678, 8.88", \
                   "8.88, 8.88, 8.88");
