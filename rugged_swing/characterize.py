@@ -318,21 +318,28 @@ class Sizing:
     model: dict  # arc label -> per-edge (delay, transition, delay slope, transition slope)
 
 
-def limit_load(unit_load, heavy_load, transition, heavy_transition, limit, what):
+def limit_load(unit_load, heavy_load, transition, heavy_transition, limit, what, quick_slope):
     """The load at which an output transition, straight between two sizing loads, reaches the limit.
 
     Between a light and a heavy load the transition bends upwards, so the straight line through them reaches the
-    limit beyond the true load when both lie below it and before it when the heavy one lies past it. The table
-    then settles max_capacitance either way (max_capacitance below).
+    limit beyond the true load when both lie below it and before it when the heavy one lies past it. Where the
+    heavy load's edge is no slower, as when a slow input ramp sets a light output's edge, the line goes on from the
+    heavy load at the slope of the quick-ramp runs (quick_slope). The table settles max_capacitance either way
+    (max_capacitance below).
     """
-    if not (transition > 0 and heavy_transition > transition):
-        raise CharError(f"{what}: output transition {transition:g} s at one unit gate and {heavy_transition:g} s"
-                        f" at {HEAVY_UNITS} do not grow with the load")
     if transition >= limit:
         raise CharError(f"{what}: output transition {transition:g} s at one unit gate, driven at the limit, is"
                         f" already past the corner's transition limit of {limit:g} s")
-    slope = (heavy_transition - transition) / (heavy_load - unit_load)
-    return unit_load + (limit - transition) / slope
+    if not (transition > 0 and heavy_transition > 0):
+        raise CharError(f"{what}: output transitions of {transition:g} s and {heavy_transition:g} s are not"
+                        f" positive")
+    if heavy_transition > transition:
+        slope = (heavy_transition - transition) / (heavy_load - unit_load)
+        return unit_load + (limit - transition) / slope
+    if not quick_slope > 0:
+        raise CharError(f"{what}: output transition {transition:g} s at one unit gate and {heavy_transition:g} s"
+                        f" at {HEAVY_UNITS} do not grow with the load, at the limit nor with a quick ramp")
+    return heavy_load + (limit - heavy_transition) / quick_slope
 
 
 def size(cell, arcs, values, states, unit_load, limit):
@@ -363,7 +370,7 @@ def size(cell, arcs, values, states, unit_load, limit):
 
             # the load at which this edge, driven at the limit, reaches the limit
             ends.append(limit_load(unit_load, heavy, values[f"{prefix}_lt{number}"], values[f"{prefix}_lht{number}"],
-                                   limit, f"{cell.name} arc {arc.label}, {arc.output_edge(edge)}"))
+                                   limit, f"{cell.name} arc {arc.label}, {arc.output_edge(edge)}", slope))
         model[arc.label] = entry
         delays.append(sum(abs(entry[edge][0]) for edge in EDGES) / 2)
 
@@ -591,6 +598,7 @@ def measure_edge(waves, pin, input_edge, output_edge, vdd, start, end):
     output_at, transition = settled_edge(time, output, vdd, output_edge, start, end)
     return {
         "delay": output_at - input_at,
+        "output_at": output_at,
         "transition": transition,
         "supply_charge": -integral(time, supply, start, end),
         "input_charge": -integral(time, feed, start, end),
@@ -725,10 +733,13 @@ def measure_point(folder, arc, index, slew, load, sizing, vdd):
                 f"arc {arc.label}, input transition {slew:.4g} s, load {load:.4g} F, input {input_edge}: {error}"
             ) from error
 
-        # take the load's C V^2 and the leakage over the window out of the supply's energy
+        # take the load's C V^2 and the leakage out of the supply's energy, the state before the edge's until the
+        # output's 50% crossing and the state after it from there: at harvester-typ a unit leaks near 1 nA, so a
+        # mean of the two over the window moved the internal energy by more than its own size with the window
         before = leakage_of(sizing, arc, int(input_edge == "fall"))
         after = leakage_of(sizing, arc, int(input_edge == "rise"))
-        energy = vdd * found["supply_charge"] - (before + after) / 2 * vdd * (end - begin)
+        middle = found["output_at"]
+        energy = vdd * found["supply_charge"] - vdd * (before * (middle - begin) + after * (end - middle))
         if output_edge == "rise":
             energy -= load * vdd ** 2
         figures[f"cell_{output_edge}"] = found["delay"]

@@ -10,18 +10,18 @@ from . import characterize, kit, sequential, spice, survey, units
 from .characterize import CharError
 
 
-# The fast corner's edges are the shortest and its gates take 5 x 5 tables, with points added where the bend
-# rule asks; the flops keep 7 x 7 at every corner.
-FAST_POINTS = 5
+# Every kit table starts at 5 x 5 and takes points where the bend rule asks. Within the corner's transition limit
+# no gate or flop table bent at 7 x 7, and a 7 x 7 start costs twice the midpoints to prove it.
+KIT_POINTS = 5
 
 
-def job(cell, corner, driver, unit_load, folder, gmin, log):
+def job(cell, corner, limit, unit_load, folder, gmin, log):
     if isinstance(cell, kit.Physical):
         return kit.characterize_physical(cell, corner, folder, gmin, log)
     if isinstance(cell, sequential.Flop):
-        return sequential.characterize_flop(cell, corner, driver, unit_load, folder, gmin, log)
-    points = FAST_POINTS if corner.name == "harvester-fast" else characterize.POINTS
-    return characterize.characterize(cell, corner, driver, unit_load, folder, gmin, log, characterize.KIT_BENDS, points)
+        return sequential.characterize_flop(cell, corner, limit, unit_load, folder, gmin, log, KIT_POINTS)
+    return characterize.characterize(cell, corner, limit, unit_load, folder, gmin, log, characterize.KIT_BENDS,
+                                     KIT_POINTS)
 
 
 def main(argv=None):

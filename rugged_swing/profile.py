@@ -43,11 +43,13 @@ def kind_of_run(name):
     """The kind of an ngspice run from its deck name: sizing, table, probe, leakage, pins or a constraint."""
     if name.startswith("sizing"):
         return "sizing"
-    if name.startswith("tables") or name.startswith("clock") or name.startswith("async"):
-        return "delay tables"
+
+    # test the constraints first, because clock_high_3 starts as a clock table run does
     for kind in sequential.KINDS:
         if name.startswith(kind + "_"):
             return "constraints"
+    if name.startswith("tables") or name.startswith("clock") or name.startswith("async"):
+        return "delay tables"
     return name.rstrip("_0123456789")
 
 

@@ -10,7 +10,7 @@ from . import spice
 from .characterize import (
     EDGES, KIT_BENDS, HEAVY_UNITS, PASSES, PRELIMINARY, RAMP_PER_SLEW, SETTLE_FACTOR, SETTLED_SHARE,
     DELAY_POINT, BEND_PCT, CharError, MeasureError, clear_step, crossing, exact, fine, input_axis, integral,
-    kept, limit_load, load_axis, max_capacitance, read_raw, run_with_retries, settled_edge,
+    kept, limit_load, load_axis, max_capacitance, read_raw, run_with_retries, settled_edge, POINTS,
 )
 
 # the pass rule of every constraint search
@@ -20,8 +20,8 @@ RESOLUTION = 0.10  # a search ends within 10% of the point's time scale
 RAMP_SCALE = 0.4  # the time scale is the least clock-to-Q or this share of the slower ramp, if longer
 JUDGE_FACTOR = 5  # a constraint trial runs this many delays plus transitions past its last event
 MAX_ROUNDS = 24  # bisection rounds at most, whatever the resolution
+NEAR_SHARE = 1 / 3  # the first bracket's share of the search range, on each side of zero
 
-CONSTRAINT_POINTS = (0, 3, 6)  # places on the first 7-point input axis, before any bend adds a point
 SAMPLES_PER_TRIAL = 800
 SAMPLES_PER_JUDGED_TRIAL = 200  # a pass or a fail needs the delay to about 1%, not a table's accuracy
 LEAKAGE_HOLD = 40  # settling times that each leakage state is held
@@ -167,13 +167,16 @@ def wave(waves, role):
 
 
 def edge_figures(waves, vdd, role, input_edge, out_edge, start, end, load, leakage):
-    """Delay, transition and internal energy of an output edge caused by one input edge."""
+    """Delay, transition and internal energy of an output edge caused by one input edge, with the supply current
+    of the states before and after it (leakage) taken out up to and from the output's 50% crossing."""
     time = waves["time"]
     input_at = crossing(time, wave(waves, role), DELAY_POINT * vdd, input_edge, start, end)
     output_at, transition = settled_edge(time, wave(waves, "output"), vdd, out_edge, start, end)
     if "i(vdd)" not in waves:
         raise MeasureError("waveform i(vdd) is missing")
-    energy = -vdd * integral(time, waves["i(vdd)"], start, end) - leakage * vdd * (end - start)
+    before, after = leakage
+    energy = -vdd * integral(time, waves["i(vdd)"], start, end) - vdd * (before * (output_at - start)
+                                                                       + after * (end - output_at))
     if out_edge == "rise":
         energy -= load * vdd ** 2
     return output_at - input_at, transition, energy
@@ -238,18 +241,35 @@ class SearchError(CharError):
 
 @dataclasses.dataclass
 class Bracket:
-    """A monotonic search: the constraint passes at or above the limit and fails below it."""
+    """A monotonic search: the constraint passes at or above the limit and fails below it.
+
+    The first round tries low and high, a near bracket inside the reach. Where the limit lies outside it, the next
+    round tries the reach's end on that side, and bisection goes on from there.
+    """
     low: float
     high: float
     resolution: float
     floor: bool = False  # the range's start is a limit in itself: a pulse is never shorter than its edges
+    reach_low: float = None
+    reach_high: float = None
     passed: float = None
     failed: float = None
     rounds: int = 0
 
+    def __post_init__(self):
+        self.reach_low = self.low if self.reach_low is None else self.reach_low
+        self.reach_high = self.high if self.reach_high is None else self.reach_high
+        if not self.reach_low <= self.low < self.high <= self.reach_high:
+            raise SearchError(f"bracket {self.low:.4g} s to {self.high:.4g} s does not lie within its reach"
+                              f" {self.reach_low:.4g} s to {self.reach_high:.4g} s")
+
     def next_offsets(self):
         if self.passed is None and self.failed is None:
             return [self.high, self.low]
+        if self.passed is None:
+            return [self.reach_high]
+        if self.failed is None:
+            return [self.reach_low]
         if self.done:
             return []
         return [(self.passed + self.failed) / 2]
@@ -266,16 +286,33 @@ class Bracket:
         if self.passed is None and self.failed is None:
             (_, high_passed), (_, low_passed) = results
             if not high_passed:
-                raise SearchError(f"fails even at the search range's end {self.high:.4g} s")
-            if low_passed and self.floor:
+                if self.high >= self.reach_high:
+                    raise SearchError(f"fails even at the search range's end {self.high:.4g} s")
+                self.failed = self.high
+                return
+            if low_passed and self.floor and self.low <= self.reach_low:
                 self.passed = self.failed = self.low
                 return
             if low_passed:
-                raise SearchError(f"passes already at the search range's start {self.low:.4g} s")
+                if self.low <= self.reach_low:
+                    raise SearchError(f"passes already at the search range's start {self.low:.4g} s")
+                self.passed = self.low
+                return
             self.passed, self.failed = self.high, self.low
             return
         (offset, ok), = results
-        if ok:
+        if self.passed is None:
+            if not ok:
+                raise SearchError(f"fails even at the search range's end {offset:.4g} s")
+            self.passed = offset
+        elif self.failed is None:
+            if ok and self.floor:
+                self.passed = self.failed = offset
+            elif ok:
+                raise SearchError(f"passes already at the search range's start {offset:.4g} s")
+            else:
+                self.failed = offset
+        elif ok:
             self.passed = offset
         else:
             self.failed = offset
@@ -387,7 +424,7 @@ def sizing_trials(flop, vdd, slew, settles, loads, quick):
     return trials, where
 
 
-def read_clock(flop, waves, windows, vdd, load, leakage=(0.0, 0.0)):
+def read_clock(flop, waves, windows, vdd, load, leakage=((0.0, 0.0), (0.0, 0.0))):
     """Rise and fall of the output at the two captures, as {edge: (delay, transition, energy)}."""
     away = 1 - flop.reset_level
     edges = ("rise", "fall") if away else ("fall", "rise")
@@ -397,7 +434,7 @@ def read_clock(flop, waves, windows, vdd, load, leakage=(0.0, 0.0)):
     return found
 
 
-def read_async(flop, waves, window, vdd, load, leakage=0.0):
+def read_async(flop, waves, window, vdd, load, leakage=(0.0, 0.0)):
     input_edge, edge = async_edge(flop)
     return edge_figures(waves, vdd, "control", input_edge, edge, *window, load, leakage)
 
@@ -487,12 +524,14 @@ def size(flop, corner, unit_load, limit, folder, gmin, log):
     for output_edge in EDGES:
         ends.append(limit_load(unit_load, loads["heavy"], limited["limit_unit"][output_edge][1],
                                limited["limit_heavy"][output_edge][1], limit,
-                               f"{flop.name} at {corner.name}, clock-to-Q {output_edge}"))
+                               f"{flop.name} at {corner.name}, clock-to-Q {output_edge}",
+                               model["clock"][output_edge][3]))
     for side in SIDE_STATES:
         found = [read_async(flop, waves[f"async_{side_name(side)}_{tag}"], where[f"async_{side_name(side)}_{tag}"],
                             vdd, load)[1] for tag, load in limit_loads.items()]
         ends.append(limit_load(unit_load, loads["heavy"], *found, limit,
-                               f"{flop.name} at {corner.name}, asynchronous {edge} in side state {side_name(side)}"))
+                               f"{flop.name} at {corner.name}, asynchronous {edge} in side state {side_name(side)}",
+                               lines[side_name(side)][3]))
     load_end = min(ends)
     if load_end < 2 * unit_load:
         raise CharError(f"{flop.name} at {corner.name}: load axis ends at {load_end:g} F, below two unit gates")
@@ -591,8 +630,8 @@ def read_point(flop, sizing, table, waves, where, name, vdd, load, leakage):
     else:
         # Keep the greatest delay and the greatest transition of the side states tried. The transition of the
         # slowest state alone jumps where another state becomes the slowest, and no added point mends a jump.
-        found = [read_async(flop, waves[f"{name}_{number}"], where[f"{name}_{number}"], vdd, load, leakage["async"])
-                 for number in range(len(sizing.side))]
+        found = [read_async(flop, waves[f"{name}_{number}"], where[f"{name}_{number}"], vdd, load,
+                            leakage["async"][number]) for number in range(len(sizing.side))]
         _, edge = async_edge(flop)
         slowest = max(found, key=lambda figures: figures[0])
         figures = {edge: (slowest[0], max(figures[1] for figures in found), slowest[2])}
@@ -724,6 +763,13 @@ def search_range(kind, clock_slew, pin_slew, delay):
     return -reach, reach
 
 
+def near_range(kind, low, high):
+    """The first bracket of a search: a third of the reach around zero, or from a pulse's floor."""
+    if kind in PULSES:
+        return low, low + NEAR_SHARE * (high - low)
+    return NEAR_SHARE * low, NEAR_SHARE * high
+
+
 def constraint_table(flop, corner, sizing, kind, clock_slews, pin_slews, folder, gmin, log):
     """One constraint over its grid of (clock, constrained pin) transitions, by bisection in rounds."""
     vdd, load = corner.vdd, sizing.unit_load
@@ -738,33 +784,47 @@ def constraint_table(flop, corner, sizing, kind, clock_slews, pin_slews, folder,
         low, high = search_range(kind, clock, pin or clock, delay)
         ramp = max(clock, pin or clock) * RAMP_PER_SLEW
         resolution = RESOLUTION * max(sizing.least_delay, RAMP_SCALE * ramp)
-        brackets.append(Bracket(low, high, resolution, floor=pulse))
+        brackets.append(Bracket(*near_range(kind, low, high), resolution, floor=pulse, reach_low=low,
+                                reach_high=high))
         settled.append(None)
     seconds, rounds = 0.0, itertools.count(1)
+
+    def trial_at(name, index, offset):
+        clock, pin = points[index]
+        return constraint_trial(flop, vdd, kind, name, offset, clock, pin or clock, quick, settle + max(offset, 0),
+                                load)
 
     def evaluate(asked):
         nonlocal seconds
         number = next(rounds)
         trials, verdicts = [], []
         for position, (index, offset) in enumerate(asked):
-            clock, pin = points[index]
-            room = settle + max(offset, 0)
-            made, verdict = constraint_trial(flop, vdd, kind, f"{kind}{number}_{position}", offset, clock,
-                                             pin or clock, quick, room, load)
+            made, verdict = trial_at(f"{kind}{number}_{position}", index, offset)
             trials.append(made)
             verdicts.append(verdict)
+
+        # the first round also runs each point at the reach's end, whose settled delay the rest are held to
+        references = {}
+        if number == 1:
+            for index, bracket in enumerate(brackets):
+                made, verdict = trial_at(f"{kind}{number}_reference{index}", index, bracket.reach_high)
+                if verdict[0] == "switch":
+                    references[index] = (made, verdict)
+                    trials.append(made)
         waves, more = run_trials(flop, corner, trials, folder, f"{kind}_{number}", gmin)
         seconds += more
+        for index, (made, verdict) in references.items():
+            try:
+                ok, found = judge(waves[made.name], vdd, verdict, None)
+            except MeasureError as error:
+                raise MeasureError(f"{kind} at the reach's end: {error}") from error
+            if not ok:
+                raise SearchError(f"search {index}: fails even at the search range's end"
+                                  f" {brackets[index].reach_high:.4g} s")
+            settled[index] = found
         outcomes = []
         for (index, offset), made, verdict in zip(asked, trials, verdicts):
             try:
-                if settled[index] is None and verdict[0] == "switch" and offset == brackets[index].high:
-                    # the far end sets the settled delay that the rest are held to
-                    ok, found = judge(waves[made.name], vdd, verdict, None)
-                    if not ok:
-                        outcomes.append(False)
-                        continue
-                    settled[index] = found
                 outcomes.append(judge(waves[made.name], vdd, verdict, settled[index])[0])
             except MeasureError as error:
                 raise MeasureError(f"{kind} at offset {offset:.4g} s: {error}") from error
@@ -901,10 +961,13 @@ def pins_and_clock_energy(flop, corner, sizing, slews, currents, folder, gmin):
             if index == 0:
                 capacitance.setdefault(names[role], {})["rise" if level else "fall"] = abs(charge) / vdd
             if role == "clock":
-                before = {**held["clock"], "clock": 1 - level}
-                after = {**held["clock"], "clock": level}
-                current = (currents[when_of(flop, before)] + currents[when_of(flop, after)]) / 2
-                drawn = -vdd * integral(time, found["i(vdd)"], start, end) - current * vdd * (end - start)
+                # the state changes where the clock crosses 50%, since the output stands
+                before = currents[when_of(flop, {**held["clock"], "clock": 1 - level})]
+                after = currents[when_of(flop, {**held["clock"], "clock": level})]
+                middle = crossing(time, found[f"v({NODES[role]})"], DELAY_POINT * vdd, "rise" if level else "fall",
+                                  start, end)
+                drawn = -vdd * integral(time, found["i(vdd)"], start, end) - vdd * (before * (middle - start)
+                                                                                     + after * (end - middle))
                 energy["rise" if level else "fall"].append(drawn)
     return capacitance, energy, seconds
 
@@ -912,16 +975,23 @@ def pins_and_clock_energy(flop, corner, sizing, slews, currents, folder, gmin):
 # Whole flop
 
 
-def characterize_flop(flop, corner, limit, unit_load, folder, gmin=1e-16, log=print):
+def constraint_points(slews):
+    """The first, middle and last points of the first input axis, before any bend adds a point."""
+    if len(slews) < 3 or len(slews) % 2 == 0:
+        raise CharError(f"an input axis of {len(slews)} points has no middle point for the constraint tables")
+    return [slews[0], slews[len(slews) // 2], slews[-1]]
+
+
+def characterize_flop(flop, corner, limit, unit_load, folder, gmin=1e-16, log=print, points=POINTS):
     """Sizing, leakage, delay tables, constraints, pin capacitance and clock energy at one corner, within the
     corner's transition limit."""
     folder = pathlib.Path(folder)
     vdd = corner.vdd
     log(f"{flop.name} at {corner.name}: sizing")
     sizing, seconds = size(flop, corner, unit_load, limit, folder, gmin, log)
-    slews = input_axis(sizing.least_transition, limit)
-    loads = load_axis(unit_load, sizing.load_end)
-    constraint_slews = [slews[index] for index in CONSTRAINT_POINTS]
+    slews = input_axis(sizing.least_transition, limit, points)
+    loads = load_axis(unit_load, sizing.load_end, points)
+    constraint_slews = constraint_points(slews)
     log(f"{flop.name} at {corner.name}: intrinsic delay {sizing.intrinsic:.4g} s, input axis {slews[0]:.4g} s"
         f" to {slews[-1]:.4g} s, load axis {loads[0]:.4g} F to {loads[-1]:.4g} F")
 
@@ -932,15 +1002,15 @@ def characterize_flop(flop, corner, limit, unit_load, folder, gmin=1e-16, log=pr
     seconds += more
     reset, away = flop.reset_level, 1 - flop.reset_level
 
-    # leakage around each measured edge, as the mean of the states before and after
+    # leakage of the states before and after each measured edge
     def state(clock, data, output, control=1):
         return currents[when_of(flop, {"clock": clock, "data": data, "control": control, "output": output})]
 
-    first = (state(0, away, reset) + state(1, away, away)) / 2
-    second = (state(0, reset, away) + state(1, reset, reset)) / 2
-    asserted = [(state(side["clock"], side["data"], away) + state(side["clock"], side["data"], reset, 0)) / 2
+    first = (state(0, away, reset), state(1, away, away))
+    second = (state(0, reset, away), state(1, reset, reset))
+    asserted = [(state(side["clock"], side["data"], away), state(side["clock"], side["data"], reset, 0))
                 for side in sizing.side]
-    leak = {"clock": (first, second), "async": max(asserted)}
+    leak = {"clock": (first, second), "async": asserted}
 
     # a bend that one table finds gives both tables the point
     tables, measured = {}, {"clock": {}, "async": {}}

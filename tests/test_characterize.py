@@ -260,7 +260,7 @@ def test_load_end_is_least_in_both_orders():
     backward = sized([2e-8, 2e-8], [1e-7, 1e-7], limited=[(5e-8, 2.5e-7), (5e-8, 6.5e-7)]).load_end
     slope = (6.5e-7 - 5e-8) / 29e-15
     assert forward == pytest.approx(backward)
-    assert forward == pytest.approx(1e-15 + (1e-6 - 5e-8) / slope)
+    assert forward == pytest.approx(1e-15 + (1e-6 - 5e-8) / slope, rel=1e-9, abs=0)
 
 
 def test_sizing_rejects_bad_figures():
@@ -274,8 +274,8 @@ def test_sizing_rejects_bad_figures():
     values = sizing_values(["A"], [2e-8], [1e-8], [1e-8])
     with pytest.raises(CharError, match="do not grow"):
         characterize.size(cell, arcs, values, states, 1e-15, 1e-6)
-    values = sizing_values(["A"], [2e-8], [1e-8], [1e-7], limited=[(5e-8, 5e-8)])
-    with pytest.raises(CharError, match="do not grow"):
+    values = sizing_values(["A"], [2e-8], [1e-8], [1e-7], limited=[(5e-8, -5e-8)])
+    with pytest.raises(CharError, match="not positive"):
         characterize.size(cell, arcs, values, states, 1e-15, 1e-6)
 
 
@@ -294,9 +294,18 @@ def test_limit_load_at_one_unit_gate(transition, fails):
     print(f"an edge of {transition:g} s at one unit gate, driven at a limit of 1e-06 s")
     if fails:
         with pytest.raises(CharError, match="already past"):
-            characterize.limit_load(1e-15, 30e-15, transition, 2e-6, 1e-6, "edge")
+            characterize.limit_load(1e-15, 30e-15, transition, 2e-6, 1e-6, "edge", 1e8)
     else:
-        assert characterize.limit_load(1e-15, 30e-15, transition, 2e-6, 1e-6, "edge") > 1e-15
+        assert characterize.limit_load(1e-15, 30e-15, transition, 2e-6, 1e-6, "edge", 1e8) > 1e-15
+
+
+@pytest.mark.parametrize("heavy", [2.21e-4, 2.15e-4])
+def test_limit_load_where_the_heavy_edge_is_no_slower(heavy):
+    print(f"edges of 2.21e-04 s at one unit gate and {heavy:g} s at 30, driven at a limit of 8.4e-04 s")
+    found = characterize.limit_load(1e-15, 30e-15, 2.21e-4, heavy, 8.4e-4, "edge", 1e10)
+    assert found == pytest.approx(30e-15 + (8.4e-4 - heavy) / 1e10, rel=1e-9, abs=0)
+    with pytest.raises(CharError, match="do not grow"):
+        characterize.limit_load(1e-15, 30e-15, 2.21e-4, heavy, 8.4e-4, "edge", 0.0)
 
 
 @pytest.mark.parametrize("scale, limit", [(1e-7, 2e-6), (3e-6, 2e-6)])
@@ -335,7 +344,7 @@ def test_max_capacitance_is_where_a_row_reaches_the_limit():
     print("a transition table that reaches the limit halfway between its third and fourth loads")
     table = [[1e-7, 2e-7, 4e-7, 8e-7], [2e-7, 3e-7, 5e-7, 9e-7]]
     # the second row reaches 7e-7 at 4e-15 + (7e-7 - 5e-7) / (4e-7) * 4e-15
-    assert characterize.max_capacitance(LOADS, [table], 7e-7) == pytest.approx(6e-15)
+    assert characterize.max_capacitance(LOADS, [table], 7e-7) == pytest.approx(6e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("end", [0.999e-6, 1.001e-6])
@@ -345,7 +354,7 @@ def test_max_capacitance_just_inside_and_past_the_axis_end(end):
     found = characterize.max_capacitance(LOADS, [table], 1e-6)
     if end > 1e-6:
         assert found < 8e-15
-        assert found == pytest.approx(4e-15 + (1e-6 - 6e-7) / (end - 6e-7) * 4e-15)
+        assert found == pytest.approx(4e-15 + (1e-6 - 6e-7) / (end - 6e-7) * 4e-15, rel=1e-9, abs=0)
     else:
         assert found == 8e-15
 
@@ -356,7 +365,7 @@ def test_max_capacitance_is_least_in_both_orders():
     strong = [[1e-7, 2e-7, 4e-7, 8e-7]]
     forward = characterize.max_capacitance(LOADS, [weak, strong], 6e-7)
     backward = characterize.max_capacitance(LOADS, [strong, weak], 6e-7)
-    assert forward == backward == pytest.approx(2e-15 + (6e-7 - 4e-7) / 4e-7 * 2e-15)
+    assert forward == backward == pytest.approx(2e-15 + (6e-7 - 4e-7) / 4e-7 * 2e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("loads, tables, limit, message", [
@@ -567,7 +576,7 @@ def test_table_step_agrees_with_a_finer_run(tmp_path, corner_name, slew, load):
     for table in characterize.TABLES:
         coarse, fine = found["table"][table], found["fine"][table]
         print(f"{table}: {coarse:.5g} at the table's step, {fine:.5g} at a hundredth of it")
-        assert coarse == pytest.approx(fine, rel=0.01)
+        assert coarse == pytest.approx(fine, rel=0.01, abs=0)
 
 
 # Between points, as a Liberty reader interpolates
@@ -702,7 +711,7 @@ def test_point_does_not_depend_on_the_slot(tmp_path, monkeypatch):
         found[factor], _ = characterize.measure_point(tmp_path / f"x{factor}", arc, 0, slew, load, sizing, corner.vdd)
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         print(f"{name}: {found[1][name] * 1e9:.4f} ns, {found[10][name] * 1e9:.4f} ns with the longer slot")
-        assert found[1][name] == pytest.approx(found[10][name], rel=0.005)
+        assert found[1][name] == pytest.approx(found[10][name], rel=0.005, abs=0)
 
 
 def test_each_transient_moves_the_pin_once_from_where_it_settled():
@@ -730,7 +739,7 @@ def test_sizing_step_agrees_with_a_tenth_of_it(tmp_path, monkeypatch):
                                         tmp_path / f"{share:g}")
     coarse, fine = found[1.0], found[0.1]
     print(f"intrinsic delay {coarse.intrinsic:.5g} s, {fine.intrinsic:.5g} s at a tenth of the step")
-    assert coarse.intrinsic == pytest.approx(fine.intrinsic, rel=0.01)
+    assert coarse.intrinsic == pytest.approx(fine.intrinsic, rel=0.01, abs=0)
     for label, edges in coarse.model.items():
         for edge, (delay, transition, _, _) in edges.items():
             print(f"{label} {edge}: delay {delay:.5g} s against {fine.model[label][edge][0]:.5g} s")
@@ -756,4 +765,50 @@ def test_xor2_point_agrees_with_a_tenth_of_the_step(tmp_path, monkeypatch):
     for name in characterize.TABLES:
         print(f"{name}: {found[400][name]:.5g} at the table's step, {found[4000][name]:.5g} at a tenth of it")
     for name in characterize.TABLES:
-        assert found[400][name] == pytest.approx(found[4000][name], rel=0.01)
+        assert found[400][name] == pytest.approx(found[4000][name], rel=0.01, abs=0)
+
+
+def window_energies(tmp_path, monkeypatch, cell, corner, arc, sizing, point):
+    """The figures of one point with the slot after each ramp as set and twice as long, at the same step."""
+    found = {}
+    for factor in (1, 2):
+        monkeypatch.setattr(characterize, "SETTLE_FACTOR", 12 * factor)
+        monkeypatch.setattr(characterize, "SAMPLES_PER_SLOT", 400 * factor)
+        deck = characterize.table_deck(cell, corner, [arc], [point], sizing)
+        spice.run(deck, tmp_path / f"x{factor}", "tables")
+        found[factor], _ = characterize.measure_point(tmp_path / f"x{factor}", arc, 0, *point, sizing, corner.vdd)
+    for name in ("rise_energy", "fall_energy"):
+        print(f"{name}: {found[1][name]:.5g} J, {found[2][name]:.5g} J with the slot twice as long")
+    return found
+
+
+@pytest.mark.sim
+def test_energy_does_not_depend_on_the_window(tmp_path, monkeypatch):
+    print("rulv_buf_2 at harvester-typ, 1.39 us and 4.9 fF, energies over the slot as set and twice as long")
+    corner = spice.corner("harvester-typ")
+    cell = characterize.rulv_cell("rulv_buf_2", ROOT / "build" / "extracted", ROOT / "build" / "lef")
+    arcs = characterize.arcs_of(cell.function, cell.inputs)
+    states = characterize.input_states(cell.inputs)
+    deck = characterize.sizing_deck(cell, corner, arcs, states, 6e-16, 9.94e-6)
+    names = ["leak_0", "leak_1"] + characterize.sizing_names(arcs[0])
+    values = spice.parse_values(spice.run(deck, tmp_path / "sizing", "sizing"), names)
+    sizing = characterize.size(cell, arcs, values, states, 6e-16, 9.94e-6)
+
+    # a unit leaks near 1 nA here, so the mean of the two states' leakage over the window moved the energy by
+    # more than its own size when the window doubled
+    found = window_energies(tmp_path, monkeypatch, cell, corner, arcs[0], sizing, (1.39e-6, 4.9e-15))
+    for name in ("rise_energy", "fall_energy"):
+        assert found[1][name] == pytest.approx(found[2][name], rel=0.01, abs=0)
+
+
+@pytest.mark.sim
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending miss:energy_window_slow): at harvester-slow an"
+                                       " internal node of xor2_1 still draws current at the end of the window")
+def test_slow_energy_does_not_depend_on_the_window(tmp_path, monkeypatch):
+    print("xor2_1 A (B=1) at harvester-slow, 112 us and 0.57 fF, energies over the slot as set and twice as long")
+    corner = spice.corner("harvester-slow")
+    cell, arcs, sizing = kit_sizing("sky130_fd_sc_hd__xor2_1", corner, 5.653e-16, 843.7e-6, tmp_path / "sizing")
+    arc, = [arc for arc in arcs if arc.label == "A_B1"]
+    found = window_energies(tmp_path, monkeypatch, cell, corner, arc, sizing, (1.12e-4, 5.653e-16))
+    for name in ("rise_energy", "fall_energy"):
+        assert found[1][name] == pytest.approx(found[2][name], rel=0.01, abs=0)

@@ -126,19 +126,19 @@ def grid_table(tmp_path):
 
 def test_interpolation_at_a_grid_point(grid_table):
     print("reading the planted table at (100 ns, 4 fF)")
-    assert kit_figures.interpolate(grid_table, 100 * NS, 4 * FF) == pytest.approx(5 * NS)
-    assert kit_figures.interpolate(grid_table, 1000 * NS, 16 * FF) == pytest.approx(19 * NS)
+    assert kit_figures.interpolate(grid_table, 100 * NS, 4 * FF) == pytest.approx(5 * NS, rel=1e-9, abs=0)
+    assert kit_figures.interpolate(grid_table, 1000 * NS, 16 * FF) == pytest.approx(19 * NS, rel=1e-9, abs=0)
 
 
 def test_interpolation_between_points(grid_table):
     print("reading the planted table halfway and a quarter of the way between points")
     # halfway on both axes gives the mean of the four corners
-    assert kit_figures.interpolate(grid_table, 55 * NS, 2.5 * FF) == pytest.approx((1 + 2 + 3 + 5) / 4 * NS)
-    assert kit_figures.interpolate(grid_table, 550 * NS, 10 * FF) == pytest.approx((5 + 9 + 11 + 19) / 4 * NS)
+    assert kit_figures.interpolate(grid_table, 55 * NS, 2.5 * FF) == pytest.approx((1 + 2 + 3 + 5) / 4 * NS, rel=1e-9, abs=0)
+    assert kit_figures.interpolate(grid_table, 550 * NS, 10 * FF) == pytest.approx((5 + 9 + 11 + 19) / 4 * NS, rel=1e-9, abs=0)
 
     # a quarter along transition and three quarters along load
     expected = 0.75 * 0.25 * 5 + 0.25 * 0.25 * 11 + 0.75 * 0.75 * 9 + 0.25 * 0.75 * 19
-    assert kit_figures.interpolate(grid_table, 325 * NS, 13 * FF) == pytest.approx(expected * NS)
+    assert kit_figures.interpolate(grid_table, 325 * NS, 13 * FF) == pytest.approx(expected * NS, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("transition, load", [(1000.01, 4.0), (100.0, 16.01)])
@@ -160,7 +160,7 @@ def test_chain_settles_on_a_linear_table(tmp_path, units):
     print(f"transition {figures.transition / NS:.4f} ns, delay {figures.delay / NS:.4f} ns")
     assert figures.transition == pytest.approx(40 / 0.6 * NS, rel=1e-3)
     assert figures.delay == pytest.approx(22 * NS, rel=1e-3)
-    assert figures.leakage == pytest.approx(1.5e-12)
+    assert figures.leakage == pytest.approx(1.5e-12, rel=1e-9, abs=0)
 
 
 def test_chain_that_never_settles_fails(tmp_path):
@@ -203,7 +203,7 @@ def test_rulv_inv_1_at_typical_matches_a_hand_calculation():
     library = parse_liberty(TYPICAL.read_text())
     group = library.get_group("cell", "rulv_inv_1")
     farads = liberty.unit_value("capacitive_load_unit", library["capacitive_load_unit"])
-    assert float(group.get_group("pin", "A")["capacitance"]) * farads == pytest.approx(1.19925 * FF, rel=1e-9)
+    assert float(group.get_group("pin", "A")["capacitance"]) * farads == pytest.approx(1.19925 * FF, rel=1e-9, abs=0)
     timing = group.get_group("pin", "Y").get_group("timing")
     for name, expected in values.items():
         table = timing.get_group(name).get_array("values")
@@ -265,7 +265,7 @@ def test_flop_figures(kit_folder):
         constraint = constraints[name]
         assert value == pytest.approx(max(constraint["rise_constraint"][0][0], constraint["fall_constraint"][0][0]))
     assert figures.hold < 0
-    assert figures.leakage == pytest.approx(record["cell_leakage_power_w"])
+    assert figures.leakage == pytest.approx(record["cell_leakage_power_w"], rel=1e-9, abs=0)
 
 
 def corner_folder(kit_folder, out):

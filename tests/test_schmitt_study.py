@@ -270,8 +270,8 @@ def test_edge_figures_cancel_leakage_in_the_mean():
     print("measuring planted edges of 0.1 fC and 3.0 fC on 10 pA and 20 pA of leakage")
     columns, states = planted_wave()
     energy, capacitance = schmitt_study.edge_figures(columns, states, VDD)
-    assert energy == pytest.approx(VDD * (0.1e-15 + 3.0e-15) / 2, rel=1e-3)
-    assert capacitance == pytest.approx(3.5e-15 / VDD, rel=1e-3)
+    assert energy == pytest.approx(VDD * (0.1e-15 + 3.0e-15) / 2, rel=5e-3, abs=0)
+    assert capacitance == pytest.approx(3.5e-15 / VDD, rel=5e-3, abs=0)
 
 
 def test_edge_figures_fail_on_a_node_that_has_not_settled():

@@ -127,6 +127,49 @@ def test_brackets_search_together():
     assert brackets[1].rounds < brackets[0].rounds < brackets[2].rounds
 
 
+@pytest.mark.parametrize("limit, rounds_saved", [(0.3, True), (-0.3, True), (0.34, False), (-0.34, False),
+                                                 (0.9, False), (-0.9, False)])
+def test_near_bracket_widens_to_the_reach(limit, rounds_saved):
+    print(f"a limit of {limit:g} against a near bracket of -1/3 to 1/3 in a reach of -1 to 1")
+    near = Bracket(-1 / 3, 1 / 3, 0.01, reach_low=-1.0, reach_high=1.0)
+    plain = Bracket(-1.0, 1.0, 0.01)
+    asked = []
+    found, = sequential.search([near], threshold(limit, asked))
+    assert limit <= found <= limit + 0.01
+    sequential.search([plain], threshold(limit))
+    print(f"  {near.rounds} rounds against {plain.rounds} from the reach")
+    assert asked[0] == [(0, 1 / 3), (0, -1 / 3)]
+    if not rounds_saved:
+        assert asked[1] == [(0, 1.0 if limit > 0 else -1.0)]
+    assert (near.rounds < plain.rounds) == rounds_saved
+
+
+@pytest.mark.parametrize("limit, message", [(1.0 + 1e-9, "fails even at the search range's end 1"),
+                                            (-1.0, "passes already at the search range's start -1")])
+def test_near_bracket_past_the_reach_fails(limit, message):
+    print(f"a limit of {limit:g} outside a reach of -1 to 1, from a near bracket")
+    with pytest.raises(SearchError, match=message):
+        sequential.search([Bracket(-1 / 3, 1 / 3, 0.01, reach_low=-1.0, reach_high=1.0)], threshold(limit))
+
+
+@pytest.mark.parametrize("limit, found", [(0.0, 0.0), (0.5, None)])
+def test_near_bracket_of_a_pulse_from_its_floor(limit, found):
+    print(f"a pulse limit of {limit:g} against a floor of 0 and a near end of 1/3 in a reach to 1")
+    bracket = Bracket(0.0, 1 / 3, 0.01, floor=True, reach_high=1.0)
+    value, = sequential.search([bracket], threshold(limit))
+    if found is None:
+        assert limit <= value <= limit + 0.01
+    else:
+        assert value == found
+        assert bracket.rounds == 1
+
+
+@pytest.mark.parametrize("low, high", [(-2.0, 0.5), (-0.5, 2.0), (0.5, 0.5)])
+def test_bracket_outside_its_reach_fails(low, high):
+    with pytest.raises(SearchError, match="does not lie within its reach"):
+        Bracket(low, high, 0.01, reach_low=-1.0, reach_high=1.0)
+
+
 def test_one_failing_bracket_names_its_search():
     print("a group of brackets where the second never passes")
     with pytest.raises(SearchError, match="search 1: fails even"):
@@ -474,7 +517,7 @@ def test_hold_trial(kind, offset, flop):
     rise, fall, last = moves(made.sources["clock"])
     away, back = moves(made.sources["data"])
     assert away[1] == 1 - new and fall[0] < away[0] < edge - PIN_SLEW * RAMP_PER_SLEW
-    assert back[0] == pytest.approx(edge + offset, rel=1e-12)
+    assert back[0] == pytest.approx(edge + offset, rel=1e-12, abs=0)
     assert back[1:] == (new, pytest.approx(PIN_SLEW))
     assert last[0] == pytest.approx(edge, rel=1e-12) and last[1:] == (1, pytest.approx(CLOCK_SLEW))
     check_switch(made, verdict, 1 - new, edge)
@@ -644,7 +687,8 @@ def test_search_finds_the_limit_of_an_ideal_flop(kind, flop):
     print(f"{kind} of an ideal {flop.kind} flop with a limit of {limit:g} s")
     low, high = sequential.search_range(kind, CLOCK_SLEW, PIN_SLEW, DELAY)
     resolution = sequential.RESOLUTION * DELAY
-    bracket = Bracket(low, high, resolution, floor=kind in sequential.PULSES)
+    bracket = Bracket(*sequential.near_range(kind, low, high), resolution, floor=kind in sequential.PULSES,
+                      reach_low=low, reach_high=high)
 
     def evaluate(asked):
         outcomes = []
@@ -678,6 +722,33 @@ def test_async_point_keeps_greatest_delay_and_transition(order):
     where = {name: (0.5, 19.0) for name in waves}
     sizing = sequential.Sizing(1e-15, 1.0, 1.0, 0.5, 1e-12, {}, [{"clock": 0, "data": 0}, {"clock": 1, "data": 0}])
     figures = sequential.read_point(CLEAR, sizing, "async", waves, where, "p_0", VDD, 1e-15,
-                                    {"async": 0.0, "clock": (0.0, 0.0)})
+                                    {"async": [(0.0, 0.0), (0.0, 0.0)], "clock": ((0.0, 0.0), (0.0, 0.0))})
     assert figures["cell_fall"] == pytest.approx(4.0, abs=1e-3)
     assert figures["fall_transition"] == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("count", [5, 7])
+def test_constraint_points_are_first_middle_and_last(count):
+    print(f"constraint slews from an input axis of {count} points")
+    slews = [float(index + 1) for index in range(count)]
+    assert sequential.constraint_points(slews) == [1.0, float(count // 2 + 1), float(count)]
+
+
+@pytest.mark.parametrize("count", [2, 4, 6])
+def test_constraint_points_need_a_middle(count):
+    with pytest.raises(CharError, match="no middle point"):
+        sequential.constraint_points([float(index + 1) for index in range(count)])
+
+
+@pytest.mark.parametrize("before, after", [(1e-14, 4e-14), (4e-14, 1e-14)])
+def test_edge_energy_takes_each_state_leakage_on_its_side(before, after):
+    print(f"a falling edge at 5 s with {before:g} A before it, {after:g} A after it and 1e-12 C at the edge")
+    time = np.linspace(0.0, 20.0, 20001)
+    output = np.interp(time, [0.0, 4.5, 5.5, 20.0], [VDD, VDD, 0.0, 0.0])
+    control = np.interp(time, [0.0, 2.9, 3.1, 20.0], [VDD, VDD, 0.0, 0.0])
+    current = np.where(time < 5.0, before, after) + np.where(np.abs(time - 5.0) < 0.25, 2e-12, 0.0)
+    waves = {"time": time, "v(out)": output, "v(ctl)": control, "i(vdd)": -current}
+    delay, transition, energy = sequential.edge_figures(waves, VDD, "control", "fall", "fall", 1.0, 19.0, 1e-15,
+                                                        (before, after))
+    assert delay == pytest.approx(2.0, abs=1e-3)
+    assert energy == pytest.approx(VDD * 1e-12, rel=1e-2, abs=0)

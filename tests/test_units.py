@@ -76,7 +76,7 @@ def test_worst_imbalance_rejects_bad_ratio():
 def test_parse_values_reads_a_good_line():
     text = "on_nfet_01v8 = 4.729e-08\nCHARGE_X            =  1.5e-16 from=  1.0e-08 to=  1.01e-06\n"
     values = spice.parse_values(text, ["on_nfet_01v8", "charge_x"])
-    assert values == {"on_nfet_01v8": pytest.approx(4.729e-08), "charge_x": pytest.approx(1.5e-16)}
+    assert values == {"on_nfet_01v8": pytest.approx(4.729e-08, rel=1e-9, abs=0), "charge_x": pytest.approx(1.5e-16, rel=1e-9, abs=0)}
 
 
 def test_parse_values_rejects_a_missing_name():
@@ -166,7 +166,7 @@ def planted_bench(monkeypatch, on_current):
 
 
 def test_measure_accepts_a_current_just_above_zero(monkeypatch):
-    assert planted_bench(monkeypatch, 1e-30)["nfet_01v8"]["on_current"] == pytest.approx(1e-30)
+    assert planted_bench(monkeypatch, 1e-30)["nfet_01v8"]["on_current"] == pytest.approx(1e-30, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("current", [0.0, -1e-30])
