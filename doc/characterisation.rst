@@ -237,13 +237,17 @@ process at a time, and up to one job per core runs at a time.
 #. The sizing run reads the supply current in every input state and finds
    the cell's time scale. For each arc it switches the input with the
    corner's short ramp, then again with a ramp of a tenth of the shorter
-   delay, once at a load of one unit gate and once at 30 unit gates. A unit
-   gate is the gate capacitance of one nfet_01v8_lvt and one pfet_01v8 unit,
-   read from the unit bench at the same corner.
+   delay, once at a load of one unit gate and once at 30 unit gates, and
+   then with a ramp at the corner's transition limit at the same two loads.
+   A unit gate is the gate capacitance of one nfet_01v8_lvt and one
+   pfet_01v8 unit, read from the unit bench at the same corner. The largest
+   time step of each sizing run is the same share of its slot as a table
+   point's.
 #. The first table run simulates every point of both axes and the
-   geometric midpoint between each pair of neighbours, 13 x 13 points for
-   each arc, all in one ``.control`` block. Each point writes its waveforms,
-   which the characteriser measures in Python and then deletes.
+   arithmetic or geometric midpoint between each pair of neighbours, 13 x 13
+   points for each arc of an rulv cell and 9 x 9 for a kit cell, all in one
+   ``.control`` block. Each point writes its waveforms, which the
+   characteriser measures in Python and then deletes.
 #. Where a delay bends (see below), further table runs simulate only the
    points that the added midpoints need, until no interval bends. The
    number of these runs is limited to six in all, and a cell that still
@@ -252,9 +256,11 @@ process at a time, and up to one job per core runs at a time.
 Axes
 ~~~~
 
-The intrinsic delay of a cell is the largest, over its arcs, of the mean of
-the rise and fall delay at one unit gate with the fast ramp. The axes follow
-from it.
+The corner's transition limit is the survey's slowest FO4 transition (the
+table above). Every input of every cell, rulv and kit alike, carries it as
+``max_transition``, and every input axis ends there. The intrinsic delay of a
+cell is the largest, over its arcs, of the mean of the rise and fall delay at
+one unit gate with the fast ramp.
 
 .. list-table::
    :header-rows: 1
@@ -263,35 +269,53 @@ from it.
      - first point
      - last point
    * - input transition
-     - half the intrinsic delay
-     - the survey's slowest transition at the corner, or 20 intrinsic delays
-       where that is slower
+     - half the intrinsic delay, or for a flip-flop half its quickest output
+       transition at one unit gate, because its clock-to-Q dwarfs the edges
+       that drive it
+     - the corner's transition limit
    * - load
      - one unit gate
-     - the load at which the slowest edge's transition reaches 20 intrinsic
-       delays, from a straight line through the transitions at 1 and 30 unit
-       gates
+     - 1.25 times the load at which the slowest output edge, driven at the
+       limit, reaches the limit, from a straight line through the sizing
+       run's transitions at 1 and 30 unit gates
 
-Both axes have seven points spaced geometrically. A midpoint joins its axis
-where straight interpolation between its neighbours misses any delay table
-of the cell by more than 5 % (or 2 ps), the tolerance of signoff's arcs
-check. The 5 % is taken of the largest delay magnitude among the midpoint
-and its two neighbours, because at slow inputs the delay passes through zero
-(see Results), where a share of the midpoint's own delay would call for
-points without end. The next run then checks the midpoints of the two new
-intervals, and so on, so that every interval of the written axes has had its
-midpoint simulated and found within the tolerance.
+The rulv cells start with seven points on each axis and the kit cells with
+five, spaced geometrically. Within the transition limit the flip-flops' tables
+and those of xor2_1 at harvester-slow kept seven points without a bend in the
+runs of this change, and a start at five needs half the midpoints to prove a
+table straight. A
+midpoint joins its axis where straight interpolation between its neighbours
+misses any delay table of the cell by more than 5 % (or 2 ps), the tolerance
+of signoff's arcs check. For an rulv cell the 5 % is taken of the largest
+delay magnitude among the midpoint and its two neighbours, because at slow
+inputs the delay passes through zero (see Results), where a share of the
+midpoint's own delay would call for points without end. A kit cell is held
+to 4 % of each midpoint's own delay and transition, read between the points
+as a Liberty reader interpolates. The next run then checks the midpoints of
+the new intervals, and so on, so that every interval of the written axes
+has had its midpoint simulated and found within the tolerance.
 
-Each input carries ``max_transition`` at the input axis's end, and the output
-``max_capacitance`` at the load axis's end, so that a timing tool stops at a
-slew or load that the tables do not cover instead of extrapolating.
+Each output's ``max_capacitance`` is read from the finished tables: it is the
+least load at which any row of any of its transition tables, read straight
+between the points, reaches the corner's transition limit, or the load axis's
+end where none does. An output driven within its limits therefore never gives
+an input a slower edge than that input's ``max_transition``. Every corner's
+Liberty file then carries the least of the three corners' values (see
+Liberty and Verilog). In the trial block, where ``max_capacitance`` was the
+end of a load axis that reached 20 intrinsic delays, ordinary routed nets of
+six to eight loads broke the inputs' limits.
 
 Measurements
 ~~~~~~~~~~~~
 
-At each point the input rises and then falls, each time along a straight
-ramp whose 20 % to 80 % time is the axis value. Each edge has a window from
-the start of its ramp to 12 predicted delays plus transitions after its end.
+At each point the input rises in one transient and falls in another, each
+time along a straight ramp whose 20 % to 80 % time is the axis value, and each
+transient starts from the operating point of the state that its edge leaves.
+Each edge has a window from the start of its ramp to 12 predicted delays plus
+transitions after its end. When both edges ran in one transient, a node of
+a21oi_1's pull-up stack that floats while A1 and A2 are high was still
+drifting when the second edge came, and the rising output of arc A1 read 6 %
+slow at harvester-fast (33.58 ns against 31.66 ns from its settled state).
 
 .. list-table::
    :header-rows: 1
@@ -304,8 +328,9 @@ the start of its ramp to 12 predicted delays plus transitions after its end.
      - 20 % to 80 % of the output
    * - internal energy
      - VDD times the supply's charge over the window, less C VDD\ :sup:`2`
-       of the load on a rising output, less the mean leakage of the states
-       before and after the edge over the window
+       of the load on a rising output, less the leakage of the state before
+       the edge up to the output's 50 % crossing and of the state after it
+       from there to the end of the window
    * - pin capacitance
      - the input's charge over swing at the fastest ramp and lightest load,
        for each input edge, the largest over the pin's arcs; ``capacitance``
@@ -313,6 +338,13 @@ the start of its ramp to 12 predicted delays plus transitions after its end.
    * - leakage
      - the supply current times VDD in each input state;
        ``cell_leakage_power`` is the mean over the states
+
+At harvester-typ a unit leaks near 1 nA, so the leakage taken out over a
+window is larger than the edge's own energy. With the mean of the two states'
+leakage over the whole window, the internal energy of rulv_buf_2 moved by more
+than its own size when the window doubled. With each state's leakage on its
+side of the crossing it moves by less than 0.1 %
+(``test_energy_does_not_depend_on_the_window``).
 
 A measurement fails, and stops the job, when a crossing lies outside its
 window, when the output has not settled within 2 % of its rail by the end of

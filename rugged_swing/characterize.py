@@ -549,8 +549,34 @@ def crossing(time, values, level, edge, start, end):
             continue
         if at > end:
             break
+        refined = cubic_crossing(time, values, level, index)
+        if refined is not None and start <= refined <= end:
+            at = refined
         return float(at)
     raise MeasureError(f"no {edge} through {level:g} between {start:g} s and {end:g} s")
+
+
+def cubic_crossing(time, values, level, index):
+    """The crossing between samples index and index + 1 on the cubic through the four samples around it, or None
+    where there are not four or the cubic does not cross exactly once between the two.
+
+    In a side run over nine points of every arc of xor2_1 at harvester-slow, a straight line between the samples
+    put a falling transition 2.5% off a run at a tenth of the step, and the cubic 1.0%.
+    """
+    if index < 1 or index + 2 >= len(time):
+        return None
+    times = np.asarray(time[index - 1:index + 3], dtype=float)
+    shifted = np.asarray(values[index - 1:index + 3], dtype=float) - level
+    scale = times[3] - times[0]
+    if not scale > 0:
+        return None
+    places = (times - times[0]) / scale
+    roots = np.roots(np.polyfit(places, shifted, 3))
+    inside = [root.real for root in roots
+              if abs(root.imag) < 1e-9 and places[1] - 1e-12 <= root.real <= places[2] + 1e-12]
+    if len(inside) != 1:
+        return None
+    return float(times[0] + inside[0] * scale)
 
 
 def integral(time, values, start, end):

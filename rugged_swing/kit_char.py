@@ -10,8 +10,8 @@ from . import characterize, kit, sequential, spice, survey, units
 from .characterize import CharError
 
 
-# Every kit table starts at 5 x 5 and takes points where the bend rule asks. Within the corner's transition limit
-# no gate or flop table bent at 7 x 7, and a 7 x 7 start costs twice the midpoints to prove it.
+# Every kit table starts at 5 x 5 and takes points where the bend rule asks, because a 7 x 7 start costs twice
+# the midpoints to prove a straight table.
 KIT_POINTS = 5
 
 

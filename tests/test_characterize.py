@@ -747,8 +747,6 @@ def test_sizing_step_agrees_with_a_tenth_of_it(tmp_path, monkeypatch):
 
 
 @pytest.mark.sim
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending miss:xor2_1_fall_transition_step): the falling"
-                                       " output of xor2_1 at harvester-slow moves by more than 1% with the step")
 def test_xor2_point_agrees_with_a_tenth_of_the_step(tmp_path, monkeypatch):
     print("xor2_1 A (B=0) at harvester-slow, 308 us and 2.95 fF, at the table's step and a tenth of it")
     corner = spice.corner("harvester-slow")
@@ -812,3 +810,26 @@ def test_slow_energy_does_not_depend_on_the_window(tmp_path, monkeypatch):
     found = window_energies(tmp_path, monkeypatch, cell, corner, arc, sizing, (1.12e-4, 5.653e-16))
     for name in ("rise_energy", "fall_energy"):
         assert found[1][name] == pytest.approx(found[2][name], rel=0.01, abs=0)
+
+
+def test_crossing_on_a_curve_between_coarse_samples():
+    print("an exponential edge sampled every 0.3 time constants, crossing 20% and 80%")
+    time = np.arange(-0.9, 6.0, 0.3)
+    values = 1.0 - np.exp(-time)
+    for level in (0.2, 0.8, 0.5):
+        exact = -np.log(1.0 - level)
+        found = characterize.crossing(time, values, level, "rise", -0.9, 6.0)
+        straight = np.interp(level, values, time)
+        print(f"  {level:.0%}: {found:.5f} on the cubic, {straight:.5f} on a straight line, {exact:.5f} exactly")
+        assert abs(found - exact) < abs(straight - exact) / 5
+
+
+@pytest.mark.parametrize("samples", [2, 3])
+def test_crossing_falls_back_to_a_straight_line_at_the_ends(samples):
+    print(f"a rise through 0.5 with {samples} samples")
+    time = np.linspace(0.0, 1.0, samples)
+    values = np.linspace(0.0, 1.0, samples) ** 2
+    found = characterize.crossing(time, values, 0.5, "rise", 0.0, 1.0)
+    index = np.nonzero(values >= 0.5)[0][0]
+    t0, t1, v0, v1 = time[index - 1], time[index], values[index - 1], values[index]
+    assert found == pytest.approx(t0 + (0.5 - v0) * (t1 - t0) / (v1 - v0), rel=1e-12, abs=0)

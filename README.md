@@ -10,6 +10,8 @@ rugged-swing is a SKY130 standard-cell library for sensor front ends that run fr
 
 The kit's sky130_fd_sc_hd has no Liberty below 1.28 V, so the kit cells that the wake-up block may use, its flip-flops among them, are characterised at the same corners into the `hd_harvester` files (doc/kit_cells.rst).
 
+Every Liberty file is written in the kit's units (1 ns, 1 pF, 1 nW, 1 mA), because OpenROAD reads the platform's wire capacitance in the units of the first Liberty file it loads. At each corner every input of both libraries carries the same `max_transition`, the slowest FO4 output transition of the listed kit cells, and each output's `max_capacitance` is the load at which it reaches that transition, the least over the three corners. An output within its limits therefore never breaks an input's limit (`python -m rugged_swing.limits lib/*.lib` checks this).
+
 ## Building and testing
 
 You need two commands:
@@ -41,6 +43,8 @@ You can also run single steps:
 | signoff | `signoff run signoff/rulv.toml`, then `signoff run signoff/hd_harvester.toml` |
 | units | runs the unit-current bench with ngspice into build/units |
 | study-devices | runs the Schmitt device study into build/study/devices (265 CPU-s of ngspice in the run that doc/schmitt_devices.rst names; CI does not run it) |
+| bench-char | prints the CPU seconds of every cell at every corner, and each stage's total, from the records of the last characterisation (a benchmark, not a test) |
+| profile-char | profiles three slow jobs of the characterisation (doc/characterisation.rst); CI does not run it |
 | update-views | copies the built LEF, Liberty (rulv and kit cells) and Verilog into lef/, lib/ and verilog/, so that you can commit them |
 
 CI never calls `update-views`, so sign-off compares the committed views with the ones that CI has just built. Run it yourself when a change to a cell or to the characteriser is meant to change a view.
