@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from rugged_swing import sequential
+from rugged_swing import sequential, spice
 from rugged_swing.characterize import RAMP_PER_SLEW, CharError, MeasureError
 from rugged_swing.sequential import MAX_ROUNDS, Bracket, Flop, SearchError
 
@@ -752,3 +752,63 @@ def test_edge_energy_takes_each_state_leakage_on_its_side(before, after):
                                                         (before, after))
     assert delay == pytest.approx(2.0, abs=1e-3)
     assert energy == pytest.approx(VDD * 1e-12, rel=1e-2, abs=0)
+
+
+# Steps of the flop's runs against a tenth of them
+
+EXTRACTED = pathlib.Path(__file__).resolve().parent.parent / "build" / "extracted"
+
+
+def sized_flop(tmp_path, corner, samples):
+    from rugged_swing import characterize, kit
+    flop, = kit.kit_cells(["sky130_fd_sc_hd__dfrtp_1"], EXTRACTED)
+    unit_load = characterize.unit_loads([corner], tmp_path / "units")[corner.name]
+    saved = sequential.trial.__defaults__
+    sequential.trial.__defaults__ = (samples,)
+    try:
+        sizing, _ = sequential.size(flop, corner, unit_load, 52.9e-9, tmp_path / f"sizing{samples}", 1e-16, print)
+    finally:
+        sequential.trial.__defaults__ = saved
+    return flop, sizing
+
+
+@pytest.mark.sim
+def test_flop_sizing_agrees_with_a_tenth_of_the_step(tmp_path):
+    print("dfrtp_1 sized at harvester-fast at its step and at a tenth of it")
+    corner = spice.corner("harvester-fast")
+    _, coarse = sized_flop(tmp_path, corner, sequential.SAMPLES_PER_TRIAL)
+    _, fine = sized_flop(tmp_path, corner, 10 * sequential.SAMPLES_PER_TRIAL)
+    for name in ("intrinsic", "least_delay", "least_transition"):
+        print(f"{name}: {getattr(coarse, name):.5g} s, {getattr(fine, name):.5g} s at a tenth of the step")
+        assert getattr(coarse, name) == pytest.approx(getattr(fine, name), rel=0.01, abs=0)
+
+
+@pytest.mark.sim
+def test_flop_table_point_agrees_with_a_tenth_of_the_step(tmp_path):
+    print("a clock and an asynchronous point of dfrtp_1 at harvester-fast, 22.5 ns and the heaviest load, at the"
+          " table's step and at a tenth of it")
+    corner = spice.corner("harvester-fast")
+    flop, sizing = sized_flop(tmp_path, corner, sequential.SAMPLES_PER_TRIAL)
+    sizing.side = [{"clock": 1, "data": 1}]
+    load = 1.25 * sizing.load_end
+    leak = {"clock": ((0.0, 0.0), (0.0, 0.0)), "async": [(0.0, 0.0)]}
+    found = {}
+    for samples in (sequential.SAMPLES_PER_TRIAL, 10 * sequential.SAMPLES_PER_TRIAL):
+        saved = sequential.trial.__defaults__
+        sequential.trial.__defaults__ = (samples,)
+        try:
+            for table in ("clock", "async"):
+                trials, where = sequential.point_trials(flop, corner.vdd, sizing, table, [(22.5e-9, load)], 1.74e-9,
+                                                        f"{table}{samples}")
+                waves, _ = sequential.run_trials(flop, corner, trials, tmp_path / f"{table}{samples}",
+                                                 f"{table}{samples}", 1e-16)
+                found[table, samples] = sequential.read_point(flop, sizing, table, waves, where, f"{table}{samples}_0",
+                                                              corner.vdd, load, leak)
+        finally:
+            sequential.trial.__defaults__ = saved
+    for table in ("clock", "async"):
+        coarse, fine = found[table, sequential.SAMPLES_PER_TRIAL], found[table, 10 * sequential.SAMPLES_PER_TRIAL]
+        for name in coarse:
+            print(f"{table} {name}: {coarse[name]:.5g}, {fine[name]:.5g} at a tenth of the step")
+            if "energy" not in name:
+                assert coarse[name] == pytest.approx(fine[name], rel=0.01, abs=0)
