@@ -518,20 +518,52 @@ signoff's own run, whose deck for the first point allows a largest step of
 writes its own step options after them.
 
 ``tests/test_characterize.py`` holds the characteriser's own tests. They
-cover crossings just inside and just past a window, rise and fall on one
-output, settling within 2 %, raw files that are missing or garbled, arcs and
-side states of one- to three-input functions, the intrinsic delay and
-load-axis end with unequal arcs in both orders, the input axis with a survey
-value just above and just below the cell's own range, a missing or garbled
-survey file and sizing output, and the bend rule just past and just inside
-5 %, also for a delay through zero. With planted delays in place of ngspice,
-a straight delay keeps seven points in one run, a delay with a knee gains
-points over three or more runs until every interval is within 5 %, and a
-delay with a step fails after six runs. Three tests run ngspice: the leakage
-of rulv_inv_1 at harvester-slow moves by less than 1 % when gmin falls from
-1e-16 S to 1e-17 S, and the two slow-input points of rulv_buf_2 named above
-agree within 1 % with runs at a hundredth of the table's step
-(``test_table_step_agrees_with_a_finer_run``).
+cover crossings just inside and just past a window and on a curve between
+coarse samples, rise and fall on one output, settling within 2 %, raw files
+that are missing or garbled, arcs and side states of one- to three-input
+functions, the intrinsic delay and load-axis end with unequal arcs in both
+orders, the input axis just inside and past the transition limit, the load
+at which an edge reaches the limit (also where the heavy load's edge is no
+slower), ``max_capacitance`` just inside and past the axis end and from two
+tables in both orders, a missing or garbled survey file and sizing output,
+the step kept off a first breakpoint, and the bend rule just past and just
+inside 5 %, also for a delay through zero. With planted delays in place of
+ngspice, a straight delay keeps seven points in one run, a delay with a knee
+gains points over three or more runs until every interval is within 5 %, and
+a delay with a step fails after six runs. The deck of a table point is
+checked to move the input once in each transient, from the level where it
+settled.
+
+These tests run ngspice:
+
+.. list-table::
+   :header-rows: 1
+
+   * - test
+     - what it shows
+   * - ``test_leakage_moves_less_than_one_percent_with_gmin``
+     - the leakage of rulv_inv_1 at harvester-slow moves by less than 1 %
+       when gmin falls from 1e-16 S to 1e-17 S
+   * - ``test_table_step_agrees_with_a_finer_run``
+     - two slow-input points of rulv_buf_2 agree within 1 % with runs at a
+       hundredth of the table's step
+   * - ``test_xor2_point_agrees_with_a_tenth_of_the_step``
+     - a point of xor2_1 at harvester-slow, whose falling output is five
+       times quicker than its rising one, agrees within 1 % with a run at a
+       tenth of the step
+   * - ``test_sizing_step_agrees_with_a_tenth_of_it``
+     - the sizing run of xor2_1 at harvester-slow gives the same intrinsic
+       delay and arc delays within 1 % at a tenth of its step
+   * - ``test_point_does_not_depend_on_the_slot``
+     - the a21oi_1 point above gives the same delays and transitions within
+       0.5 % with a slot ten times longer at the same step
+   * - ``test_energy_does_not_depend_on_the_window``
+     - the internal energy of rulv_buf_2 at harvester-typ moves by less than
+       1 % when the window doubles
+
+``tests/test_sequential.py`` runs the same comparison for the flip-flops:
+the sizing run of dfrtp_1 at harvester-fast, and one point of its clock and
+asynchronous tables, at their steps and at a tenth of them.
 
 Liberty and Verilog
 -------------------

@@ -85,9 +85,11 @@ Combinational cells
 
 The gates are characterised by the same code as the rulv cells (see
 Characterisation), on the same axis rule: the input axis runs from half the
-cell's intrinsic delay to the slowest FO4 output transition of the survey,
-and the load axis from one unit gate to the load at which the cell's output
-transition is 20 intrinsic delays. Every input is run in every side state in
+cell's intrinsic delay to the corner's transition limit, the slowest FO4
+output transition of the survey, and the load axis from one unit gate to a
+quarter past the load at which the slowest output edge, driven at the limit,
+reaches the limit. ``max_capacitance`` is read from the finished tables at
+that limit. Every input is run in every side state in
 which it alone switches the output. Where all side states of an input give
 the same sense, the input gets one arc whose every table entry is that of the
 slowest side state at that point. The xor2_1 and xnor2_1 inputs are
@@ -110,9 +112,13 @@ to that rule it still found the rise transition of nand2_1 at harvester-fast
 5% is room for the differences between two simulations of the same point: at
 that inv_1 point the characteriser's value lay 1.3% from signoff's.
 
-At harvester-fast the gates start from 5 x 5 tables, because their edges are
-the shortest, and points are added where the rule asks. The flops keep 7 x 7
-at every corner.
+Every kit table starts at 5 x 5 points, and points are added where the rule
+asks. Four gates were run once with the table of each arc judged on its own
+(o21ai_0 and a21oi_1 at harvester-typ, xnor2_1 and nand2_1 at
+harvester-slow, in a side run that is not part of the repository): in three
+of them every arc asked for nearly the same rows and columns, and only
+xnor2_1 had one arc that asked for none. A template of its own for each arc
+would therefore save little, and the arcs of a cell share their axes.
 
 Flip-flops
 ----------
@@ -130,11 +136,11 @@ known level.
      - axes
      - how it is made
    * - clock-to-Q, rise and fall
-     - 7 x 7, clock transition by load
+     - 5 x 5 at the start, clock transition by load
      - the pin is released, then D is taken on two clock rises, so that Q
        leaves its reset level and comes back
    * - reset-to-Q (dfrtp_1) or set-to-Q (dfstp_1)
-     - 7 x 7, pin transition by load
+     - 5 x 5 at the start, pin transition by load
      - Q is clocked away from the reset level, CLK and D are set to a side
        state, and the pin is asserted
    * - setup and hold, for a rising and a falling D
@@ -151,17 +157,22 @@ known level.
      - charge over swing of each input on its own edge, at the quickest
        transition
    * - clock energy
-     - 7 points of the clock transition
+     - every point of the clock transition axis
      - a rise with D equal to Q and a fall, with Q standing
    * - leakage
      - 12 states of CLK, D, the pin and Q
      - the mean supply current over the last tenth of a long hold in each
        state
 
-The constraint grids take the first, middle and last points of the 7-point
-input axis. Like the kit's own templates, a constraint table's first index is
-the clock transition (``related_pin_transition``) and its second the
-constrained pin's.
+A flop's input axis starts at half its quickest output transition at one unit
+gate, not at half its clock-to-Q, which is many times longer than the edges
+that drive it, and ends at the corner's transition limit. The constraint
+grids take the first, middle and last points of that axis as first laid out.
+Like the kit's own templates, a constraint table's first index is the clock
+transition (``related_pin_transition``) and its second the constrained pin's.
+The energy of each edge is the supply's energy less the leakage of the state
+before the edge up to Q's 50 % crossing and of the state after it from there,
+as for the gates.
 
 The reset-to-Q and set-to-Q delays depend on the levels of CLK and D, and
 which state is slowest changes with the pin's transition as well as with the
@@ -190,10 +201,15 @@ A trial passes in one of two ways:
 - Where Q must stand (removal), Q must stay within 10% of VDD of its level
   throughout.
 
-The search starts by trying both ends of a range of 3 clock-to-Q delays plus
-both ramps on either side of zero. The easy end must pass and the hard end
-must fail, or the characterisation stops with an error rather than report
-the end of the range. A pulse width is never shorter than its own ramps, so
+The search range reaches 3 clock-to-Q delays plus both ramps on either side
+of zero. The first round tries the ends of a near bracket, a third of that
+reach on either side, and where the limit lies outside it, the next round
+tries the reach's end on that side. The trial at the reach's easy end, run in
+the first round, gives the settled clock-to-Q. The easy end of the reach must
+pass and its hard end must fail, or the characterisation stops with an error
+rather than report the end of the range. With the near bracket the searches
+of dfrtp_1 took 7 rounds where they took 9. A pulse width is never shorter
+than its own ramps, so
 where a pulse of exactly its own ramp already works, that ramp is the
 figure. The search stops when the passing and failing offsets are within 10%
 of the point's time scale, which is the flop's least clock-to-Q or 40% of the

@@ -1,14 +1,12 @@
 # Cell figures at the harvester corners
 import argparse
-import bisect
 import pathlib
 import sys
 import tomllib
 from dataclasses import dataclass
 
-from liberty.parser import parse_liberty
-
-from .liberty import LibertyError, unit_value
+from . import liberty_tables
+from .liberty_tables import TRANSITION_TABLES, Arc, bilinear, plain, position
 
 # corner name, Liberty file suffix and heading, in the order of the document
 CORNERS = (
@@ -23,8 +21,6 @@ FANOUT = 4
 TOLERANCE = 1e-3
 MAX_ITERATIONS = 50
 DELAY_TABLES = ("cell_rise", "cell_fall")
-TRANSITION_TABLES = ("rise_transition", "fall_transition")
-DELAY_AXES = ("input_net_transition", "total_output_net_capacitance")
 MICRO = 1e-6
 PICO = 1e-12
 FEMTO = 1e-15
@@ -32,58 +28,6 @@ FEMTO = 1e-15
 
 class FiguresError(Exception):
     pass
-
-
-def plain(value):
-    return str(getattr(value, "value", value))
-
-
-@dataclass
-class Library:
-    name: str
-    path: pathlib.Path
-    group: object
-    # seconds, farads and watts per unit of the library
-    time: float
-    capacitance: float
-    leakage: float
-
-    def cell(self, name):
-        found = [cell for cell in self.group.get_groups("cell") if plain(cell.args[0]) == name]
-        if not found:
-            raise FiguresError(f"{self.path}: no cell {name}")
-        if len(found) > 1:
-            raise FiguresError(f"{self.path}: cell {name} is given {len(found)} times")
-        return found[0]
-
-    def template(self, name):
-        found = [
-            group for group in self.group.groups
-            if group.group_name == "lu_table_template" and group.args and plain(group.args[0]) == name
-        ]
-        return found[0] if found else None
-
-
-@dataclass
-class Table:
-    where: str
-    transitions: list
-    loads: list
-    values: list
-
-
-@dataclass
-class Arc:
-    cell: str
-    pin: str
-    related: str
-    when: str
-    tables: dict
-
-    @property
-    def label(self):
-        text = f"{self.related}->{self.pin}"
-        return f"{text} when {self.when}" if self.when else text
 
 
 @dataclass
@@ -106,98 +50,24 @@ class FlopFigures:
 
 
 def read_library(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise FiguresError(f"{path}: no such Liberty file")
-    print(f"kit_figures: reading {path}", flush=True)
-    try:
-        group = parse_liberty(path.read_text())
-    except Exception as error:  # liberty-parser raises its own types, not derived from one base
-        raise FiguresError(f"{path}: not a readable Liberty file ({error})") from error
-    if group.group_name != "library" or not group.args:
-        raise FiguresError(f"{path}: top group is {group.group_name}, not a named library")
-    name = plain(group.args[0])
-
-    # read the units, taking Liberty's default of 1ns when the time unit is left out
-    for key in ("capacitive_load_unit", "leakage_power_unit"):
-        if key not in group:
-            raise FiguresError(f"{path}: no {key}")
-    try:
-        time = unit_value("time_unit", group.get("time_unit", "1ns"))
-        capacitance = unit_value("capacitive_load_unit", group["capacitive_load_unit"])
-        leakage = unit_value("leakage_power_unit", group["leakage_power_unit"])
-    except LibertyError as error:
-        raise FiguresError(f"{path}: {error}") from error
-    return Library(name, path, group, time, capacitance, leakage)
-
-
-def number(value, where):
-    try:
-        return float(plain(value))
-    except (TypeError, ValueError) as error:
-        raise FiguresError(f"{where}: {value!r} is not a number") from error
+    return liberty_tables.read_library(path, FiguresError, "kit_figures", leakage=True)
 
 
 def array(group, key, where):
-    if key not in group:
-        raise FiguresError(f"{where}: no {key}")
-    try:
-        return group.get_array(key)
-    except Exception as error:  # liberty-parser and NumPy raise several types on a malformed array
-        raise FiguresError(f"{where}: {key} is not a table of numbers ({error})") from error
-
-
-def axis(group, key, template, where):
-    source = group if key in group else template
-    if source is None or key not in source:
-        raise FiguresError(f"{where}: no {key}")
-    points = [float(value) for value in array(source, key, where).reshape(-1)]
-    if len(points) < 2:
-        raise FiguresError(f"{where}: {key} has {len(points)} point(s), too few to interpolate")
-    for i in range(1, len(points)):
-        if points[i] <= points[i - 1]:
-            raise FiguresError(f"{where}: {key} does not rise at entry {i}")
-    return points
-
-
-def read_table(library, group, where):
-    template = library.template(plain(group.args[0])) if group.args else None
-
-    # refuse a template whose axes are swapped or of another kind
-    if template is not None and "variable_1" in template:
-        variables = tuple(plain(template.get(f"variable_{i}", "")) for i in (1, 2))
-        if variables != DELAY_AXES:
-            raise FiguresError(f"{where}: indexed by {' x '.join(variables)}, not {' x '.join(DELAY_AXES)}")
-
-    transitions = axis(group, "index_1", template, where)
-    loads = axis(group, "index_2", template, where)
-    values = array(group, "values", where)
-    if values.shape != (len(transitions), len(loads)):
-        raise FiguresError(f"{where}: values are {values.shape[0]}x{values.shape[-1]}, "
-                           f"the axes {len(transitions)}x{len(loads)}")
-    scale = library.time
-    return Table(
-        where,
-        [point * scale for point in transitions],
-        [point * library.capacitance for point in loads],
-        [[float(value) * scale for value in line] for line in values],
-    )
+    return liberty_tables.array(group, key, where, FiguresError)
 
 
 def bracket(points, x, name, where, shown):
     # extrapolate below the first point as OpenSTA does, but never past the last
     if x > points[-1]:
         raise FiguresError(f"{where}: {name} {shown(x)} is past the table's last point {shown(points[-1])}")
-    i = min(max(bisect.bisect_right(points, x) - 1, 0), len(points) - 2)
-    return i, (x - points[i]) / (points[i + 1] - points[i])
+    return position(points, x)
 
 
 def interpolate(table, transition, load):
-    i, u = bracket(table.transitions, transition, "transition", table.where, lambda x: f"{x * 1e9:.6g} ns")
-    j, v = bracket(table.loads, load, "load", table.where, lambda x: f"{x / FEMTO:.6g} fF")
-    values = table.values
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+    row = bracket(table.transitions, transition, "transition", table.where, lambda x: f"{x * 1e9:.6g} ns")
+    column = bracket(table.loads, load, "load", table.where, lambda x: f"{x / FEMTO:.6g} fF")
+    return bilinear(table, row, column)
 
 
 def mean(arc, names, transition, load):
@@ -229,7 +99,7 @@ def read_arcs(library, cell, name, timing_type):
                 found = group.get_groups(table)
                 if not found:
                     raise FiguresError(f"{where}: no {table} table")
-                arc.tables[table] = read_table(library, found[0], f"{where} {table}")
+                arc.tables[table] = liberty_tables.read_table(library, found[0], f"{where} {table}")
             arcs.append(arc)
     return arcs
 
@@ -240,13 +110,13 @@ def pin_capacitance(library, cell, name, pin):
         raise FiguresError(f"{name}: no pin {pin}")
     if "capacitance" not in found[0]:
         raise FiguresError(f"{name}: pin {pin} has no capacitance")
-    return number(found[0]["capacitance"], f"{name}: pin {pin} capacitance") * library.capacitance
+    return liberty_tables.number(found[0], "capacitance", f"{name}: pin {pin}", FiguresError) * library.capacitance
 
 
 def cell_leakage(library, cell, name):
     if "cell_leakage_power" not in cell:
         raise FiguresError(f"{library.path}: {name} has no cell_leakage_power")
-    return number(cell["cell_leakage_power"], f"{name}: cell_leakage_power") * library.leakage
+    return liberty_tables.number(cell, "cell_leakage_power", name, FiguresError) * library.leakage
 
 
 def kind_of(cell):

@@ -1,16 +1,12 @@
 # Liberty limit coherence
 import argparse
-import bisect
 import pathlib
 import sys
 from dataclasses import dataclass
 
-from liberty.parser import parse_liberty
+from . import liberty_tables
+from .liberty_tables import TRANSITION_TABLES, Arc, Table, bilinear, plain, position
 
-from .liberty import LibertyError, unit_value
-
-AXES = ("input_net_transition", "total_output_net_capacitance")
-TRANSITION_TABLES = ("rise_transition", "fall_transition")
 # Allow for the six significant digits that the files are written with.
 TOLERANCE = 1e-5
 NANOSECOND = 1e-9
@@ -34,37 +30,12 @@ class Violation:
 
 
 @dataclass
-class Table:
-    transitions: list
-    loads: list
-    values: list
-
-
-@dataclass
-class Arc:
-    cell: str
-    pin: str
-    related: str
-    when: str
-    tables: dict
-
-    @property
-    def label(self):
-        text = f"{self.related}->{self.pin}"
-        return f"{text} when {self.when}" if self.when else text
-
-
-@dataclass
 class LibrarySet:
     """The limits and transition tables of one corner, in seconds and farads."""
     cells: dict  # cell -> path of its file
     inputs: dict  # (cell, pin) -> max_transition
     outputs: dict  # (cell, pin) -> max_capacitance
     arcs: list
-
-
-def plain(value):
-    return str(getattr(value, "value", value))
 
 
 def nanoseconds(seconds):
@@ -75,87 +46,18 @@ def femtofarads(farads):
     return f"{farads / FEMTOFARAD:.6g} fF"
 
 
-def number(group, key, where):
-    if key not in group:
-        raise LimitsError(f"{where}: no {key}")
-    try:
-        value = float(plain(group[key]))
-    except (TypeError, ValueError) as error:
-        raise LimitsError(f"{where}: {key} {group[key]!r} is not a number") from error
+def limit(group, key, where):
+    value = liberty_tables.number(group, key, where, LimitsError)
     if not value > 0:
         raise LimitsError(f"{where}: {key} {value:g} is not positive")
     return value
 
 
-def axis(group, key, template, where):
-    source = group if key in group else template
-    if source is None or key not in source:
-        raise LimitsError(f"{where}: no {key}")
-    try:
-        points = [float(value) for value in source.get_array(key).reshape(-1)]
-    except Exception as error:  # liberty-parser and NumPy raise several types on a malformed array
-        raise LimitsError(f"{where}: {key} is not a list of numbers ({error})") from error
-    if len(points) < 2:
-        raise LimitsError(f"{where}: {key} has {len(points)} point(s), too few to interpolate")
-    for i in range(1, len(points)):
-        if points[i] <= points[i - 1]:
-            raise LimitsError(f"{where}: {key} does not rise at entry {i}")
-    return points
-
-
-def read_table(group, templates, time, capacitance, where):
-    template = templates.get(plain(group.args[0])) if group.args else None
-
-    # refuse a template whose axes are swapped or of another kind
-    if template is not None and "variable_1" in template:
-        variables = tuple(plain(template.get(f"variable_{i}", "")) for i in (1, 2))
-        if variables != AXES:
-            raise LimitsError(f"{where}: indexed by {' x '.join(variables)}, not {' x '.join(AXES)}")
-
-    transitions = axis(group, "index_1", template, where)
-    loads = axis(group, "index_2", template, where)
-    if "values" not in group:
-        raise LimitsError(f"{where}: no values")
-    try:
-        values = group.get_array("values")
-    except Exception as error:  # liberty-parser and NumPy raise several types on a malformed array
-        raise LimitsError(f"{where}: values are not a table of numbers ({error})") from error
-    if values.shape != (len(transitions), len(loads)):
-        raise LimitsError(f"{where}: values are {'x'.join(map(str, values.shape))}, the axes "
-                          f"{len(transitions)}x{len(loads)}")
-    return Table(
-        [point * time for point in transitions],
-        [point * capacitance for point in loads],
-        [[float(value) * time for value in line] for line in values],
-    )
-
-
 def read_library(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise LimitsError(f"{path}: no such Liberty file")
-    print(f"limits: reading {path}", flush=True)
-    try:
-        group = parse_liberty(path.read_text())
-    except Exception as error:  # liberty-parser raises its own types, not derived from one base
-        raise LimitsError(f"{path}: not a readable Liberty file ({error})") from error
-    if group.group_name != "library":
-        raise LimitsError(f"{path}: top group is {group.group_name}, not library")
-
-    # read the units, taking Liberty's default of 1ns when the time unit is left out
-    if "capacitive_load_unit" not in group:
-        raise LimitsError(f"{path}: no capacitive_load_unit")
-    try:
-        time = unit_value("time_unit", group.get("time_unit", "1ns"))
-        capacitance = unit_value("capacitive_load_unit", group["capacitive_load_unit"])
-    except LibertyError as error:
-        raise LimitsError(f"{path}: {error}") from error
-    templates = {
-        plain(template.args[0]): template for template in group.get_groups("lu_table_template") if template.args
-    }
-
+    library = liberty_tables.read_library(path, LimitsError, "limits")
+    path = library.path
     found = LibrarySet({}, {}, {}, [])
-    for cell in group.get_groups("cell"):
+    for cell in library.group.get_groups("cell"):
         name = plain(cell.args[0])
         if name in found.cells:
             raise LimitsError(f"{path}: cell {name} is given twice")
@@ -165,7 +67,7 @@ def read_library(path):
             where = f"{path}: {name} pin {pin_name}"
             direction = plain(pin.get("direction", ""))
             if direction == "input":
-                found.inputs[name, pin_name] = number(pin, "max_transition", where) * time
+                found.inputs[name, pin_name] = limit(pin, "max_transition", where) * library.time
             elif direction != "output":
                 raise LimitsError(f"{where}: direction {direction!r} is neither input nor output")
 
@@ -175,7 +77,7 @@ def read_library(path):
             if plain(pin.get("direction", "")) != "output" or not timing:
                 continue
             where = f"{path}: {name} pin {pin_name}"
-            found.outputs[name, pin_name] = number(pin, "max_capacitance", where) * capacitance
+            found.outputs[name, pin_name] = limit(pin, "max_capacitance", where) * library.capacitance
             for group_of_arc in timing:
                 related = plain(group_of_arc.get("related_pin", ""))
                 arc = Arc(name, pin_name, related, plain(group_of_arc.get("when", "")), {})
@@ -184,7 +86,7 @@ def read_library(path):
                     raise LimitsError(f"{place}: related pin {related!r} is not an input of the cell")
                 for table in TRANSITION_TABLES:
                     for table_group in group_of_arc.get_groups(table):
-                        arc.tables[table] = read_table(table_group, templates, time, capacitance, f"{place} {table}")
+                        arc.tables[table] = liberty_tables.read_table(library, table_group, f"{place} {table}")
                 if not arc.tables:
                     raise LimitsError(f"{place}: neither rise_transition nor fall_transition")
                 found.arcs.append(arc)
@@ -210,18 +112,9 @@ def read_set(paths):
     return merged
 
 
-def position(points, x):
-    # extrapolate past either end, as OpenSTA does
-    i = min(max(bisect.bisect_right(points, x) - 1, 0), len(points) - 2)
-    return i, (x - points[i]) / (points[i + 1] - points[i])
-
-
 def interpolate(table, transition, load):
-    i, u = position(table.transitions, transition)
-    j, v = position(table.loads, load)
-    values = table.values
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+    # extrapolate past either end, as OpenSTA does
+    return bilinear(table, position(table.transitions, transition), position(table.loads, load))
 
 
 def worst(table, max_transition, max_capacitance):

@@ -24,6 +24,9 @@ NEAR_SHARE = 1 / 3  # the first bracket's share of the search range, on each sid
 
 SAMPLES_PER_TRIAL = 800
 SAMPLES_PER_JUDGED_TRIAL = 200  # a pass or a fail needs the delay to about 1%, not a table's accuracy
+# Judge constraint trials at ngspice's own trtol. A verdict needs the delay to a few tenths of a percent, and the
+# tables' trtol of 1 doubled a trial's points; setup trials of dfrtp_1 at harvester-slow moved by 0.2% at most.
+JUDGED_OPTIONS = ("trtol=7",)
 LEAKAGE_HOLD = 40  # settling times that each leakage state is held
 LEAKAGE_AGREEMENT = 0.05  # the last tenth and the last fifth of a hold must agree this closely
 
@@ -811,7 +814,7 @@ def constraint_table(flop, corner, sizing, kind, clock_slews, pin_slews, folder,
                 if verdict[0] == "switch":
                     references[index] = (made, verdict)
                     trials.append(made)
-        waves, more = run_trials(flop, corner, trials, folder, f"{kind}_{number}", gmin)
+        waves, more = run_trials(flop, corner, trials, folder, f"{kind}_{number}", gmin, JUDGED_OPTIONS)
         seconds += more
         for index, (made, verdict) in references.items():
             try:

@@ -812,3 +812,30 @@ def test_flop_table_point_agrees_with_a_tenth_of_the_step(tmp_path):
             print(f"{table} {name}: {coarse[name]:.5g}, {fine[name]:.5g} at a tenth of the step")
             if "energy" not in name:
                 assert coarse[name] == pytest.approx(fine[name], rel=0.01, abs=0)
+
+
+@pytest.mark.sim
+def test_judged_trial_agrees_with_a_tenth_of_the_step(tmp_path):
+    print("setup trials of dfrtp_1 at harvester-fast, judged as the search judges them and at the tables' tolerance"
+          " with a tenth of the step")
+    from rugged_swing import characterize
+    corner = spice.corner("harvester-fast")
+    flop, sizing = sized_flop(tmp_path, corner, sequential.SAMPLES_PER_TRIAL)
+    slew, load = 1.74e-9, sizing.unit_load
+    edges = [figures for arc in sizing.model for figures in sequential.predict(sizing, arc, load).values()]
+    settle = characterize.exact(sequential.JUDGE_FACTOR * max(delay + transition for delay, transition in edges))
+    low, high = sequential.search_range("setup_rise", slew, slew, max(delay for delay, _ in edges))
+    found = {}
+    for name, options, share in (("judged", sequential.JUDGED_OPTIONS, 1.0), ("fine", (), 0.1)):
+        trials, verdicts = [], []
+        for position, offset in enumerate((high, 0.3 * high, 0.1 * high)):
+            made, verdict = sequential.constraint_trial(flop, corner.vdd, "setup_rise", f"t{position}", offset, slew,
+                                                        slew, slew, settle + offset, load)
+            trials.append(sequential.dataclasses.replace(made, step=characterize.exact(made.step * share)))
+            verdicts.append(verdict)
+        waves, _ = sequential.run_trials(flop, corner, trials, tmp_path / name, name, 1e-16, options)
+        found[name] = [sequential.judge(waves[made.name], corner.vdd, verdict, None)[1]
+                       for made, verdict in zip(trials, verdicts)]
+    for judged, fine in zip(found["judged"], found["fine"]):
+        print(f"  clock to Q {judged:.5g} s judged, {fine:.5g} s at the tables' tolerance and a tenth of the step")
+        assert judged == pytest.approx(fine, rel=0.01, abs=0)
