@@ -373,10 +373,9 @@ survey file and ``--gmin`` to change gmin.
 Results
 ~~~~~~~
 
-The table below was printed by the characteriser in a CI run of ``.ci/run``
-on a clean clone held to two cores (``taskset -c 0,1``), at the landing of the
-characteriser, before rulv_stinv_1 was drawn. The table size
-counts the axis points after points were added at bends.
+The table below was printed by ``make char`` on eight cores on 2026-12-21, in
+the run that wrote the committed Liberty files. The table size counts the
+axis points after points were added at bends.
 
 .. list-table::
    :header-rows: 1
@@ -392,60 +391,59 @@ counts the axis points after points were added at bends.
      - harvester-typ
      - 20.0 ns
      - 10.0 ns to 9.94 us
-     - 0.626 to 20.0
+     - 0.626 to 125
      - 10 x 7
-     - 9.1
+     - 10.7
    * - rulv_inv_1
      - harvester-slow
      - 564 ns
      - 282 ns to 844 us
-     - 0.565 to 17.9
-     - 17 x 11
-     - 27.6
+     - 0.565 to 182
+     - 16 x 14
+     - 35.5
    * - rulv_inv_1
      - harvester-fast
-     - 0.567 ns
-     - 0.284 ns to 52.9 ns
-     - 0.770 to 31.9
+     - 0.566 ns
+     - 0.283 ns to 52.9 ns
+     - 0.770 to 127
      - 8 x 7
-     - 9.6
+     - 9.2
    * - rulv_buf_2
      - harvester-typ
-     - 81.8 ns
+     - 81.7 ns
      - 40.9 ns to 9.94 us
-     - 0.626 to 169
+     - 0.626 to 2390
      - 8 x 7
-     - 17.9
+     - 16.9
    * - rulv_buf_2
      - harvester-slow
      - 2.17 us
      - 1.09 us to 844 us
-     - 0.565 to 144
-     - 11 x 10
-     - 37.9
+     - 0.565 to 2530
+     - 11 x 14
+     - 50.7
    * - rulv_buf_2
      - harvester-fast
      - 2.07 ns
-     - 1.04 ns to 52.9 ns
-     - 0.770 to 241
+     - 1.03 ns to 52.9 ns
+     - 0.770 to 671
      - 7 x 7
-     - 14.3
+     - 13.3
 
-The six jobs took 116.3 CPU-s of ngspice, and the stage took 69 s on two
-cores. The budget of the rugged-swing architecture (section Budgets) gives
-the four cells of release 0.1 at three corners 10 CPU-minutes. The survey,
-which every Liberty file needs, took a further 97.2 CPU-s (51 s) in the same
-run, whose whole ``.ci/run`` took 275 s. A run of ``.venv/bin/python -m
-rugged_swing.characterize rulv_inv_1 rulv_buf_2`` on eight cores gave the
-same tables in 78.7 CPU-s, so the CPU time of a job moves with the machine.
+The nine jobs of the three cells took 288.7 CPU-s of ngspice. The budget of
+the rugged-swing architecture (section Budgets) gives the four cells of
+release 0.1 at three corners 10 CPU-minutes.
 
-In every case the input axis ends at the survey's transition, which lies 25
-to 1500 times past the cell's own intrinsic delay. At the slowest inputs of
-the typical and slow corners the delay goes negative, down to -133 us for
-rulv_inv_1 at harvester-slow with an 844 us input transition, because the
-output crosses 50 % of VDD before the input does. The tables keep these
-values as ngspice gives them. The slow corner needed the most points: its
-axes span more than three decades, and its delay passes through zero.
+In every case the input axis ends at the corner's transition limit, which
+lies 25 to 1500 times past the cell's own intrinsic delay. The load axes now
+reach the load at which each output, driven at that limit, gives an edge as
+slow as the limit, so the load axis of rulv_buf_2, the strongest driver,
+ends at 2.39 pF at harvester-typ.
+At the slowest inputs of the typical and slow corners the delay goes
+negative, because the output crosses 50 % of VDD before the input does. The
+tables keep these values as ngspice gives them. The slow corner needs the
+most points: its axes span more than three decades, and its delay passes
+through zero.
 
 The Schmitt inverter
 ~~~~~~~~~~~~~~~~~~~~
@@ -456,8 +454,7 @@ switches when the input reaches V_TH+ (about 67 % of VDD) or V_TH- (about
 47 %), and near a threshold it switches slowly. Its delay therefore grows
 with the input transition, to 0.6 to 0.8 times the transition at the slow end
 of the axis. That growth is close to straight on the geometric axis, and the
-kept 7 x 7 points. In the run of ``.ci/run`` on a clean clone held to two
-cores (``taskset -c 0,1``) at the landing of rulv_stinv_1 on 2026-12-20, the
+kept 7 x 7 points. In the run of ``make char`` named under Results, the
 characteriser printed:
 
 .. list-table::
@@ -472,29 +469,25 @@ characteriser printed:
    * - harvester-typ
      - 69.0 ns
      - 34.5 ns to 9.94 us
-     - 0.626 to 114
+     - 0.626 to 399
      - 7 x 7
-     - 46.1
+     - 52.0
    * - harvester-slow
      - 2.03 us
      - 1.01 us to 844 us
-     - 0.565 to 95.3
+     - 0.565 to 586
      - 7 x 7
-     - 65.6
+     - 53.7
    * - harvester-fast
      - 1.89 ns
-     - 0.944 ns to 52.9 ns
-     - 0.770 to 156
+     - 0.945 ns to 52.9 ns
+     - 0.770 to 300
      - 7 x 7
-     - 43.2
-
-All nine jobs of the three cells took 265.6 CPU-s of ngspice in that run, and
-the stage took 139 s, against the architecture's 10 CPU-minutes for the four
-cells of release 0.1.
+     - 46.7
 
 The input capacitance of rulv_stinv_1 (10.2 fF to 12.5 fF over the corners) is many times
 that of rulv_inv_1 (9 times at harvester-typ, 10.8 fF against 1.20 fF),
-because A drives 20 of the 28 unit gates. In a sign-off run of the same day,
+because A drives 20 of the 28 unit gates. In a sign-off run of 2026-12-20,
 at harvester-slow with a 275 us input transition and 95.3 fF, the table put
 the rising output 158.7 us after the input's 50 % point, and signoff's arcs
 check simulated 158.5 us.
@@ -503,7 +496,8 @@ Checks
 ~~~~~~
 
 ``signoff run signoff/rulv.toml`` passes logic, liberty, arcs and rebuilt on
-all three cells at all three corners. In the CI run above, the largest difference
+all three cells at all three corners. In the CI run of 2026-12-20 at the landing of the
+characteriser, the largest difference
 that arcs reported between a table and its own ngspice run was 4.5 %, the
 fall delay of rulv_buf_2 at harvester-slow with a 160 us input transition
 and 5.69 fF (16.46 us in the table, 15.75 us in signoff's run). The next was
@@ -564,6 +558,174 @@ These tests run ngspice:
 ``tests/test_sequential.py`` runs the same comparison for the flip-flops:
 the sizing run of dfrtp_1 at harvester-fast, and one point of its clock and
 asynchronous tables, at their steps and at a tenth of them.
+
+Profile
+-------
+
+``make profile-char`` runs three slow jobs one after another, each as its
+characteriser runs it: rulv_buf_2 at harvester-typ, xor2_1 and dfrtp_1 at
+harvester-slow. For each it prints the CPU time of every kind of ngspice run,
+the transients, the timepoints per transient and the share of them at which
+no saved voltage moves and every one lies within 1 % of VDD of a rail (idle),
+the points that the bend rule added and the rounds of each constraint
+search. Model loading is the CPU time of a deck that loads the corner's
+models and solves one point, times the number of runs. The profile is
+written to ``build/profile/profile.json``.
+
+The table sets the profile of the code before this change (commit 81a1c91)
+beside that of the code that wrote the committed Liberty files. Both were run
+on 8 cores on 2026-12-21, the first while other characterisation jobs ran, so
+its CPU times may be up to about a fifth high. In the first, the constraint
+runs of the clock pulse widths were counted as delay-table runs and have been
+moved here. The sizing runs write no waveforms, so they have no timepoints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - job
+     - run kind
+     - runs before / now
+     - CPU-s before / now
+     - transients before / now
+     - timepoints per transient, idle share
+   * - rulv_buf_2, harvester-typ
+     - sizing
+     - 1 / 1
+     - 2.9 / 0.8
+     - 3 / 5
+     - 
+   * - 
+     - delay tables
+     - 2 / 2
+     - 14.7 / 13.5
+     - 195 / 390
+     - 1006, 67 % / 549, 75 %
+   * - xor2_1, harvester-slow
+     - sizing
+     - 1 / 1
+     - 71.6 / 2.6
+     - 12 / 20
+     - 
+   * - 
+     - delay tables
+     - 3 / 1
+     - 330.1 / 29.0
+     - 3132 / 648
+     - 942, 81 % / 481, 86 %
+   * - dfrtp_1, harvester-slow
+     - sizing
+     - 2 / 2
+     - 148.7 / 9.3
+     - 15 / 25
+     - 41633, 96 % / 1147, 90 %
+   * - 
+     - delay tables
+     - 17 / 2
+     - 463.5 / 67.5
+     - 1174 / 162
+     - 1121, 75 % / 1142, 88 %
+   * - 
+     - constraint searches
+     - 63 / 60
+     - 152.0 / 109.5
+     - 480 / 517
+     - 505, 58 % / 327, 80 %
+   * - 
+     - probe, leakage and pins
+     - 3 / 3
+     - 13.2 / 11.9
+     - 29 / 22
+     - 
+
+.. list-table::
+   :header-rows: 1
+
+   * - job
+     - CPU-s before
+     - CPU-s now
+     - model loading now
+     - points added at bends before / now
+     - table before / now
+     - constraint rounds before / now
+   * - rulv_buf_2, harvester-typ
+     - 17.6
+     - 14.3
+     - 1.1
+     - 1 / 1
+     - 8 x 7 / 8 x 7
+     - 
+   * - xor2_1, harvester-slow
+     - 401.7
+     - 31.6
+     - 0.7
+     - 15 / 0
+     - 14 x 15 / 5 x 5
+     - 
+   * - dfrtp_1, harvester-slow
+     - 777.4
+     - 198.3
+     - 21.8
+     - 11 / 0
+     - 12 x 13 / 5 x 5
+     - 9 (7 for the pulses) / 7 (6 for the pulses)
+
+The profile was read as follows. Each change below was made and the jobs
+were profiled again, in runs of 2026-12-21 that are not part of the
+repository and that ran beside other jobs, so the shares are rough. Each
+figure is the CPU-s of the run kind that the change touched, before and after
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - why it saved
+     - run kind
+     - xor2_1, slow
+     - dfrtp_1, slow
+   * - axes within the corner's transition limit
+     - a flop's input axis had reached 20 clock-to-Q delays (16 ms) and its
+       load axis 0.77 pF, and the tables bent on that span
+     - delay tables
+     - 330.1 to 63.8
+     - 463.5 to 134.8
+   * - sizing steps a share of the slot, and no step moved to a first
+       breakpoint within its first half
+     - the first sizing run of a gate stepped by its 100 ns ramp over 10 ms,
+       and a flop's sizing trials had their step moved to twice a 60 ns ramp
+     - sizing
+     - 71.0 to 2.7
+     - 160.8 to 11.0
+   * - a 5 x 5 start for the kit tables, and each edge in its own transient
+     - a straight table needs half the midpoints to prove it
+     - delay tables
+     - 63.8 to 37.1
+     - 134.8 to 69.2
+   * - near brackets for the searches, and constraint trials judged at
+       ngspice's own trtol
+     - two rounds fewer per search, and a third fewer timepoints in each trial
+     - constraint searches
+     - 
+     - 153.5 to 109.5
+   * - crossings on a cubic, each state's leakage on its side of the edge
+     - accuracy, at the same cost
+     - delay tables
+     - 37.1 to 29.0
+     - 69.2 to 67.5
+
+The rest is the cost of the checks themselves. A 5 x 5 table is proved on a
+9 x 9 grid of points, both edges of every arc, each in a window of 12 delays
+plus transitions, whose timepoints are mostly idle. In a side run, a largest
+step four times the table's took about 40 % less CPU time, but moved
+xor2_1's falling transition at harvester-slow by 1.3 % against a tenth of
+the table's step, past the 1 % that a changed step rule must keep, so the
+step stays. The constraint searches of a flop at one corner run 60 processes
+of about 0.65 CPU-s each for loading, netlist and operating point, and 517
+trials of about 0.14 CPU-s each.
+
+Running ``make bench-char`` after a characterisation prints the CPU time of
+every cell at every corner and each stage's total, from the records in
+``build/char`` and ``build/kit_char``.
 
 Liberty and Verilog
 -------------------

@@ -256,13 +256,12 @@ configuration after ``signoff/rulv.toml``.
 Budget
 ------
 
-The plan gives the kit cells 20 CPU-minutes for all three corners. The stage
-takes four to five times that, and the table below says where the time goes. It
-lists the ngspice CPU time of each cell at each corner, in CPU-s, as
-``make kit-char`` printed it on 8 cores in the run of 2026-12-21. a21oi_1 and
-o21ai_0 at harvester-fast are from a second run of those two jobs, after
-their first stopped with a step too small, and that first run's time is not
-counted.
+The plan gives the kit cells 20 CPU-minutes for all three corners. The table
+below lists the ngspice CPU time of each cell at each corner, in CPU-s, as
+``make kit-char`` printed it on 8 cores in the run of 2026-12-21 that wrote
+the committed Liberty files (``make bench-char`` prints the same table from
+the records of the last run). The last column is the same cell's time in the
+run of 2026-12-21 that wrote the files before them, on the same machine.
 
 .. list-table::
    :header-rows: 1
@@ -272,89 +271,97 @@ counted.
      - slow
      - fast
      - CPU-s in all
-   * - dfrtp_1
-     - 500
-     - 763
-     - 523
-     - 1786
+     - before
    * - dfstp_1
-     - 448
-     - 547
-     - 588
+     - 246.4
+     - 258.8
+     - 237.7
+     - 742.9
      - 1584
-   * - xor2_1
-     - 300
-     - 354
-     - 106
-     - 760
+   * - dfrtp_1
+     - 206.8
+     - 214.7
+     - 199.3
+     - 620.8
+     - 1786
+   * - o21ai_0
+     - 103.4
+     - 87.2
+     - 102.5
+     - 293.1
+     - 355
    * - xnor2_1
-     - 138
-     - 319
-     - 149
+     - 105.9
+     - 106.8
+     - 40.2
+     - 252.9
      - 606
    * - a21oi_1
-     - 169
-     - 261
-     - 84
+     - 115.2
+     - 84.3
+     - 50.3
+     - 249.9
      - 514
-   * - o21ai_0
-     - 66
-     - 164
-     - 125
-     - 355
-   * - clkbuf_8
-     - 59
-     - 96
-     - 83
-     - 237
-   * - nor2_1
-     - 37
-     - 61
-     - 27
-     - 124
-   * - buf_2
-     - 26
-     - 38
-     - 15
-     - 80
+   * - xor2_1
+     - 40.7
+     - 43.3
+     - 40.3
+     - 124.4
+     - 760
    * - nand2_1
-     - 20
-     - 32
-     - 25
+     - 28.7
+     - 34.0
+     - 28.5
+     - 91.1
      - 77
+   * - nor2_1
+     - 31.9
+     - 27.5
+     - 24.2
+     - 83.6
+     - 124
+   * - clkbuf_8
+     - 26.3
+     - 20.1
+     - 26.8
+     - 73.2
+     - 237
    * - inv_1
-     - 17
-     - 22
-     - 8
+     - 20.7
+     - 23.1
+     - 12.4
+     - 56.2
      - 47
+   * - buf_2
+     - 12.6
+     - 11.3
+     - 10.9
+     - 34.8
+     - 80
    * - the eleven physical cells
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     - 12.9
      - 11
    * - all
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     - 2636 (44 CPU-min)
      - 6182 (103 CPU-min)
 
-The flops take more than half. Their two delay tables share their axes, and
-at harvester-slow the tables of dfrtp_1 grew to 12 x 13 points, which took
-450 CPU-s of the 763. The search of the nine constraints at nine points each
-takes 140 CPU-s to 180 CPU-s a corner. Of the gates, xor2_1 and xnor2_1 at
-harvester-typ and harvester-slow take the most, with tables of up to 14 x 16
-points.
-
-The rule that adds table points is what costs the time. Under the earlier
-rules tried during this change, a whole ``make kit-char`` took about 2,500
-CPU-s on the same machine, and the arcs check then found the transitions
-above off between points. No table point was
-cut for the budget, because the arcs check found fewer points too few, and no
-check was changed.
-
-On 2 cores, in a clean clone at the commit that brought these cells, the
-kit-cell stage of ``.ci/run`` took 2,587 s (4,993 CPU-s of ngspice), and the
-whole run 3,087 s. The two retried jobs were retried there too.
+The stage is 2.3 times cheaper than before, and still 2.2 times its line. The
+changes that made it cheaper, and the share of each, are in the profile of
+:doc:`characterisation` (section Profile). The flops still take more than
+half: in the profile of dfrtp_1 at harvester-slow the nine constraint
+searches took 55 %, with about 8 trials of 0.14 CPU-s for each of the 63
+points and a process of about 0.65 CPU-s for each round of each table, and
+the two delay tables a third. Of the gates, o21ai_0, xnor2_1 and a21oi_1 take the most,
+because at a 5 x 5 start their tables bend along most intervals of both axes
+and the second table run simulates the new midpoints against every point of
+the other axis. No table point, constraint point or rule of the checks was
+cut for the budget.
 
 Figures
 -------
