@@ -660,13 +660,16 @@ def predict(sizing, arc, output_edge, load):
     return abs(delay + delay_slope * extra), transition + slope * extra
 
 
-def windows(sizing, arc, slew, load):
-    """Ramp, slot after each ramp, first edge's start and the run's stop and step."""
+def windows(sizing, arc, slew, load, input_edge):
+    """Ramp, slot after the ramp, the edge's start and the run's stop and step, for one input edge.
+
+    The slot follows the output edge that this input edge makes, not the slower of the two, because xor2_1's
+    falling output at harvester-slow is five times quicker than its rising one and a step of the slower
+    edge's slot moved its transition by 1% against a tenth of the step.
+    """
     ramp = slew * RAMP_PER_SLEW
-    settle = 0.0
-    for edge in EDGES:
-        delay, transition = predict(sizing, arc, edge, load)
-        settle = max(settle, SETTLE_FACTOR * (delay + transition))
+    delay, transition = predict(sizing, arc, arc.output_edge(input_edge), load)
+    settle = SETTLE_FACTOR * (delay + transition)
     # round as the deck writes them, so that the windows meet the run's own times
     ramp, settle = exact(ramp), exact(settle)
     start = ramp
@@ -689,6 +692,9 @@ def clear_step(step, first):
     from 91 of them. Moving the step off such a corner avoids that case; runs that stop anyway are run again
     by run_with_retries.
     """
+    if not (math.isfinite(step) and step > 0 and math.isfinite(first) and first > 0):
+        raise CharError(f"no largest step from a step of {step!r} s and a first breakpoint at {first!r} s")
+
     # leave a corner within the first half step alone: moving the step to twice its time, as the rule below
     # would, took 100,000 points a run where a flop's first ramp was short
     if first < step / 2:
@@ -712,12 +718,11 @@ def table_deck(cell, corner, arcs, points, sizing, gmin=1e-16, shorter=1.0):
         lines.append(f"* arc {arc.label}")
         lines += [f"alter @vin_{pin}[pulse] = {held(level, vdd)}" for pin, level in arc.side]
         for index, (slew, load) in enumerate(points):
-            ramp, settle, start, stop, step = windows(sizing, arc, slew, load)
-            step = exact(step * shorter)
-
             # run each input edge on its own from the operating point, because a node left floating by the
             # other edge (a21oi_1's pull-up stack) drifts for microseconds and would carry that edge's history
             for input_edge, (first, second) in (("rise", (0, vdd)), ("fall", (vdd, 0))):
+                ramp, settle, start, stop, step = windows(sizing, arc, slew, load, input_edge)
+                step = exact(step * shorter)
                 lines += [
                     f"alter cload = {load:.6e}",
                     f"alter @vin_{arc.pin}[pulse] = [ {first:g} {second:g} {start:.6e} {ramp:.6e} {ramp:.6e}"
@@ -746,9 +751,9 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_
 
 def measure_point(folder, arc, index, slew, load, sizing, vdd):
     """Figures of one point of one arc, and the input's charge on each edge, from its waveforms."""
-    ramp, settle, start, stop, step = windows(sizing, arc, slew, load)
     figures, input_charge = {}, {}
     for input_edge in EDGES:
+        ramp, settle, start, stop, step = windows(sizing, arc, slew, load, input_edge)
         waves = read_raw(pathlib.Path(folder) / f"{point_name(arc, index)}_{input_edge}.raw")
         begin, end = start, stop
         output_edge = arc.output_edge(input_edge)

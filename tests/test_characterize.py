@@ -630,6 +630,13 @@ def test_step_kept_off_the_first_breakpoint(first, moved):
         assert step == 1.0
 
 
+@pytest.mark.parametrize("step, first", [(0.0, 1.0), (-1.0, 1.0), (float("nan"), 1.0), (1.0, 0.0),
+                                         (1.0, float("inf"))])
+def test_step_from_garbled_figures_fails(step, first):
+    with pytest.raises(CharError, match="no largest step"):
+        characterize.clear_step(step, first)
+
+
 # Runs again after a step too small
 
 
