@@ -312,7 +312,11 @@ At each point the input rises in one transient and falls in another, each
 time along a straight ramp whose 20 % to 80 % time is the axis value, and each
 transient starts from the operating point of the state that its edge leaves.
 Each edge has a window from the start of its ramp to 12 predicted delays plus
-transitions after its end. When both edges ran in one transient, a node of
+transitions of the output edge that it makes after the ramp's end, and the
+largest time step is a 400th of the ramp and that slot. With one slot for
+both edges, sized by the slower, the falling output of xor2_1 at
+harvester-slow, five times quicker than its rising one, moved by 1 % against
+a tenth of the step. When both edges ran in one transient, a node of
 a21oi_1's pull-up stack that floats while A1 and A2 are high was still
 drifting when the second edge came, and the rising output of arc A1 read 6 %
 slow at harvester-fast (33.58 ns against 31.66 ns from its settled state).
@@ -344,7 +348,12 @@ window is larger than the edge's own energy. With the mean of the two states'
 leakage over the whole window, the internal energy of rulv_buf_2 moved by more
 than its own size when the window doubled. With each state's leakage on its
 side of the crossing it moves by less than 0.1 %
-(``test_energy_does_not_depend_on_the_window``).
+(``test_energy_does_not_depend_on_the_window``). At harvester-slow that does
+not hold everywhere: an internal node of xor2_1 still moves current at the
+end of the window, and the energy of its falling output at one point goes
+from -0.012 fJ to -0.002 fJ when the window doubles. That case is kept as a
+listed miss (``test_slow_energy_does_not_depend_on_the_window`` and
+``signoff/pending``).
 
 A measurement fails, and stops the job, when a crossing lies outside its
 window, when the output has not settled within 2 % of its rail by the end of
@@ -393,44 +402,44 @@ axis points after points were added at bends.
      - 10.0 ns to 9.94 us
      - 0.626 to 125
      - 10 x 7
-     - 10.7
+     - 10.1
    * - rulv_inv_1
      - harvester-slow
      - 564 ns
      - 282 ns to 844 us
      - 0.565 to 182
      - 16 x 14
-     - 35.5
+     - 35.4
    * - rulv_inv_1
      - harvester-fast
      - 0.566 ns
      - 0.283 ns to 52.9 ns
      - 0.770 to 127
      - 8 x 7
-     - 9.2
+     - 8.5
    * - rulv_buf_2
      - harvester-typ
      - 81.7 ns
      - 40.9 ns to 9.94 us
      - 0.626 to 2390
      - 8 x 7
-     - 16.9
+     - 17.1
    * - rulv_buf_2
      - harvester-slow
      - 2.17 us
      - 1.09 us to 844 us
      - 0.565 to 2530
      - 11 x 14
-     - 50.7
+     - 49.3
    * - rulv_buf_2
      - harvester-fast
      - 2.07 ns
      - 1.03 ns to 52.9 ns
      - 0.770 to 671
      - 7 x 7
-     - 13.3
+     - 13.4
 
-The nine jobs of the three cells took 288.7 CPU-s of ngspice. The budget of
+The nine jobs of the three cells took 286.7 CPU-s of ngspice. The budget of
 the rugged-swing architecture (section Budgets) gives the four cells of
 release 0.1 at three corners 10 CPU-minutes.
 
@@ -471,19 +480,19 @@ characteriser printed:
      - 34.5 ns to 9.94 us
      - 0.626 to 399
      - 7 x 7
-     - 52.0
+     - 51.0
    * - harvester-slow
      - 2.03 us
      - 1.01 us to 844 us
      - 0.565 to 586
      - 7 x 7
-     - 53.7
+     - 54.3
    * - harvester-fast
      - 1.89 ns
      - 0.945 ns to 52.9 ns
      - 0.770 to 300
      - 7 x 7
-     - 46.7
+     - 47.7
 
 The input capacitance of rulv_stinv_1 (10.2 fF to 12.5 fF over the corners) is many times
 that of rulv_inv_1 (9 times at harvester-typ, 10.8 fF against 1.20 fF),
@@ -574,8 +583,10 @@ written to ``build/profile/profile.json``.
 
 The table sets the profile of the code before this change (commit 81a1c91)
 beside that of the code that wrote the committed Liberty files. Both were run
-on 8 cores on 2026-12-21, the first while other characterisation jobs ran, so
-its CPU times may be up to about a fifth high. In the first, the constraint
+on 8 cores on 2026-12-21, the first while other characterisation jobs ran. The
+CPU time of one run moved by up to a fifth between such runs: in the second,
+model loading took 0.46 CPU-s a run against 0.33 CPU-s in a run of the same
+code an hour before. In the first, the constraint
 runs of the clock pulse widths were counted as delay-table runs and have been
 moved here. The sizing runs write no waveforms, so they have no timepoints.
 
@@ -591,49 +602,49 @@ moved here. The sizing runs write no waveforms, so they have no timepoints.
    * - rulv_buf_2, harvester-typ
      - sizing
      - 1 / 1
-     - 2.9 / 0.8
+     - 2.9 / 0.9
      - 3 / 5
      - 
    * - 
      - delay tables
      - 2 / 2
-     - 14.7 / 13.5
+     - 14.7 / 16.1
      - 195 / 390
-     - 1006, 67 % / 549, 75 %
+     - 1006, 67 % / 554, 73 %
    * - xor2_1, harvester-slow
      - sizing
      - 1 / 1
-     - 71.6 / 2.6
+     - 71.6 / 3.0
      - 12 / 20
      - 
    * - 
      - delay tables
      - 3 / 1
-     - 330.1 / 29.0
+     - 330.1 / 40.2
      - 3132 / 648
-     - 942, 81 % / 481, 86 %
+     - 942, 81 % / 523, 78 %
    * - dfrtp_1, harvester-slow
      - sizing
      - 2 / 2
-     - 148.7 / 9.3
+     - 148.7 / 12.1
      - 15 / 25
      - 41633, 96 % / 1147, 90 %
    * - 
      - delay tables
      - 17 / 2
-     - 463.5 / 67.5
+     - 463.5 / 75.1
      - 1174 / 162
      - 1121, 75 % / 1142, 88 %
    * - 
      - constraint searches
      - 63 / 60
-     - 152.0 / 109.5
+     - 152.0 / 123.0
      - 480 / 517
      - 505, 58 % / 327, 80 %
    * - 
      - probe, leakage and pins
      - 3 / 3
-     - 13.2 / 11.9
+     - 13.2 / 12.5
      - 29 / 22
      - 
 
@@ -649,22 +660,22 @@ moved here. The sizing runs write no waveforms, so they have no timepoints.
      - constraint rounds before / now
    * - rulv_buf_2, harvester-typ
      - 17.6
-     - 14.3
+     - 17.0
      - 1.1
      - 1 / 1
      - 8 x 7 / 8 x 7
      - 
    * - xor2_1, harvester-slow
      - 401.7
-     - 31.6
-     - 0.7
+     - 43.2
+     - 0.8
      - 15 / 0
      - 14 x 15 / 5 x 5
      - 
    * - dfrtp_1, harvester-slow
      - 777.4
-     - 198.3
-     - 21.8
+     - 222.8
+     - 31.0
      - 11 / 0
      - 12 x 13 / 5 x 5
      - 9 (7 for the pulses) / 7 (6 for the pulses)
@@ -706,12 +717,14 @@ it.
      - two rounds fewer per search, and a third fewer timepoints in each trial
      - constraint searches
      - 
-     - 153.5 to 109.5
-   * - crossings on a cubic, each state's leakage on its side of the edge
-     - accuracy, at the same cost
+     - 153.5 to 123.0
+   * - each edge in a window of its own output edge, crossings on a cubic,
+       each state's leakage on its side of the edge
+     - accuracy: the quicker edge of a gate now takes a finer step, which
+       costs time
      - delay tables
-     - 37.1 to 29.0
-     - 69.2 to 67.5
+     - 37.1 to 40.2
+     - 69.2 to 75.1
 
 The rest is the cost of the checks themselves. A 5 x 5 table is proved on a
 9 x 9 grid of points, both edges of every arc, each in a window of 12 delays
@@ -721,7 +734,7 @@ xor2_1's falling transition at harvester-slow by 1.3 % against a tenth of
 the table's step, past the 1 % that a changed step rule must keep, so the
 step stays. The constraint searches of a flop at one corner run 60 processes
 of about 0.65 CPU-s each for loading, netlist and operating point, and 517
-trials of about 0.14 CPU-s each.
+trials of about 0.16 CPU-s each.
 
 Running ``make bench-char`` after a characterisation prints the CPU time of
 every cell at every corner and each stage's total, from the records in

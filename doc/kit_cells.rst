@@ -273,89 +273,89 @@ run of 2026-12-21 that wrote the files before them, on the same machine.
      - CPU-s in all
      - before
    * - dfstp_1
-     - 246.4
-     - 258.8
-     - 237.7
-     - 742.9
+     - 250.4
+     - 268.0
+     - 245.1
+     - 763.6
      - 1584
    * - dfrtp_1
-     - 206.8
-     - 214.7
-     - 199.3
-     - 620.8
+     - 209.6
+     - 215.2
+     - 206.3
+     - 631.2
      - 1786
    * - o21ai_0
-     - 103.4
-     - 87.2
-     - 102.5
-     - 293.1
+     - 108.3
+     - 87.0
+     - 116.2
+     - 311.6
      - 355
-   * - xnor2_1
-     - 105.9
-     - 106.8
-     - 40.2
-     - 252.9
-     - 606
    * - a21oi_1
-     - 115.2
-     - 84.3
-     - 50.3
-     - 249.9
+     - 131.6
+     - 105.8
+     - 53.0
+     - 290.5
      - 514
+   * - xnor2_1
+     - 117.6
+     - 123.1
+     - 45.2
+     - 285.9
+     - 606
    * - xor2_1
-     - 40.7
-     - 43.3
-     - 40.3
-     - 124.4
+     - 42.3
+     - 47.4
+     - 44.4
+     - 134.1
      - 760
    * - nand2_1
-     - 28.7
-     - 34.0
-     - 28.5
-     - 91.1
+     - 30.3
+     - 37.4
+     - 33.9
+     - 101.5
      - 77
    * - nor2_1
-     - 31.9
-     - 27.5
-     - 24.2
-     - 83.6
+     - 37.6
+     - 36.3
+     - 26.2
+     - 100.1
      - 124
    * - clkbuf_8
-     - 26.3
-     - 20.1
-     - 26.8
-     - 73.2
+     - 28.8
+     - 21.2
+     - 28.9
+     - 78.8
      - 237
    * - inv_1
-     - 20.7
-     - 23.1
-     - 12.4
-     - 56.2
+     - 21.7
+     - 27.4
+     - 13.8
+     - 62.9
      - 47
    * - buf_2
-     - 12.6
-     - 11.3
-     - 10.9
-     - 34.8
+     - 12.5
+     - 12.5
+     - 11.8
+     - 36.8
      - 80
    * - the eleven physical cells
      -
      -
      -
-     - 12.9
+     - 14.5
      - 11
    * - all
      -
      -
      -
-     - 2636 (44 CPU-min)
+     - 2811 (47 CPU-min)
      - 6182 (103 CPU-min)
 
-The stage is 2.3 times cheaper than before, and still 2.2 times its line. The
+The stage is 2.2 times cheaper than before, and still 2.3 times its line. The
 changes that made it cheaper, and the share of each, are in the profile of
-:doc:`characterisation` (section Profile). The flops still take more than
+:doc:`characterisation` (section Profile). The flops still take about
 half: in the profile of dfrtp_1 at harvester-slow the nine constraint
-searches took 55 %, with about 8 trials of 0.14 CPU-s for each of the 63
+searches took 55 %, with about 8 trials of 0.16 CPU-s for each of the 63
 points and a process of about 0.65 CPU-s for each round of each table, and
 the two delay tables a third. Of the gates, o21ai_0, xnor2_1 and a21oi_1 take the most,
 because at a 5 x 5 start their tables bend along most intervals of both axes
