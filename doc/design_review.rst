@@ -312,8 +312,9 @@ Findings of the review of the block and corner changes
        adds time.
      - Characterisation lines cover three corners, and ``.ci/run`` prints
        each stage's time.
-     - ``.ci/run`` prints the stage times. The kit-cell stage takes about five
-       times its line (see Kit cells at the harvester corners).
+     - ``.ci/run`` prints the stage times. The kit-cell stage takes 2.3 times
+       its line (see Kit cells at the harvester corners), and the row
+       ``plan:budget:kit_cells`` of ``signoff/pending`` holds the miss.
 
 Findings of the review of the trial block's changes
 ---------------------------------------------------
