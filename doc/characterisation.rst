@@ -703,7 +703,8 @@ it.
    * - sizing steps a share of the slot, and no step moved to a first
        breakpoint within its first half
      - the first sizing run of a gate stepped by its 100 ns ramp over 10 ms,
-       and a flop's sizing trials had their step moved to twice a 60 ns ramp
+       and a flop's sizing trials had their step moved to 100 ns, twice the
+       time of their first source corner, over trials of about 16 ms
      - sizing
      - 71.0 to 2.7
      - 160.8 to 11.0
