@@ -281,8 +281,8 @@ one unit gate with the fast ramp.
 
 The rulv cells start with seven points on each axis and the kit cells with
 five, spaced geometrically. Within the transition limit the flip-flops' tables
-and those of xor2_1 at harvester-slow kept seven points without a bend in the
-runs of this change, and a start at five needs half the midpoints to prove a
+and those of xor2_1 at harvester-slow kept seven points without a bend in
+runs of ``make kit-char`` and ``make profile-char`` on 2026-12-21, and a start at five needs half the midpoints to prove a
 table straight. A
 midpoint joins its axis where straight interpolation between its neighbours
 misses any delay table of the cell by more than 5 % (or 2 ps), the tolerance
@@ -304,6 +304,12 @@ Liberty file then carries the least of the three corners' values (see
 Liberty and Verilog). In the trial block, where ``max_capacitance`` was the
 end of a load axis that reached 20 intrinsic delays, ordinary routed nets of
 six to eight loads broke the inputs' limits.
+``test_max_capacitance_against_a_plain_transient`` (``tests/test_kit_second.py``)
+checks the figure with a transient written by hand: inv_1, driven at each
+corner's limit into the written ``max_capacitance`` (37.0 fF), gives a slower
+output transition of 1.000 times the limit at harvester-slow, the corner the
+figure came from, and 0.954 and 0.793 times it at harvester-typ and
+harvester-fast (run of 2026-12-21 on the committed files).
 
 Measurements
 ~~~~~~~~~~~~
@@ -316,10 +322,14 @@ transitions of the output edge that it makes after the ramp's end, and the
 largest time step is a 400th of the ramp and that slot. With one slot for
 both edges, sized by the slower, the falling output of xor2_1 at
 harvester-slow, five times quicker than its rising one, moved by 1 % against
-a tenth of the step. When both edges ran in one transient, a node of
+a tenth of the step (side run of 2026-12-21 over 15 points of each arc, not
+part of the repository; ``test_xor2_point_agrees_with_a_tenth_of_the_step``
+now holds one of them). When both edges ran in one transient, a node of
 a21oi_1's pull-up stack that floats while A1 and A2 are high was still
 drifting when the second edge came, and the rising output of arc A1 read 6 %
-slow at harvester-fast (33.58 ns against 31.66 ns from its settled state).
+slow at harvester-fast (33.58 ns in the Liberty file of the earlier change
+against 31.66 ns from its settled state, in a side run of 2026-12-21;
+``test_point_does_not_depend_on_the_slot`` now holds that point).
 
 .. list-table::
    :header-rows: 1

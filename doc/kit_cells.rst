@@ -208,7 +208,8 @@ tries the reach's end on that side. The trial at the reach's easy end, run in
 the first round, gives the settled clock-to-Q. The easy end of the reach must
 pass and its hard end must fail, or the characterisation stops with an error
 rather than report the end of the range. With the near bracket the searches
-of dfrtp_1 took 7 rounds where they took 9. A pulse width is never shorter
+of dfrtp_1 took 7 rounds where they took 9 (``make profile-char``, runs of
+2026-12-21). A pulse width is never shorter
 than its own ramps, so
 where a pulse of exactly its own ramp already works, that ramp is the
 figure. The search stops when the passing and failing offsets are within 10%

@@ -127,3 +127,51 @@ def test_physical_cells_have_no_path_between_the_rails(suffix):
             assert 0 <= watts < 1e-16
         else:
             assert watts == 0
+
+
+SUFFIXES = {"harvester-typ": "tt_025C_0v50", "harvester-slow": "ss_025C_0v40", "harvester-fast": "ff_100C_0v55"}
+
+
+def limit_deck(corner, slew, load, period):
+    """inv_1 driven by a straight ramp of the given transition each way, loaded with a plain capacitor."""
+    vdd = corner.vdd
+    ramp = slew * RAMP_PER_SLEW
+    low, high = 0.2 * vdd, 0.8 * vdd
+    lines = [f"inv_1 at its max_capacitance at {corner.name}, written by hand"]
+    lines += spice.corner_header(corner.process, corner.temp)
+    lines += [
+        f".include {EXTRACTED / f'{INVERTER}.spice'}",
+        f"vdd vdd 0 {vdd}",
+        f"vin a 0 pwl(0 0 {period:.6e} 0 {period + ramp:.6e} {vdd} {2 * period:.6e} {vdd}"
+        f" {2 * period + ramp:.6e} 0)",
+        f"xinv a 0 0 vdd vdd y {INVERTER}",
+        f"cload y 0 {load:.6e}",
+        ".control",
+        "set num_threads=1",
+        f"tran {period / 4000:.6e} {3 * period:.6e} 0 {period / 4000:.6e}",
+        f"meas tran fall trig v(y) val={high} fall=1 targ v(y) val={low} fall=1",
+        f"meas tran rise trig v(y) val={low} rise=1 targ v(y) val={high} rise=1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def test_max_capacitance_against_a_plain_transient(tmp_path):
+    print("inv_1 driven at each corner's transition limit into the max_capacitance that the Liberty writes")
+    shares = {}
+    for corner_name, suffix in SUFFIXES.items():
+        corner = spice.corner(corner_name)
+        library = kit_figures.read_library(LIB / f"hd_harvester__{suffix}.lib")
+        cell = library.cell(INVERTER)
+        limit = float(cell.get_group("pin", "A")["max_transition"]) * library.time
+        load = float(cell.get_group("pin", "Y")["max_capacitance"]) * library.capacitance
+        output = spice.run(limit_deck(corner, limit, load, 20 * limit), tmp_path / corner_name, "limit")
+        found = spice.parse_values(output, ["rise", "fall"])
+        shares[corner_name] = max(found.values()) / limit
+        print(f"  {corner_name}: limit {limit:.4g} s, load {load:.4g} F, slower output transition"
+              f" {max(found.values()):.4g} s ({shares[corner_name]:.3f} of the limit)")
+
+    # the corner whose value was written reaches the limit, and no corner goes past it
+    assert max(shares.values()) == pytest.approx(1.0, rel=0.04, abs=0)
+    assert all(share <= 1.02 for share in shares.values())
