@@ -1,5 +1,5 @@
 # rugged-swing build
-CELLS := rulv_inv_1 rulv_buf_2 rulv_stinv_1
+CELLS := rulv_inv_1 rulv_buf_2 rulv_stinv_1 rulv_clkbuf_8
 KIT_CELLS := $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('signoff/hd_harvester.cells.toml', 'rb'))['library']['cells']))")
 PYTHON := .venv/bin/python
 VENV := .venv/.installed
@@ -7,7 +7,7 @@ JOBS := $(shell nproc)
 TYPICAL_LIB := build/lib/rulv__tt_025C_0v50.lib
 
 
-.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib kit-char kit-lib units study-devices signoff pytest update-views bench-char profile-char clean
+.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib kit-char kit-lib units study-devices study-clkbuf signoff pytest update-views bench-char profile-char clean
 
 all: venv cells views kit-lib extract units signoff
 
@@ -96,6 +96,12 @@ build/units/units.json: $(VENV) rugged_swing/units.py rugged_swing/spice.py
 # the Schmitt device study behind the choice of devices (doc/schmitt_devices.rst); not run by CI
 study-devices: $(VENV)
 	$(PYTHON) -m rugged_swing.schmitt_study --out build/study/devices --jobs $(JOBS)
+
+# the clock buffer device study behind doc/clkbuf_devices.rst, which rewrites its generated table; not run by CI.
+# It reads the extracted rulv_buf_2 and rulv_inv_1, so run make extract first. Its post-layout stage draws,
+# extracts and runs each drawn variant under build/study/clkbuf/layout, and never writes build/gds or build/extracted.
+study-clkbuf: $(VENV)
+	$(PYTHON) -m rugged_swing.clkbuf_study --out build/study/clkbuf --jobs $(JOBS) --table doc/clkbuf_devices_table.rst
 
 # CPU seconds per cell and corner of the last characterisation, from its records; a benchmark, not a test
 bench-char: $(VENV)

@@ -9,6 +9,11 @@ from . import template as tpl
 
 LEF_LAYERS = {"li": "li1", "m1": "met1", "nwm": "nwell", "pwell_pin": "pwell"}
 SIGNAL_DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT", "X": "OUTPUT"}
+# kit order of the antenna lines inside a pin
+ANTENNA_KEYWORDS = ("ANTENNAGATEAREA", "ANTENNADIFFAREA")
+# shapes on two layers connect only when they share more than this area (um^2), far below one
+# database unit squared (1e-6), so that shapes which merely abut stay apart
+OVERLAP_MIN = 1e-8
 SUPPLIES = {
     "VGND": ("INOUT", "GROUND", "m1"),
     "VPWR": ("INOUT", "POWER", "m1"),
@@ -137,6 +142,100 @@ def abstract(cell):
     return pins, obstructions, (round(x1, 3), round(y1, 3))
 
 
+def _overlap(first, second):
+    (ax0, ay0), (ax1, ay1) = first.bounding_box()
+    (bx0, by0), (bx1, by1) = second.bounding_box()
+    if ax1 <= bx0 or bx1 <= ax0 or ay1 <= by0 or by1 <= ay0:
+        return False
+    return sum(part.area() for part in gdstk.boolean(first, second, "and")) > OVERLAP_MIN
+
+
+class Nets:
+    """Conductors of a cell (poly, source/drain, li1, met1) joined through licon and mcon."""
+
+    CUTS = {"licon": ("poly", "sd", "li"), "mcon": ("li", "m1")}
+
+    def __init__(self, cell):
+        poly = merged(shapes_on(cell, "poly"))
+        diffusion = merged(shapes_on(cell, "difftap"))
+
+        # split diffusion at the gates; each source/drain region is a conductor of its own
+        source_drain = gdstk.boolean(diffusion, poly, "not") if diffusion else []
+        self.conductors = {
+            "poly": poly,
+            "sd": source_drain,
+            "li": merged(shapes_on(cell, "li")),
+            "m1": merged(shapes_on(cell, "m1")),
+        }
+        self.gate_areas = [
+            sum(part.area() for part in gdstk.boolean(region, diffusion, "and")) if diffusion else 0.0
+            for region in poly
+        ]
+        self.parent = {(layer, index): (layer, index)
+                       for layer, regions in self.conductors.items() for index in range(len(regions))}
+
+        # join the conductors that each cut touches
+        for cut, layers in self.CUTS.items():
+            for shape in shapes_on(cell, cut):
+                touched = [(layer, index) for layer in layers
+                           for index, region in enumerate(self.conductors[layer]) if _overlap(shape, region)]
+                for node in touched[1:]:
+                    self.parent[self.root(node)] = self.root(touched[0])
+
+    def root(self, node):
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def net_at(self, layer, point, what):
+        for index, region in enumerate(self.conductors[layer]):
+            if region.contain(point):
+                return self.root((layer, index))
+        raise LefError(f"{what}: label at {point} is on no shape of its layer")
+
+    def members(self, net, layer):
+        return [index for index in range(len(self.conductors[layer])) if self.root((layer, index)) == net]
+
+    def gate_area(self, net):
+        """Area of poly over diffusion on the net."""
+        return sum(self.gate_areas[index] for index in self.members(net, "poly"))
+
+    def diff_area(self, net):
+        """Area of the source/drain regions on the net."""
+        return sum(self.conductors["sd"][index].area() for index in self.members(net, "sd"))
+
+
+def antenna_areas(cell, names):
+    """Gate and diffusion area on the net of each signal pin: {pin: {keyword: um^2}}."""
+    nets = Nets(cell)
+
+    # find the net under each pin label
+    li_pins = shapes_on(cell, "li.pin")
+    reached = {name: set() for name in names}
+    for label in labels_on(cell, "li_label"):
+        if label.text in reached and any(pin.contain(label.origin) for pin in li_pins):
+            reached[label.text].add(nets.net_at("li", label.origin, f"{cell.name} pin {label.text}"))
+
+    # sum the devices on each pin's net
+    areas = {}
+    for name in names:
+        if not reached[name]:
+            raise LefError(f"{cell.name}: pin {name} has no label on an li1 pin shape")
+        gate = sum(nets.gate_area(net) for net in reached[name])
+        diff = sum(nets.diff_area(net) for net in reached[name])
+        direction = SIGNAL_DIRECTIONS.get(name)
+        if direction == "INPUT" and gate <= OVERLAP_MIN:
+            raise LefError(f"{cell.name}: input {name} reaches no gate")
+        if direction == "OUTPUT" and diff <= OVERLAP_MIN:
+            raise LefError(f"{cell.name}: output {name} reaches no diffusion")
+
+        # write every area the net carries, as the kit does (an output that also drives a gate has both)
+        figures = {"ANTENNAGATEAREA": gate, "ANTENNADIFFAREA": diff}
+        areas[name] = {key: round(value, 6) for key, value in figures.items() if value > OVERLAP_MIN}
+    return areas
+
+
 def write_lef(cell):
     pins, obstructions, (width, height) = abstract(cell)
     site = {round(tpl.ROW_HEIGHT, 3): tpl.SITE, round(tpl.DOUBLE_HEIGHT, 3): tpl.DOUBLE_SITE}.get(round(height, 3))
@@ -145,6 +244,8 @@ def write_lef(cell):
     missing = [name for name in SUPPLIES if name not in pins]
     if missing:
         raise LefError(f"{cell.name}: no label for {' '.join(missing)}")
+    signals = [name for name in sorted(pins) if name not in SUPPLIES]
+    antenna = antenna_areas(cell, signals)
     lines = [
         "# Generated by python -m rugged_swing.lef from the cell's GDS; do not edit.",
         "VERSION 5.7 ;",
@@ -167,6 +268,8 @@ def write_lef(cell):
         else:
             raise LefError(f"{cell.name}: pin {name} has no known direction")
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        figures = antenna.get(name, {})
+        lines += [f"    {key} {figures[key]:.6f} ;" for key in ANTENNA_KEYWORDS if key in figures]
         if name in ("VGND", "VPWR"):
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", f"      LAYER {LEF_LAYERS[layer]} ;"]

@@ -18,4 +18,5 @@ FUNCTIONS = {
     "rulv_inv_1": Function(("A",), "Y", "!A"),
     "rulv_buf_2": Function(("A",), "X", "A"),
     "rulv_stinv_1": Function(("A",), "Y", "!A"),
+    "rulv_clkbuf_8": Function(("A",), "X", "A"),
 }

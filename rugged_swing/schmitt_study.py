@@ -88,8 +88,8 @@ class Candidate:
 CANDIDATES = tuple(Candidate(n_length, p_flavour, p_length) for n_length in N_LENGTHS for p_flavour, p_length in P_CHOICES)
 
 
-def load_rows(path=LIMITS):
-    """The locked specification rows of the cell, one per hysteresis figure."""
+def load_rows(path=LIMITS, cell=CELL, bench=BENCH_NAME, figures=hysteresis.FIGURES):
+    """The locked specification rows of a cell, one per figure of its bench."""
     path = pathlib.Path(path)
     try:
         limits = tomllib.loads(path.read_text())
@@ -98,18 +98,18 @@ def load_rows(path=LIMITS):
 
     rows = []
     for spec in limits.get("spec", []):
-        if spec.get("cell") != CELL:
+        if spec.get("cell") != cell:
             continue
-        bench, _, figure = spec.get("figure", "").partition(".")
+        bench_name, _, figure = spec.get("figure", "").partition(".")
         bounds = [bound for bound in ("min", "max") if bound in spec]
-        if bench != BENCH_NAME or figure not in hysteresis.FIGURES or len(bounds) != 1:
-            raise StudyError(f"{path}: row {spec.get('name')!r} is not a single bound on a {BENCH_NAME} figure")
+        if bench_name != bench or figure not in figures or len(bounds) != 1:
+            raise StudyError(f"{path}: row {spec.get('name')!r} is not a single bound on a {bench} figure")
         rows.append(Row(figure, bounds[0], float(spec[bounds[0]])))
 
     # expect exactly one row per figure
     found = sorted(row.figure for row in rows)
-    if found != sorted(hysteresis.FIGURES):
-        raise StudyError(f"{path}: expected one row for each of {', '.join(hysteresis.FIGURES)}, found {found}")
+    if found != sorted(figures):
+        raise StudyError(f"{path}: expected one row for each of {', '.join(figures)}, found {found}")
     return rows
 
 

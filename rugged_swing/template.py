@@ -31,6 +31,21 @@ IMPLANT_SIDE_GAP = 0.19
 # an lvt gate keeps this far from the cell side
 LVT_GATE_SIDE_GAP = 0.16
 
+# Implants at the rails. A cell diagonal across a shared rail touches this one at a corner, so lvtn
+# keeps half of lvtn.2 clear of every rail edge. The kit's cells and fill draw hvtp from y = 1.25 um
+# up to their VPWR edge, and a single-height cell carries an hvtp strip along VPWR that joins it.
+# The strip ends at the VPWR edge and is one hvtp.1 width tall, so that it overlaps a kit
+# neighbour's band by that width; a strip from 2.53 um to 2.91 um met the band over 0.19 um only,
+# and the abutment check found that neck beside the kit's tap cell (hvtp.1).
+RAIL_IMPLANT_GAP = 0.19
+IMPLANT_SPACE = 0.38  # lvtn.2, hvtp.1, hvtp.2 and lvtn.9 (lvtn to hvtp)
+KIT_HVTP_BOTTOM = 1.25
+HVTP_STRIP = (ROW_HEIGHT - IMPLANT_SPACE, ROW_HEIGHT)
+# the kit's deck asks 0.18 um of lvtn around a gate (lvtn.4b), where PDKMaster gives 0.07 um
+LVTN_GATE_ENCLOSURE = 0.18
+# hvtp.4: the strip keeps this far from the pfet gates on either side of the rail
+HVTP_PFET_GATE_SPACE = 0.18
+
 # unit finger of a logic device
 UNIT_W = 0.42
 UNIT_L = 0.15

@@ -12,6 +12,7 @@ from .liberty import LibertyError, unit_value
 FUNCTIONS = {
     "rulv_inv_1": ("Y", "not"),
     "rulv_buf_2": ("X", "buf"),
+    "rulv_clkbuf_8": ("X", "buf"),
     "rulv_stinv_1": ("Y", "not"),
 }
 INPUTS = ("A",)

@@ -1,6 +1,7 @@
 # Generator invariants
 import math
 
+import gdstk
 import pytest
 
 from rugged_swing import lef
@@ -124,3 +125,91 @@ def test_schmitt_inner_nets_are_labelled_but_not_pins(drawn):
     print(f"labels {sorted(labels)}, pins {sorted(pins)}")
     assert {"X", "Z"} <= labels
     assert not {"X", "Z"} & set(pins)
+
+
+def polygons(canvas, layer):
+    number, datatype = canvas.layer(layer)
+    return [p for p in canvas.cell.polygons if (p.layer, p.datatype) == (number, datatype)]
+
+
+def rail_heights(canvas):
+    return [0.0, tpl.ROW_HEIGHT] + [tpl.DOUBLE_HEIGHT] * (canvas.height == tpl.DOUBLE_HEIGHT)
+
+
+def clear_of_rails(y0, y1, rails, gap=tpl.RAIL_IMPLANT_GAP):
+    """True when the span y0..y1 keeps the gap from every rail edge."""
+    return all(y1 <= rail - gap + 1e-6 or y0 >= rail + gap - 1e-6 for rail in rails)
+
+
+def test_rail_rule_catches_a_span_just_inside_the_gap():
+    rails = [0.0, 2.72]
+    assert clear_of_rails(0.19, 0.97, rails)
+    assert not clear_of_rails(0.185, 0.97, rails)
+    assert clear_of_rails(1.5, 2.53, rails)
+    assert not clear_of_rails(1.5, 2.535, rails)
+
+
+def test_lvtn_keeps_off_every_rail(drawn):
+    for name, canvas in drawn.items():
+        shapes_lvtn = polygons(canvas, "lvtn")
+        print(f"checking {len(shapes_lvtn)} lvtn shapes of {name} against the rails")
+        assert shapes_lvtn, name
+        for polygon in shapes_lvtn:
+            (_, y0), (_, y1) = polygon.bounding_box()
+            assert clear_of_rails(y0, y1, rail_heights(canvas)), (name, y0, y1)
+
+
+def test_single_height_cells_carry_the_hvtp_strip(drawn):
+    for name, canvas in drawn.items():
+        if canvas.height != tpl.ROW_HEIGHT:
+            continue
+        print(f"checking the hvtp strip of {name}")
+        strip = gdstk.rectangle((0, tpl.HVTP_STRIP[0]), (canvas.width, tpl.HVTP_STRIP[1]))
+        missing = gdstk.boolean(strip, polygons(canvas, "hvtp"), "not")
+        assert sum(part.area() for part in missing) < 1e-6, name
+
+
+def test_pfet_gates_keep_off_the_hvtp_strip(drawn):
+    for name, canvas in drawn.items():
+        if canvas.height != tpl.ROW_HEIGHT:
+            continue
+        gates = gdstk.boolean(polygons(canvas, "poly"), polygons(canvas, "difftap"), "and")
+        pfet = [gate for gate in gates if gate.bounding_box()[0][1] > tpl.NWELL_BOTTOM]
+        print(f"checking {len(pfet)} pfet gates of {name} against the hvtp strip")
+        assert pfet, name
+        for gate in pfet:
+            assert gate.bounding_box()[1][1] <= tpl.HVTP_STRIP[0] - tpl.HVTP_PFET_GATE_SPACE + 1e-6, name
+
+
+def test_lvtn_keeps_lvtn9_from_a_kit_neighbours_hvtp(drawn):
+    for name, canvas in drawn.items():
+        # the kit's hvtp band beside each side, and mirrored in the upper row of a double cell
+        bands = []
+        for x0, x1 in ((-1.0, 0.0), (canvas.width, canvas.width + 1.0)):
+            bands.append(gdstk.rectangle((x0, tpl.KIT_HVTP_BOTTOM), (x1, tpl.ROW_HEIGHT)))
+            if canvas.height == tpl.DOUBLE_HEIGHT:
+                bands.append(gdstk.rectangle((x0, tpl.ROW_HEIGHT), (x1, tpl.DOUBLE_HEIGHT - tpl.KIT_HVTP_BOTTOM)))
+        grown = gdstk.offset(bands, tpl.IMPLANT_SPACE - 0.002, join="round", tolerance=1e-4)
+        print(f"checking the lvtn of {name} against a kit neighbour's hvtp")
+        assert not gdstk.boolean(grown, polygons(canvas, "lvtn"), "and"), name
+
+
+def test_kit_neighbour_check_catches_lvtn_at_the_old_height():
+    # lvtn reaching a side up to 0.88 um sits 0.37 um below the kit's band
+    lvtn = [gdstk.rectangle((0, 0.19), (1.38, 0.88))]
+    band = gdstk.offset([gdstk.rectangle((-1.0, tpl.KIT_HVTP_BOTTOM), (0, tpl.ROW_HEIGHT))],
+                        tpl.IMPLANT_SPACE - 0.002, join="round", tolerance=1e-4)
+    assert gdstk.boolean(band, lvtn, "and")
+    assert not gdstk.boolean(band, [gdstk.rectangle((0, 0.19), (1.38, 0.87))], "and")
+
+
+def test_every_function_pin_is_a_pin_of_the_abstract(drawn):
+    from rugged_swing.library import FUNCTIONS
+
+    for name, canvas in drawn.items():
+        pins, _, _ = lef.abstract(canvas.cell)
+        function = FUNCTIONS[name]
+        expected = set(function.inputs) | {function.output}
+        signals = {net for net in pins if net not in ("VGND", "VPWR", "VPB", "VNB")}
+        print(f"{name}: pins {sorted(signals)}, function pins {sorted(expected)}")
+        assert signals == expected, name

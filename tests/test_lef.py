@@ -1,8 +1,13 @@
 # LEF writer
+import os
+import pathlib
+import re
+
 import gdstk
 import pytest
 
 from rugged_swing import lef
+from rugged_swing.layout import cells
 
 
 def gds_of(canvas, folder):
@@ -71,3 +76,162 @@ def test_inner_label_is_no_pin_but_must_sit_on_li(drawn):
     cell.add(gdstk.Label("X", (0.05, 4.4), layer=number, texttype=texttype))
     with pytest.raises(lef.LefError, match="on no shape"):
         lef.abstract(cell)
+
+
+# antenna areas
+
+HD = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+
+# one nfet of W = 0.42 um, L = 0.15 um drawn by hand: gate at x = 0.40 to 0.55 across diffusion
+# from x = 0 to 1.00, a poly contact above it and a drain contact at x = 0.70 to 0.87
+DEVICE_GATE = 0.15 * 0.42
+DEVICE_DRAIN = (1.00 - 0.55) * 0.42
+
+
+def device_cell(labels, input_overlap=0.08, output_overlap=0.08):
+    """A one-device cell; labels maps a pin name to the contact ("gate" or "drain") whose li it sits on."""
+    layers = lef.tpl.rules().layers
+    cell = gdstk.Cell("device")
+
+    def rect(layer, x0, y0, x1, y1):
+        number, datatype = layers[layer]
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+    # draw the device and its two contacts
+    rect("difftap", 0.00, 0.00, 1.00, 0.42)
+    rect("poly", 0.40, -0.13, 0.55, 0.80)
+    rect("poly", 0.34, 0.80, 0.61, 1.13)
+    rect("licon", 0.39, 0.88, 0.56, 1.05)
+    rect("licon", 0.70, 0.125, 0.87, 0.295)
+
+    # draw li over each contact, overlapping it by the given amount
+    wires = {"gate": ((0.39, 1.05 - input_overlap, 0.56, 1.40), (0.475, 1.30)),
+             "drain": ((0.87 - output_overlap, 0.05, 1.20, 0.37), (1.10, 0.21))}
+    for name, contact in labels.items():
+        (x0, y0, x1, y1), origin = wires[contact]
+        rect("li", x0, y0, x1, y1)
+        rect("li.pin", x0, y0, x1, y1)
+        number, texttype = layers["li_label"]
+        cell.add(gdstk.Label(name, origin, layer=number, texttype=texttype))
+    return cell
+
+
+def test_single_device_areas_match_its_drawn_sizes():
+    print("antenna areas of a hand-drawn nfet")
+    areas = lef.antenna_areas(device_cell({"A": "gate", "Y": "drain"}), ["A", "Y"])
+    print(f"areas: {areas}")
+    assert areas["A"] == {"ANTENNAGATEAREA": pytest.approx(DEVICE_GATE)}
+    assert areas["Y"] == {"ANTENNADIFFAREA": pytest.approx(DEVICE_DRAIN)}
+
+
+def test_input_without_a_gate_fails():
+    print("input A on the drain contact")
+    with pytest.raises(lef.LefError, match="input A reaches no gate"):
+        lef.antenna_areas(device_cell({"A": "drain"}), ["A"])
+
+
+def test_output_without_diffusion_fails():
+    print("output Y on the poly contact")
+    with pytest.raises(lef.LefError, match="output Y reaches no diffusion"):
+        lef.antenna_areas(device_cell({"Y": "gate"}), ["Y"])
+
+
+@pytest.mark.parametrize("overlap, joined", [(0.0, False), (0.001, True)])
+def test_li_joins_a_contact_only_by_overlap(overlap, joined):
+    print(f"li over the contacts by {overlap} um")
+    cell = device_cell({"A": "gate", "Y": "drain"}, input_overlap=overlap, output_overlap=overlap)
+    if not joined:
+        # check each pin alone, because the first failure would hide the second
+        with pytest.raises(lef.LefError, match="input A reaches no gate"):
+            lef.antenna_areas(cell, ["A"])
+        with pytest.raises(lef.LefError, match="output Y reaches no diffusion"):
+            lef.antenna_areas(cell, ["Y"])
+        return
+    areas = lef.antenna_areas(cell, ["A", "Y"])
+    assert areas["A"]["ANTENNAGATEAREA"] == pytest.approx(DEVICE_GATE)
+    assert areas["Y"]["ANTENNADIFFAREA"] == pytest.approx(DEVICE_DRAIN)
+
+
+def test_inverter_antenna_lines_from_its_device_sizes(drawn, tmp_path):
+    print("antenna areas of rulv_inv_1")
+    r = lef.tpl.rules()
+    text = lef.write_lef(lef.read_cell(gds_of(drawn["rulv_inv_1"], tmp_path), "rulv_inv_1"))
+
+    # A drives one nfet and one pfet of 0.42 x 0.15 um: 2 x 0.42 x 0.15 = 0.126 um^2
+    gate = 2 * lef.tpl.UNIT_W * lef.tpl.UNIT_L
+
+    # Y is the drain strip right of the gate on both diffusions, from the gate edge to the diffusion
+    # edge: licon-gate space + licon + licon enclosure = 0.055 + 0.17 + 0.04 = 0.265 um, times the
+    # two diffusion heights (0.42 um each): 0.265 x 0.84 = 0.2226 um^2
+    strip = r.licon_gate_space + r.licon_size + r.licon_diff_enclosure[0]
+    diff = strip * ((cells.N_DIFF[1] - cells.N_DIFF[0]) + (cells.P_DIFF[1] - cells.P_DIFF[0]))
+    print(f"expected A {gate:.6f}, Y {diff:.6f} um^2")
+
+    assert f"  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNAGATEAREA {gate:.6f} ;\n    PORT\n" in text
+    assert f"  PIN Y\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    ANTENNADIFFAREA {diff:.6f} ;\n    PORT\n" in text
+    assert "ANTENNA" not in text.split("  PIN VGND")[1].split("  PIN Y")[0]
+
+
+def unit_figures():
+    """Gate area of one unit finger, and the area of a drain between two gates on both diffusions."""
+    r = lef.tpl.rules()
+    height = (cells.N_DIFF[1] - cells.N_DIFF[0]) + (cells.P_DIFF[1] - cells.P_DIFF[0])
+    return lef.tpl.UNIT_W * lef.tpl.UNIT_L, (2 * r.licon_gate_space + r.licon_size) * height
+
+
+def check_areas(cell, expected):
+    areas = lef.antenna_areas(cell, sorted(expected))
+    print(f"{cell.name}: {areas}")
+    for pin, keywords in expected.items():
+        assert areas[pin] == {key: pytest.approx(value) for key, value in keywords.items()}, f"{cell.name} {pin}"
+
+
+def test_buffer_areas_from_its_device_counts(drawn):
+    unit_gate, inner_drain = unit_figures()
+    # A drives one nfet and one pfet; X is the drain column between the second and third gates
+    check_areas(drawn["rulv_buf_2"].cell, {"A": {"ANTENNAGATEAREA": 2 * unit_gate},
+                                           "X": {"ANTENNADIFFAREA": inner_drain}})
+
+
+def test_schmitt_areas_follow_poly_and_met1(drawn):
+    unit_gate, inner_drain = unit_figures()
+    # A drives ten fingers in each body; Y holds the drains of MN1 and MP1, which reach its pin only
+    # through poly and met1, and the gates of the four feedback fingers in each body
+    check_areas(drawn["rulv_stinv_1"].cell, {"A": {"ANTENNAGATEAREA": 20 * unit_gate},
+                                             "Y": {"ANTENNAGATEAREA": 8 * unit_gate,
+                                                   "ANTENNADIFFAREA": inner_drain}})
+
+
+def test_kit_inverter_areas_match_the_kit_lef():
+    print("antenna areas of the kit's inv_1 from its GDS")
+    name = "sky130_fd_sc_hd__inv_1"
+    areas = lef.antenna_areas(lef.read_cell(HD / "gds" / "sky130_fd_sc_hd.gds", name), ["A", "Y"])
+    macro = re.search(rf"^MACRO {name}\n(.*?)^END {name}", (HD / "lef" / "sky130_fd_sc_hd.lef").read_text(),
+                      re.M | re.S).group(1)
+    kit = {pin: dict((key, float(value)) for key, value in re.findall(r"(ANTENNA\w+AREA) (\S+) ;", block))
+           for pin, block in re.findall(r"PIN (\w+)\n(.*?)END \1", macro, re.S) if pin in ("A", "Y")}
+    print(f"ours {areas}, kit {kit}")
+    assert kit == {"A": {"ANTENNAGATEAREA": 0.2475}, "Y": {"ANTENNADIFFAREA": 0.429}}
+    assert areas == kit
+
+
+def test_main_fails_on_an_input_without_its_contact(drawn, tmp_path, capsys):
+    print("rulv_inv_1 without the licon under pin A")
+    canvas = drawn["rulv_inv_1"]
+    cell = canvas.cell.copy("rulv_inv_1")
+
+    # remove the licon under the li pin that carries label A
+    pin_shapes = lef.shapes_on(cell, "li.pin")
+    (a_label,) = [label for label in lef.labels_on(cell, "li_label") if label.text == "A"]
+    (a_pin,) = [shape for shape in pin_shapes if shape.contain(a_label.origin)]
+    number, datatype = canvas.layer("licon")
+    contacts = [p for p in cell.polygons if (p.layer, p.datatype) == (number, datatype) and lef._overlap(p, a_pin)]
+    assert len(contacts) == 1
+    cell.remove(*contacts)
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(str(tmp_path / "rulv_inv_1.gds"))
+    assert lef.main(["rulv_inv_1", "--gds", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
+    assert "input A reaches no gate" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "rulv_inv_1.lef").exists()

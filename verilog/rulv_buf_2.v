@@ -21,7 +21,7 @@ module rulv_buf_2 (X, A
 
     // verilator lint_off SPECIFYIGN
     specify
-        (A => X) = (740, 583);
+        (A => X) = (719, 566);
     endspecify
     // verilator lint_on SPECIFYIGN
 endmodule

@@ -21,7 +21,7 @@ module rulv_inv_1 (Y, A
 
     // verilator lint_off SPECIFYIGN
     specify
-        (A => Y) = (477, 447);
+        (A => Y) = (701, 703);
     endspecify
     // verilator lint_on SPECIFYIGN
 endmodule

@@ -21,7 +21,7 @@ module rulv_stinv_1 (Y, A
 
     // verilator lint_off SPECIFYIGN
     specify
-        (A => Y) = (610, 529);
+        (A => Y) = (611, 530);
     endspecify
     // verilator lint_on SPECIFYIGN
 endmodule

@@ -1,11 +1,35 @@
 # Cell generators
+import math
+
 from .. import template as tpl
 from .draw import Canvas, snap
 
-# vertical plan of a single-height body (um)
-N_DIFF = (0.235, 0.235 + tpl.UNIT_W)
-P_DIFF = (2.485 - tpl.UNIT_W, 2.485)
-LVTN_TOP = 0.87
+# vertical plan of a single-height body (um): N gates inside lvtn that keeps off VGND,
+# P gates low enough for the hvtp strip along VPWR
+N_DIFF = (snap(tpl.RAIL_IMPLANT_GAP + tpl.LVTN_GATE_ENCLOSURE), snap(tpl.RAIL_IMPLANT_GAP + tpl.LVTN_GATE_ENCLOSURE + tpl.UNIT_W))
+P_DIFF = (snap(tpl.HVTP_STRIP[0] - tpl.HVTP_PFET_GATE_SPACE - tpl.UNIT_W), snap(tpl.HVTP_STRIP[0] - tpl.HVTP_PFET_GATE_SPACE))
+
+# lvtn: a band that reaches both sides and keeps lvtn.9 from a kit neighbour's hvtp, raised over the
+# gates in the middle. The raised part's corners are cut at 45 degrees, tangent to a circle of lvtn.9's
+# radius about the corner of a neighbour's hvtp, so that gates near a side keep lvtn.4b.
+# npc heights that the kit's cells draw at their sides
+KIT_NPC = (0.975, 1.345)
+
+LVTN_BAND_TOP = snap(tpl.KIT_HVTP_BOTTOM - tpl.IMPLANT_SPACE)
+LVTN_TOP = snap(N_DIFF[1] + tpl.LVTN_GATE_ENCLOSURE)
+LVTN_CUT = snap(math.ceil((tpl.IMPLANT_SPACE * math.sqrt(2) - (tpl.KIT_HVTP_BOTTOM - LVTN_TOP)) / 0.005) * 0.005)
+
+
+def lvtn_body(canvas, mirrored=False):
+    """lvtn of the N side of a body, kept clear of its VGND edge; the upper body of a double cell is mirrored."""
+    width = canvas.width
+    rise = LVTN_TOP - LVTN_BAND_TOP
+    outline = [(0, tpl.RAIL_IMPLANT_GAP), (width, tpl.RAIL_IMPLANT_GAP), (width, LVTN_BAND_TOP),
+               (width - LVTN_CUT + rise, LVTN_BAND_TOP), (width - LVTN_CUT, LVTN_TOP),
+               (LVTN_CUT, LVTN_TOP), (LVTN_CUT - rise, LVTN_BAND_TOP), (0, LVTN_BAND_TOP)]
+    if mirrored:
+        outline = [(x, tpl.DOUBLE_HEIGHT - y) for x, y in outline]
+    canvas.polygon("lvtn", outline)
 
 
 def row_body(canvas):
@@ -16,8 +40,10 @@ def row_body(canvas):
     canvas.nwell(tpl.NWELL_BOTTOM, tpl.NWELL_TOP)
     canvas.rect("nsdm", 0, tpl.NSDM_BOTTOM, width, tpl.NSDM_TOP)
     canvas.rect("psdm", 0, tpl.PSDM_BOTTOM, width, tpl.PSDM_TOP)
-    # lvtn reaches both sides so that it abuts its neighbours' without a gap
-    canvas.rect("lvtn", 0, 0, width, LVTN_TOP)
+    lvtn_body(canvas)
+
+    # hvtp strip along VPWR, overhanging the edge as the nwell does
+    canvas.rect("hvtp", 0, tpl.HVTP_STRIP[0], width, tpl.HVTP_STRIP[1])
     canvas.body_labels(vpb_y=tpl.ROW_HEIGHT, vnb_y=0.0)
 
 
@@ -96,70 +122,82 @@ def draw_inv_1(sites=3):
 
 
 def draw_buf_2(sites=4):
+    """Buffer on one diffusion strip: input stage on the left, two output fingers, as the kit lays out its buf_2."""
     canvas = Canvas("rulv_buf_2", sites)
     r = canvas.rules
     row_body(canvas)
     half = r.licon_size / 2
     wide = r.li_licon_enclosure[1]
-    left, right, spans = columns("cgcgcgc", 0.16)
-    inner, gate_a, ground, gate_2, out, gate_3, ground_2 = spans
+    narrow_poly, wide_poly = r.licon_poly_enclosure
 
-    # diffusion and gates
-    canvas.diffusion(left, N_DIFF[0], right, N_DIFF[1])
-    canvas.diffusion(left, P_DIFF[0], right, P_DIFF[1])
+    # columns across the strip; the rail contact between the stages leaves room for the output gates' contact
+    diff_x = (0.135, 1.70)
+    inner, gate_a, ground, gate_2, out, gate_3, ground_2 = (
+        (0.175, 0.345), (0.40, 0.55), (0.625, 0.795), (0.855, 1.005), (1.06, 1.23), (1.285, 1.435), (1.49, 1.66))
+    canvas.diffusion(diff_x[0], N_DIFF[0], diff_x[1], N_DIFF[1])
+    canvas.diffusion(diff_x[0], P_DIFF[0], diff_x[1], P_DIFF[1])
     for gate in (gate_a, gate_2, gate_3):
         canvas.gate(centre(gate), N_DIFF[0] - r.poly_endcap, P_DIFF[1] + r.poly_endcap)
-    for span in spans[0::2]:
-        for diff in (N_DIFF, P_DIFF):
-            contact_column(canvas, span, diff)
 
-    # sources to the rails, with the wide li enclosure across so that they stay short
-    for span in (ground, ground_2):
-        canvas.li(span[0] - wide, -tpl.LI_RAIL_HALF, span[1] + wide, centre(N_DIFF) + half)
-        canvas.li(span[0] - wide, centre(P_DIFF) - half, span[1] + wide, tpl.ROW_HEIGHT + tpl.LI_RAIL_HALF)
+    # contacts: the rails' low on N and high on P, so that the inner node's li passes over them
+    n_ground = (snap(N_DIFF[0] + 0.04), snap(N_DIFF[0] + 0.04 + r.licon_size))
+    n_ground_2 = (snap(N_DIFF[0] + 0.06), snap(N_DIFF[0] + 0.06 + r.licon_size))
+    p_ground = (snap(P_DIFF[1] - 0.04 - r.licon_size), snap(P_DIFF[1] - 0.04))
+    p_ground_2 = (snap(P_DIFF[1] - 0.06 - r.licon_size), snap(P_DIFF[1] - 0.06))
+    n_inner = (snap(N_DIFF[1] - 0.06 - r.licon_size), snap(N_DIFF[1] - 0.06))
+    p_inner = (snap(P_DIFF[0] + 0.06), snap(P_DIFF[0] + 0.06 + r.licon_size))
+    for span, heights in ((ground, (n_ground, p_ground)), (ground_2, (n_ground_2, p_ground_2)),
+                          (inner, (n_inner, p_inner)), (out, (None, None))):
+        for height, diff in zip(heights, (N_DIFF, P_DIFF)):
+            if height is None:
+                contact_column(canvas, span, diff)
+            else:
+                canvas.licon(centre(span), centre(height))
 
-    # band heights between the two diffusions
-    n_li_top = centre(N_DIFF) + half
-    jog = (snap(n_li_top + r.li_space), snap(n_li_top + r.li_space + r.li_width))
-    inner_band = (snap(jog[1] + r.li_space), snap(jog[1] + r.li_space + r.licon_size))
-    pin_y = 1.53
-    pad_y = snap(inner_band[1] + wide + r.poly_space + wide + half)
-    pad_y = max(pad_y, pin_y)
+    # sources to the rails
+    canvas.li(ground[0] - wide, -tpl.LI_RAIL_HALF, ground[1] + wide, n_ground[1])
+    canvas.li(ground[0] - wide, p_ground[0], ground[1] + wide, tpl.ROW_HEIGHT + tpl.LI_RAIL_HALF)
+    canvas.li(ground_2[0], -tpl.LI_RAIL_HALF, ground_2[1], n_ground_2[1] + wide)
+    canvas.li(ground_2[0], p_ground_2[0] - wide, ground_2[1], tpl.ROW_HEIGHT + tpl.LI_RAIL_HALF)
 
-    # input pad on gate A at track x = 0.51
-    a_x = 0.51
-    a_pad = canvas.poly_contact(a_x, pad_y, npc=False)
-    canvas.rect("poly", min(a_pad[0], gate_a[0]), a_pad[1], max(a_pad[2], gate_a[1]), a_pad[3])
-    a_li = canvas.pin("A", a_x - half, min(pad_y - half - wide, pin_y - half), a_x + half,
-                      max(pad_y + half + wide, pin_y + half), label_at=(a_x, pin_y))
+    # inner node: both drains, bands over the rail contacts and a riser to the output gates' contact
+    low_band = (snap(n_ground[1] + r.li_space), snap(n_ground[1] + r.li_space + r.li_width))
+    high_band = (snap(p_ground[0] - r.li_space - r.li_width), snap(p_ground[0] - r.li_space))
+    riser = (snap(out[0] - r.li_space - r.li_width), snap(out[0] - r.li_space))
+    canvas.li(inner[0], n_inner[0] - wide, inner[1], low_band[1])
+    canvas.li(inner[0], low_band[0], riser[1], low_band[1])
+    canvas.li(riser[0], low_band[0], riser[1], high_band[1])
+    canvas.li(inner[0], high_band[0], riser[1], high_band[1])
+    canvas.li(inner[0], high_band[0], inner[1], p_inner[1] + wide)
 
-    # internal node: the output gates' contact below the input pad
-    inner_pad_x = centre(gate_2)
-    inner_pad = canvas.poly_contact(inner_pad_x, centre(inner_band), npc=False)
-    # the same poly bar joins the two output gates
-    canvas.rect("poly", gate_2[0], inner_pad[1], gate_3[1], inner_pad[3])
-    canvas.li(inner[0], inner_band[0], inner_pad_x + half + wide, inner_band[1])
-    # one npc box over both poly contacts, because two would sit closer than npc spacing
+    # contacts of A and of the output gates share one row between the bands
+    pad_y = snap((low_band[1] + high_band[0]) / 2)
+    a_x = snap(gate_a[0] - narrow_poly - half)
+    neck = snap(gate_a[1] + r.poly_space + narrow_poly + r.licon_size + r.li_space)
+    inner_x = snap(neck - r.li_space - half)
+    canvas.licon(a_x, pad_y)
+    canvas.rect("poly", a_x - half - narrow_poly, pad_y - half - wide_poly, gate_a[1], pad_y + half + wide_poly)
+    canvas.licon(inner_x, pad_y)
+    canvas.rect("poly", inner_x - half - narrow_poly, pad_y - half - wide_poly, gate_3[1], pad_y + half + wide_poly)
+    canvas.li(inner_x - half, pad_y - half - wide, inner_x + half, pad_y + half + wide)
+    # npc reaches the side and covers the kit's usual npc heights there (0.975 um to 1.345 um),
+    # so that it merges with a kit neighbour's instead of meeting it across a gap
     grow = tpl.NPC_LICON_ENCLOSURE
-    canvas.rect("npc", a_x - half - grow, inner_band[0] - grow, inner_pad_x + half + grow, pad_y + half + grow)
+    canvas.rect("npc", 0, min(KIT_NPC[0], pad_y - half - grow), inner_x + half + grow,
+                max(KIT_NPC[1], pad_y + half + grow))
 
-    # internal node's drain column, stepped towards the side beside the input pad
-    step = (snap(a_li[0] - r.li_space - r.li_width), snap(a_li[0] - r.li_space))
-    below = snap(a_li[1] - r.li_space)
-    above = snap(a_li[3] + r.li_space)
-    canvas.li(inner[0], centre(N_DIFF) - half - wide, inner[1], below)
-    canvas.li(step[0], below - r.li_width, step[1], above + r.li_width)
-    canvas.li(inner[0], above, inner[1], centre(P_DIFF) + half + wide)
+    # A: the pad's li, out to the mcon site on the track crossing (0.17, 1.19)
+    pin_y = 1.19
+    canvas.pin("A", 0.085, snap(low_band[1] + r.li_space), a_x + half + wide, snap(high_band[0] - r.li_space),
+               label_at=(0.17, pin_y))
 
-    # output: from the nfet drain up, round the internal node's contact at the far column, to the pfet drain
-    canvas.li(out[0], centre(N_DIFF) - half - wide, out[1], jog[1])
-    canvas.li(out[0], jog[0], ground_2[1], jog[1])
-    # the top step covers an mcon on the track crossing (1.19, 1.53)
-    step_top = max(snap(inner_band[1] + r.li_space + r.li_width), snap(pin_y + half))
-    canvas.li(ground_2[0], jog[0], ground_2[1], step_top)
-    canvas.li(out[0], inner_band[1] + r.li_space, ground_2[1], step_top)
-    canvas.pin("X", out[0], inner_band[1] + r.li_space, out[1], centre(P_DIFF) + half + wide,
-               label_at=(1.19, pin_y))
+    # X: both drains, narrowed beside the inner contact; mcon site on (1.19, 1.87)
+    n_out_top = low_band[1]
+    p_out_bottom = high_band[0]
+    canvas.li(out[0], centre(N_DIFF) - half - wide, max(out[1], neck + r.li_width), n_out_top)
+    canvas.li(neck, n_out_top, neck + r.li_width, p_out_bottom)
+    canvas.pin("X", out[0], p_out_bottom, max(out[1], neck + r.li_width), centre(P_DIFF) + half + wide,
+               label_at=(1.19, 1.87))
     return canvas
 
 
@@ -173,7 +211,7 @@ GENERATORS = {
 UPPER_P_DIFF = (tpl.DOUBLE_HEIGHT - P_DIFF[1], tpl.DOUBLE_HEIGHT - P_DIFF[0])
 
 
-def double_body(canvas):
+def double_body(canvas, upper_lvtn=False):
     """Rails, wells, implants and markers of a double-height cell: VGND outside, VPWR in the middle."""
     width, top = canvas.width, tpl.DOUBLE_HEIGHT
     canvas.boundary()
@@ -185,9 +223,10 @@ def double_body(canvas):
     canvas.rect("nsdm", 0, top - tpl.NSDM_TOP, width, top - tpl.NSDM_BOTTOM)
     canvas.rect("psdm", 0, tpl.PSDM_BOTTOM, width, top - tpl.PSDM_BOTTOM)
 
-    # lvtn at the single-height cell's heights in both bodies, so that it meets every neighbour's
-    canvas.rect("lvtn", 0, 0, width, LVTN_TOP)
-    canvas.rect("lvtn", 0, top - LVTN_TOP, width, top)
+    # lvtn over the N side of each body that holds lvt gates; the middle rail needs no hvtp strip
+    lvtn_body(canvas)
+    if upper_lvtn:
+        lvtn_body(canvas, mirrored=True)
     canvas.body_labels(vpb_y=tpl.ROW_HEIGHT, vnb_y=0.0)
 
 
@@ -318,3 +357,149 @@ def draw_stinv_1(sites=16):
 
 
 GENERATORS["rulv_stinv_1"] = draw_stinv_1
+
+
+def draw_clkbuf_8(sites=8, first_fingers=3, output_p=8):
+    """Clock buffer on unithddbl: input stage on the left, output columns through both bodies.
+
+    The output gates run the full height, so each column holds an N and a P finger in each body.
+    The input stage has two gates in the lower body, and one or both of them run the full height
+    for three or four fingers a side. The output's drains in the two bodies meet through a poly
+    jumper at the right end, under the middle VPWR rail, because li1 and met1 cannot cross that rail.
+    """
+    if first_fingers not in (2, 3, 4) or output_p not in (7, 8):
+        raise ValueError(f"rulv_clkbuf_8: no layout for {first_fingers} input fingers and {output_p} output P fingers")
+    first_full, upper_out_p = first_fingers - 2, output_p - 4
+    canvas = Canvas("rulv_clkbuf_8", sites, height=tpl.DOUBLE_HEIGHT)
+    r = canvas.rules
+    double_body(canvas, upper_lvtn=True)
+    half = r.licon_size / 2
+    wide = r.li_licon_enclosure[1]
+    narrow_poly, wide_poly = r.licon_poly_enclosure
+    top = tpl.DOUBLE_HEIGHT
+    space = r.licon_gate_space
+
+    # columns: rail, A, mid, A, rail | out, X, out, rail, out, X, out, rail
+    x = 0.135 + 0.04
+    spans = []
+    gaps = [space, space, space, 0.075, 0.06, space, space, space, space, space,
+            snap(0.04 + r.poly_diff_space), space]
+    for index in range(13):
+        width = r.licon_size if index % 2 == 0 else tpl.UNIT_L
+        spans.append((snap(x), snap(x + width)))
+        if index < len(gaps):
+            x += width + gaps[index]
+    rail_0, gate_a1, mid, gate_a2, rail_1, gate_o1, out_1, gate_o2, rail_2, gate_o3, out_2, gate_o4, rail_3 = spans
+    out_gates = (gate_o1, gate_o2, gate_o3, gate_o4)
+    diff_end = snap(rail_3[1] + 0.04)
+    upper_start = snap((rail_0, mid, rail_1)[2 - first_full][0] - 0.04)
+    upper_p_end = diff_end if upper_out_p == 4 else snap(out_2[1] + 0.04)
+    upper_n, upper_p = (snap(top - N_DIFF[1]), snap(top - N_DIFF[0])), (snap(top - P_DIFF[1]), snap(top - P_DIFF[0]))
+
+    # diffusion: both stages in the lower body, the output and the full-height input gates' in the upper
+    canvas.diffusion(0.135, N_DIFF[0], diff_end, N_DIFF[1])
+    canvas.diffusion(0.135, P_DIFF[0], diff_end, P_DIFF[1])
+    canvas.diffusion(upper_start, upper_n[0], diff_end, upper_n[1])
+    canvas.diffusion(upper_start, upper_p[0], upper_p_end, upper_p[1])
+    for index, gate in enumerate((gate_a2, gate_a1)):
+        high = upper_n[1] if index < first_full else P_DIFF[1]
+        canvas.gate(centre(gate), N_DIFF[0] - r.poly_endcap, high + r.poly_endcap)
+    for gate in out_gates:
+        canvas.gate(centre(gate), N_DIFF[0] - r.poly_endcap, upper_n[1] + r.poly_endcap)
+
+    def body(y0, y1, mirrored):
+        return (snap(top - y1), snap(top - y0)) if mirrored else (snap(y0), snap(y1))
+
+    # rail contacts at the strips' outer edges, with the wide li enclosure across where the diffusion allows
+    def rail_column(span, mirrored, across):
+        gap = 0.04 if across else 0.06
+        rail_n = top if mirrored else 0.0
+        n_licon = body(N_DIFF[0] + gap, N_DIFF[0] + gap + r.licon_size, mirrored)
+        p_licon = body(P_DIFF[1] - gap - r.licon_size, P_DIFF[1] - gap, mirrored)
+        for licon, rail in ((n_licon, rail_n), (p_licon, tpl.ROW_HEIGHT)):
+            canvas.licon(centre(span), centre(licon))
+            grow_x = wide if across else 0
+            grow_y = 0 if across else wide
+            low = min(licon[0] - grow_y, rail - tpl.LI_RAIL_HALF)
+            high = max(licon[1] + grow_y, rail + tpl.LI_RAIL_HALF)
+            canvas.li(span[0] - grow_x, low, span[1] + grow_x, high)
+
+    for mirrored in (False, True):
+        if not mirrored or first_full == 2:
+            rail_column(rail_0, mirrored, across=False)
+        rail_column(rail_1, mirrored, across=not mirrored or first_full > 0)
+        rail_column(rail_2, mirrored, across=False)
+        rail_column(rail_3, mirrored, across=False)
+
+    # one row of poly contacts between the strips in each body, kept 0.17 um of li from the rail contacts
+    band = (snap(N_DIFF[0] + 0.04 + r.licon_size + 2 * r.li_space + r.li_width),
+            snap(P_DIFF[1] - 0.04 - r.licon_size - 2 * r.li_space - r.li_width))
+    pad_y = snap((band[0] + band[1]) / 2)
+    neck = snap(gate_a2[1] + r.poly_space + narrow_poly + r.licon_size + r.li_space)
+    mid_x = snap(neck - r.li_space - half)
+    jumper_x = snap(diff_end + 0.19 + half)
+
+    for mirrored in (False, True):
+        y_pad = top - pad_y if mirrored else pad_y
+        n_drain = body(centre(N_DIFF) - half - wide, centre(N_DIFF) + half + wide, mirrored)
+        p_drain = body(centre(P_DIFF) - half - wide, centre(P_DIFF) + half + wide, mirrored)
+        drains = (min(n_drain[0], p_drain[0]), max(n_drain[1], p_drain[1]))
+        pad_band = body(band[0], band[1], mirrored)
+        has_mid = not mirrored or first_full > 0
+        n_diff, p_diff = (upper_n, upper_p) if mirrored else (N_DIFF, P_DIFF)
+
+        # drain contacts in the middle of their diffusion
+        for span in (mid,) * has_mid + (out_1, out_2):
+            contact_column(canvas, span, n_diff)
+            contact_column(canvas, span, p_diff)
+
+        # mid: the input stage's drains up their column, across to a contact on the output gates
+        if has_mid:
+            canvas.li(mid[0], drains[0], mid[1], drains[1])
+            canvas.li(mid[0], y_pad - half, mid_x + half, y_pad + half)
+            canvas.licon(mid_x, y_pad)
+            canvas.li(mid_x - half, y_pad - half - wide, mid_x + half, y_pad + half + wide)
+            canvas.rect("poly", mid_x - half - narrow_poly, y_pad - half - wide_poly, gate_o4[1],
+                        y_pad + half + wide_poly)
+
+        # X: the first drain column narrowed beside the mid contact, and a band to the jumper
+        if has_mid:
+            below = body(band[0] - r.li_space, band[0] - r.li_space, mirrored)[0]
+            above = body(band[1] + r.li_space, band[1] + r.li_space, mirrored)[0]
+            canvas.li(out_1[0], drains[0], neck + r.li_width, min(below, above))
+            canvas.li(out_1[0], max(below, above), neck + r.li_width, drains[1])
+            canvas.li(neck, drains[0], neck + r.li_width, drains[1])
+            band_left = neck
+        else:
+            canvas.li(out_1[0], drains[0], out_1[1], drains[1])
+            band_left = out_1[0]
+        canvas.li(out_2[0], drains[0], out_2[1], drains[1])
+        if mirrored:
+            canvas.li(band_left, pad_band[0], jumper_x + half, pad_band[1])
+        else:
+            canvas.pin("X", band_left, pad_band[0], jumper_x + half, pad_band[1], label_at=(2.55, 1.19))
+
+        # jumper contact
+        canvas.licon(jumper_x, y_pad)
+        canvas.li(jumper_x - half, y_pad - half - wide, jumper_x + half, y_pad + half + wide)
+
+    # A: pad left of the first gate, a bar across the mid column to the second
+    a_x = snap(gate_a1[0] - narrow_poly - half)
+    canvas.licon(a_x, pad_y)
+    canvas.rect("poly", a_x - half - narrow_poly, pad_y - half - wide_poly, gate_a1[1], pad_y + half + wide_poly)
+    canvas.rect("poly", gate_a1[1], pad_y - r.poly_width / 2, gate_a2[0], pad_y + r.poly_width / 2)
+    canvas.pin("A", 0.085, band[0], a_x + half + wide, band[1], label_at=(0.17, 1.19))
+
+    # jumper: a poly strip between the two contacts, clear of every diffusion
+    canvas.rect("poly", jumper_x - half - narrow_poly, pad_y - half - wide_poly,
+                jumper_x + half + narrow_poly, top - pad_y + half + wide_poly)
+
+    # npc across the cell at both contact rows, covering the kit's own npc heights at the sides
+    grow = tpl.NPC_LICON_ENCLOSURE
+    low_npc = (min(KIT_NPC[0], pad_y - half - grow), max(KIT_NPC[1], pad_y + half + grow))
+    canvas.rect("npc", 0, low_npc[0], canvas.width, low_npc[1])
+    canvas.rect("npc", 0, top - low_npc[1], canvas.width, top - low_npc[0])
+    return canvas
+
+
+GENERATORS["rulv_clkbuf_8"] = draw_clkbuf_8

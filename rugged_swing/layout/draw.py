@@ -34,6 +34,12 @@ class Canvas:
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
         return (x0, y0, x1, y1)
 
+    def polygon(self, layer, points):
+        number, datatype = self.layer(layer)
+        points = [(snap(x), snap(y)) for x, y in points]
+        self.cell.add(gdstk.Polygon(points, layer=number, datatype=datatype))
+        return points
+
     def label(self, layer, text, x, y):
         number, datatype = self.layer(layer)
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
