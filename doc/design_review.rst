@@ -92,10 +92,11 @@ Findings of the first review
      - lvtn is drawn over every low-threshold device. A threshold implant
        reaches the cell side or stops 0.19 um short of it, and an lvt gate
        keeps 0.16 um from the side.
-     - In part. The lvtn of every cell reaches both cell sides and no lvt
-       gate lies within 0.16 um of a side (``tests/test_layout.py``), and lvs
-       and abutment pass on all three cells, rulv_stinv_1 included, whose
-       lvtn covers the N region of both bodies. The device study chose
+     - In part. The lvtn band of every cell reaches both cell sides and no
+       lvt gate lies within 0.16 um of a side (``tests/test_layout.py``), and
+       lvs and abutment pass on all four cells, rulv_stinv_1 and
+       rulv_clkbuf_8 included. lvtn covers the N side of each body that
+       holds lvt gates. The device study chose
        pfet_01v8 for rulv_stinv_1, so no pfet_01v8_lvt is drawn yet, and the
        case of an lvt pfet stays unexercised by a layout.
    * - 7
@@ -255,9 +256,14 @@ case 2, which ``tests/test_kit_second.py`` prints.
        harvester-typ and 0.369 at harvester-slow, where the rise is 2.71
        times faster. A schematic inverter of one nfet_01v8 unit and six
        pfet_01v8_hvt units has 0.807 and 0.778.
-     - Not built yet (rulv_clkbuf_8 and rulv_clkbuf_16). The library must set
-       a limit on the rise/fall transition ratio of clock buffers at both
-       corners, and the clock buffers' device pair must be chosen by it.
+     - Covered for rulv_clkbuf_8. The rows clkbuf_8_delay_skew and
+       clkbuf_8_transition_ratio run ``benches/edge_clkbuf_8.sp`` on the
+       extracted cell at the three corners. The device study
+       (:doc:`clkbuf_devices`) kept the logic pair with three input and eight
+       output fingers a side, which gives a skew of 0.7%, 0.6% and 2.3% and a
+       transition ratio of 1.80, 2.52 and 1.05 at harvester-typ, -slow and
+       -fast after extraction (sign-off run of this commit). rulv_clkbuf_16
+       stays pending for release 0.2.
 
 Findings of the review of the block and corner changes
 ------------------------------------------------------
@@ -335,9 +341,18 @@ Findings of the review of the trial block's changes
        keeps hvtp.4's distance from the cell's own pfet gates.
      - The single-height P diffusion ends at y = 2.35 um or lower, and the
        strip runs from y = 2.53 um to 2.91 um.
-     - Pending (``plan:cell:rulv_clkbuf_8`` brings the template change with
-       the next cell). The routed block's DRC will be its proof in a
-       placement.
+     - Covered, with other heights. The strip from 2.53 um to 2.91 um met the
+       kit's band, which ends at the VPWR edge, over 0.19 um only, and the
+       abutment check failed it beside the kit's tap cell (hvtp.1). The strip
+       therefore runs from 2.34 um to 2.72 um and the P diffusion ends at
+       2.16 um. lvtn keeps 0.19 um off the rails, which moves the N diffusion
+       up to 0.37 um (lvtn.4b), and the raised lvtn over the gates has its
+       corners cut at 45 degrees to keep lvtn.9 from a kit neighbour's hvtp
+       (:doc:`template`). ``tests/test_layout.py`` checks the rules on every
+       cell, and ``rugged_swing.rail_implants`` (``tests/test_rail_implants.py``)
+       checks lvtn and hvtp in every 2 x 2 placement around a shared rail
+       corner, with the rulv cells and four kit cells as neighbours. The
+       routed block's DRC will be its proof in a placement (``plan:block``).
    * - 19
      - high
      - The flow's buffer_ports puts rulv_buf_2 between the sense port and

@@ -190,27 +190,27 @@ def test_slowest_arc_is_reported(tmp_path, slow_first):
 
 
 def test_rulv_inv_1_at_typical_matches_a_hand_calculation():
-    # Four loads of A's 1.19932 fF make 4.797 fF, between index_2 points 3.66327 and 8.8611 fF.
-    # The chain settles between index_1 points 31.633 and 99.9057 ns, where the table values are:
-    transitions, loads = (31.633, 99.9057), (3.66327, 8.8611)
+    # Four loads of A's 1.12238 fF make 4.490 fF, between index_2 points 3.64933 and 8.81055 fF.
+    # The chain settles between index_1 points 30.5447 and 97.1464 ns, where the table values are:
+    transitions, loads = (30.5447, 97.1464), (3.64933, 8.81055)
     values = {
-        "rise_transition": [[87.476, 187.312], [87.4777, 187.312]],
-        "fall_transition": [[39.7587, 85.0874], [39.9709, 85.0874]],
-        "cell_rise": [[88.7705, 162.495], [129.011, 202.684]],
-        "cell_fall": [[51.9423, 83.8882], [98.8939, 130.858]],
+        "rise_transition": [[85.9059, 185.039], [85.9044, 185.038]],
+        "fall_transition": [[39.0452, 84.0547], [39.2335, 84.0546]],
+        "cell_rise": [[86.7926, 160.014], [126.058, 199.224]],
+        "cell_fall": [[50.6245, 82.3531], [96.4279, 128.154]],
     }
     print(f"checking that {TYPICAL.name} still holds the table values of the hand calculation")
     library = parse_liberty(TYPICAL.read_text())
     group = library.get_group("cell", "rulv_inv_1")
     farads = liberty.unit_value("capacitive_load_unit", library["capacitive_load_unit"])
-    assert float(group.get_group("pin", "A")["capacitance"]) * farads == pytest.approx(1.19932 * FF, rel=1e-9, abs=0)
+    assert float(group.get_group("pin", "A")["capacitance"]) * farads == pytest.approx(1.12238 * FF, rel=1e-9, abs=0)
     timing = group.get_group("pin", "Y").get_group("timing")
     for name, expected in values.items():
         table = timing.get_group(name).get_array("values")
         assert table[1:3, 2:4].tolist() == expected, f"{TYPICAL} has changed; redo the hand calculation"
 
     # linear in load at each transition, then the output transition is a + b t, settling at t = a / (1 - b)
-    load = 4 * 1.19932
+    load = 4 * 1.12238
     v = (load - loads[0]) / (loads[1] - loads[0])
 
     def at_load(name, i):
@@ -308,9 +308,9 @@ def test_tables_are_written(kit_folder, tmp_path, capsys):
     assert "conb_1" not in text and "tapvpwrvgnd_1" not in text
     assert f"\n{FLOP} " in typical.split("Flops")[1]
 
-    # the committed typical inverter settles at 79.5 ns and takes 112 ns
+    # the committed typical inverter settles at 74.3 ns and takes 105 ns
     line = next(line for line in typical.splitlines() if line.startswith("rulv_inv_1 "))
-    assert line.split()[1:4] == ["A", "0.112", "0.0795"]
+    assert line.split()[1:4] == ["A", "0.105", "0.0743"]
 
 
 def restate(pattern, replacement):

@@ -1,6 +1,6 @@
 # rugged-swing
 
-rugged-swing is a SKY130 standard-cell library for sensor front ends that run from an energy harvester's rail of 0.4 V to 0.5 V. Its cells are placed in sky130_fd_sc_hd rows beside the kit's own cells and are characterised at the supply where they are used. Release 0.1 holds rulv_inv_1, rulv_buf_2 and rulv_stinv_1 so far, with Liberty at three harvester corners. rulv_stinv_1 is a Schmitt-trigger inverter of double height, whose devices were chosen by the study in doc/schmitt_devices.rst. rulv_clkbuf_8 is planned for the same release.
+rugged-swing is a SKY130 standard-cell library for sensor front ends that run from an energy harvester's rail of 0.4 V to 0.5 V. Its cells are placed in sky130_fd_sc_hd rows beside the kit's own cells and are characterised at the supply where they are used. Release 0.1 holds rulv_inv_1, rulv_buf_2, rulv_stinv_1 and rulv_clkbuf_8, with Liberty at three harvester corners. rulv_stinv_1 is a Schmitt-trigger inverter of double height, whose devices were chosen by the study in doc/schmitt_devices.rst. rulv_clkbuf_8 is the block's clock buffer, also of double height, whose fingers were chosen by the study in doc/clkbuf_devices.rst so that its delay skew and transition ratio hold at every corner. doc/template.rst describes the cell template, the implants at the rails and the antenna areas of the LEF views.
 
 | corner | process | VDD | temperature | Liberty | kit cells' Liberty |
 | --- | --- | --- | --- | --- | --- |
@@ -43,6 +43,7 @@ You can also run single steps:
 | signoff | `signoff run signoff/rulv.toml`, then `signoff run signoff/hd_harvester.toml` |
 | units | runs the unit-current bench with ngspice into build/units |
 | study-devices | runs the Schmitt device study into build/study/devices (265 CPU-s of ngspice in the run that doc/schmitt_devices.rst names; CI does not run it) |
+| study-clkbuf | runs the clock buffer study into build/study/clkbuf, on schematics and then on the drawn and extracted variants, and writes doc/clkbuf_devices_table.rst (CI does not run it) |
 | bench-char | prints the CPU seconds of every cell at every corner, and each stage's total, from the records of the last characterisation (a benchmark, not a test) |
 | profile-char | profiles three slow jobs of the characterisation (doc/characterisation.rst); CI does not run it |
 | update-views | copies the built LEF, Liberty (rulv and kit cells) and Verilog into lef/, lib/ and verilog/, so that you can commit them |
@@ -139,7 +140,7 @@ Add `--gds FILE` if you want to look at the flexcell inverter in KLayout.
 | lef/ | committed LEF views, copied from build/lef by `make update-views` |
 | lib/ | committed Liberty files, copied from build/lib by `make update-views` |
 | verilog/ | committed Verilog models, copied from build/verilog by `make update-views` |
-| benches/ | benches that signoff, the tests or you run, such as the hysteresis bench of rulv_stinv_1, the edge-balance bench and the kit driver survey |
+| benches/ | benches that signoff, the tests or you run, such as the hysteresis bench of rulv_stinv_1, the edge bench of rulv_clkbuf_8, the edge-balance bench and the kit driver survey |
 | signoff/ | the signoff configurations, the locked limits, the kit cell list and the pending list |
 | tests/ | unit tests, with their own cases, fixtures taken from elsewhere and fault patches |
 | doc/ | the user documentation and cell datasheets |
