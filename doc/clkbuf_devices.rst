@@ -216,8 +216,10 @@ variant is the same as the library's ``build/extracted/rulv_clkbuf_8.spice``.
 The variants with 2 or 4 first-stage fingers all miss the skew row, by up to
 8.4 points.
 
-The figures are sensitive to the load. The study was first run before
-rulv_inv_1 and rulv_buf_2 were drawn and extracted again, when the wiring
+The figures are sensitive to the load. The study was first run, with
+``make study-clkbuf`` on the working tree of 2e73c55 and the generated table
+of that run since replaced, before rulv_inv_1 and rulv_buf_2 were drawn and
+extracted again with the rail implants, when the wiring
 capacitance at the inverter's input was about a fifth larger (0.39 fF
 against 0.32 fF). In that run only ``logic-2:2-8:7`` and ``logic-2:2-8:8``
 were admissible and drawable, the skew of ``logic-3:3-8:8`` at harvester-slow

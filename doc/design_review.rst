@@ -262,8 +262,11 @@ case 2, which ``tests/test_kit_second.py`` prints.
        (:doc:`clkbuf_devices`) kept the logic pair with three input and eight
        output fingers a side, which gives a skew of 0.7%, 0.6% and 2.3% and a
        transition ratio of 1.80, 2.52 and 1.05 at harvester-typ, -slow and
-       -fast after extraction (sign-off run of this commit). rulv_clkbuf_16
-       stays pending for release 0.2.
+       -fast after extraction (the post-layout stage of ``make study-clkbuf``
+       at 6a91cd4). ``signoff run signoff/rulv.toml`` in the clean-clone
+       ``.ci/run`` of 6a91cd4 gave the same range, a skew of 0.587% to
+       2.28% and a ratio of 1.05 to 2.52. rulv_clkbuf_16 stays pending for
+       release 0.2.
 
 Findings of the review of the block and corner changes
 ------------------------------------------------------

@@ -33,8 +33,7 @@ def report(label, faults):
 
 @pytest.fixture(scope="module")
 def kit_cells():
-    if not KIT_GDS.is_file():
-        pytest.skip("kit GDS not found under $PDK_ROOT")
+    assert KIT_GDS.is_file(), f"the kit's GDS {KIT_GDS} is missing, so no kit neighbour can be placed"
     print(f"reading {len(rail_implants.KIT_NEIGHBOURS)} kit cells from {KIT_GDS}")
     return rail_implants.read_cells(KIT_GDS, rail_implants.KIT_NEIGHBOURS, tpl.rules().layers, kit=True)
 
