@@ -5,13 +5,15 @@ PYTHON := .venv/bin/python
 VENV := .venv/.installed
 JOBS := $(shell nproc)
 TYPICAL_LIB := build/lib/rulv__tt_025C_0v50.lib
+BLOCK_BUILD := build/block/wakeup
+BLOCK_RESULTS := $(BLOCK_BUILD)/results/sky130hd/wakeup/base
 
 
-.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib kit-char kit-lib units study-devices study-clkbuf signoff pytest update-views bench-char profile-char clean
+.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib kit-char kit-lib units study-devices study-clkbuf block-synth signoff pytest update-views bench-char profile-char clean
 
-all: venv cells views kit-lib extract units signoff
+all: venv cells views kit-lib extract block-synth units signoff
 
-test: venv cells views kit-lib extract pytest signoff
+test: venv cells views kit-lib extract block-synth pytest signoff
 
 venv: $(VENV)
 
@@ -112,12 +114,31 @@ profile-char: $(VENV) build/extracted/.done build/extracted/.kit build/survey/ki
 	$(PYTHON) -m rugged_swing.profile rulv_buf_2:harvester-typ sky130_fd_sc_hd__xor2_1:harvester-slow \
 		sky130_fd_sc_hd__dfrtp_1:harvester-slow
 
+# the wake-up counter through the flow's synthesis step, from the committed views
+block-synth: $(BLOCK_RESULTS)/1_synth.odb
+
+$(BLOCK_BUILD)/dont_use.txt: $(VENV) signoff/hd_harvester.cells.toml rugged_swing/block.py
+	$(PYTHON) -m rugged_swing.block dont-use --out $@
+
+# Yosys caches merged Liberty files under TMPDIR by the set of files, not their order, so the flow gets its own
+$(BLOCK_RESULTS)/1_synth.odb: $(BLOCK_BUILD)/dont_use.txt block/wakeup/config.mk block/wakeup/wakeup.sdc \
+		block/wakeup/rtl/*.v lib/*.lib lef/*.lef signoff/rulv.toml
+	rm -rf $(BLOCK_BUILD)/results $(BLOCK_BUILD)/logs $(BLOCK_BUILD)/reports $(BLOCK_BUILD)/objects $(BLOCK_BUILD)/tmp
+	mkdir -p $(BLOCK_BUILD)/tmp
+	env -u MAKEFLAGS -u MAKELEVEL TMPDIR=$(abspath $(BLOCK_BUILD)/tmp) $(MAKE) -C $(FLOW_HOME) \
+		DESIGN_CONFIG=$(abspath block/wakeup/config.mk) WORK_HOME=$(abspath $(BLOCK_BUILD)) synth
+	$(PYTHON) -m rugged_swing.block check $(BLOCK_RESULTS)/1_2_yosys.v
+
 pytest: $(VENV)
 	$(PYTHON) -m pytest -q
 
+# each run's time, for the budget lines
 signoff:
-	signoff run signoff/rulv.toml
-	signoff run signoff/hd_harvester.toml
+	@for name in rulv hd_harvester wakeup; do \
+		start=$$(date +%s); \
+		signoff run signoff/$$name.toml || exit 1; \
+		echo "=== signoff/$$name.toml: $$(( $$(date +%s) - start )) s"; \
+	done
 
 # copy built views into the committed folders; CI never calls this
 update-views: views kit-lib

@@ -205,12 +205,15 @@ case 2, which ``tests/test_kit_second.py`` prints.
        with limit = 1 raises wake. Because of the same inversion, the counted
        rising edges are falling edges of sense, which the port table does not
        state.
-     - None in this repository. The case needs the block's netlist.
-     - Not built yet (the block). The block's description must state which
-       edge of sense counts (with rulv_stinv_1 inverting, the conditioned
-       input rises on a falling edge of sense). It must reset the synchroniser
-       and edge-detector flip-flops to the level that the conditioned input
-       has while sense is idle, so that the release of reset counts nothing.
+     - The bench runs reset_low and reset_high of
+       ``block/wakeup/tb/wakeup_tb.sv``, with sense low and high through reset
+       and limit = 1.
+     - Covered. A rising edge of sense is the event (:doc:`block`). The
+       synchroniser and edge-detector flip-flops reset to 1, and a three-stage
+       arm register holds counting off until the first samples reach the edge
+       detector. signoff's bench, gate simulation and mutants checks on
+       ``signoff/wakeup.toml`` run reset_low, reset_high and release (an event
+       at each cycle after the release) in ``make test``.
    * - 2
      - The block can be signed off while it fails timing at its own supply.
        The flow times it with the kit's Liberty, no clock period is stated,
@@ -224,9 +227,11 @@ case 2, which ``tests/test_kit_second.py`` prints.
      - In part. The kit cells of the block's list are characterised at the
        three harvester corners into ``lib/hd_harvester__*.lib`` and signed
        off by ``signoff/hd_harvester.toml`` in ``make test`` (see
-       :doc:`kit_cells`). The block is not built yet: its description must
-       state a clock period for each corner, and ``make test`` must fail on
-       negative setup or hold slack at every corner.
+       :doc:`kit_cells`). The block states a period of 5 ms at every corner
+       (``block/wakeup/design.json``, ``block/wakeup/wakeup.sdc`` and the
+       locked limits), and ``make test`` runs ``signoff/wakeup.toml``. Its
+       slack check needs the routed block and stands on the pending list
+       (``wakeup:slack``, ``plan:block:timing``) until release 0.1 step 8.
    * - 3
      - The Liberty input-transition axis ends at 20 times the rulv cell's
        intrinsic delay, while a kit cell's pull-up of pfet_01v8_hvt (0.0043 nA
@@ -304,17 +309,23 @@ Findings of the review of the block and corner changes
        netlists.
      - In part. conb_1, the tap, fill and decap cells are in
        ``lib/hd_harvester__*.lib`` with area, supply pins, tie functions and
-       leakage, and signoff's liberty and logic checks pass on them. The
-       flow's settings and the netlist test are pending with the block.
+       leakage, and signoff's liberty and logic checks pass on them.
+       ``block/wakeup/config.mk`` carries the flow's settings, and
+       ``tests/test_block.py`` checks the synthesised netlist's cells and
+       fails a planted netlist with one other kit cell. The final netlist's
+       test comes with the routed block (``plan:block``).
    * - 16
      - high
      - Released asynchronously, dfrtp_1 and dfstp_1 leave reset on different
        clock edges.
      - A two-stage reset synchroniser, and the reset scheme in the locked
        limits.
-     - Pending with the block. The recovery and removal tables that its slack
-       check needs are in ``lib/hd_harvester__*.lib``, and signoff's arcs
-       check finds each cell working at them and disturbed 30% short.
+     - In part. The RTL has the two-stage reset synchroniser, and signoff's
+       crossings check passes rst_n under the reset scheme on the synthesised
+       netlist. The recovery and removal tables are in
+       ``lib/hd_harvester__*.lib``, and signoff's arcs check finds each cell
+       working at them and disturbed 30% short. Recovery and removal slack
+       need the routed block (``wakeup:slack``).
    * - 17
      - medium
      - The budget lines did not sum to the plan's total, and a third corner

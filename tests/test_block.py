@@ -1,0 +1,213 @@
+# Wake-up counter cell list tests
+import json
+import pathlib
+
+import pytest
+
+from rugged_swing import block
+from rugged_swing.block import BlockError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "block"
+SYNTHESISED = ROOT / "build" / "block" / "wakeup" / "results" / "sky130hd" / "wakeup" / "base" / "1_2_yosys.v"
+NAND = "sky130_fd_sc_hd__nand2_1"
+FLOP = "sky130_fd_sc_hd__dfrtp_1"
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+RULV = ["rulv_inv_1", "rulv_buf_2", "rulv_stinv_1", "rulv_clkbuf_8"]
+
+
+def write_list(path, names):
+    path.write_text("[library]\ncells = [" + ", ".join(f'"{name}"' for name in names) + "]\n")
+    return path
+
+
+# Block list
+
+
+def test_block_kit_cells_leave_out_study_references(tmp_path):
+    print("the study's three references leave the list")
+    path = write_list(tmp_path / "cells.toml", [NAND, *block.STUDY_REFERENCES, FLOP, TAP])
+    assert block.block_kit_cells(path) == [NAND, FLOP, TAP]
+
+
+def test_project_block_list():
+    print("the project's list: eight logic cells, the tie and the physical cells")
+    names = block.block_kit_cells()
+    assert FLOP in names and "sky130_fd_sc_hd__conb_1" in names and TAP in names
+    assert not set(names) & set(block.STUDY_REFERENCES)
+    assert block.library_cells() == RULV
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    ("[library\n", "no readable"),
+    ("[other]\ncells = []\n", "no readable"),
+    ("[library]\ncells = []\n", "not a list"),
+    ('[library]\ncells = ["a", 3]\n', "not a list"),
+    ('[library]\ncells = ["a", "a"]\n', "twice"),
+])
+def test_bad_cell_list_fails(tmp_path, text, message):
+    print(f"a cell list that must fail: {message}")
+    path = tmp_path / "cells.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(BlockError, match=message):
+        block.block_kit_cells(path)
+
+
+def test_list_without_a_study_reference_fails(tmp_path):
+    print("a list that lacks clkbuf_8")
+    path = write_list(tmp_path / "cells.toml", [NAND, *block.STUDY_REFERENCES[:2]])
+    with pytest.raises(BlockError, match="clkbuf_8"):
+        block.block_kit_cells(path)
+
+
+# Dont-use list
+
+
+def test_dont_use_is_every_other_macro():
+    print("three macros, one usable")
+    assert block.dont_use(["c", "a", "b"], ["a"]) == ["b", "c"]
+    assert block.dont_use(["a", "b"], ["b", "a"]) == []
+
+
+def test_dont_use_fails_on_usable_cell_outside_kit():
+    print("a usable cell that the kit's LEF lacks")
+    with pytest.raises(BlockError, match="nokit_nand2"):
+        block.dont_use(["a"], ["a", "nokit_nand2"])
+
+
+def test_project_dont_use_list():
+    print("the kit's LEF against the project's list")
+    names = block.dont_use(block.kit_macros(), block.block_kit_cells())
+    assert set(block.STUDY_REFERENCES) <= set(names)
+    assert {"sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4", "sky130_ef_sc_hd__decap_12"} <= set(names)
+    assert not set(names) & set(block.block_kit_cells())
+    assert len(names) == len(block.kit_macros()) - len(block.block_kit_cells())
+
+
+def test_kit_macros_fail_without_kit(tmp_path, monkeypatch):
+    print("no PDK_ROOT, then an empty one")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BlockError, match="PDK_ROOT"):
+        block.kit_macros()
+    with pytest.raises(BlockError, match="is missing"):
+        block.kit_macros(tmp_path)
+
+
+def test_kit_lef_without_macros_fails(tmp_path):
+    print("a kit LEF with no MACRO")
+    for relative in block.KIT_LEFS:
+        (tmp_path / relative).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / relative).write_text("VERSION 5.7 ;\n")
+    with pytest.raises(BlockError, match="no MACRO"):
+        block.kit_macros(tmp_path)
+
+
+# Netlists
+
+
+def test_listed_netlist_passes():
+    print("the small netlist of listed cells")
+    counts = block.check_netlist(CASES / "netlist_listed.v", block.block_kit_cells(), RULV)
+    assert counts == {"rulv_clkbuf_8": 1, "rulv_stinv_1": 1, FLOP: 1, NAND: 1, "rulv_buf_2": 1, TAP: 1}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("netlist_other_kit_cell.v", "and2_1"),
+    ("netlist_study_reference.v", "inv_1"),
+    ("netlist_garbled.v", "unparsed"),
+    ("netlist_absent.v", "is missing"),
+])
+def test_planted_netlist_fails(case, message):
+    print(f"planted netlist {case}")
+    with pytest.raises(BlockError, match=message):
+        block.check_netlist(CASES / case, block.block_kit_cells(), RULV)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("module a; endmodule\nmodule b; endmodule\n", "one flat module"),
+    ("// nothing\n", "one flat module"),
+    ("module a(x); input x; endmodule\n", "no instance"),
+])
+def test_netlist_shape_fails(tmp_path, text, message):
+    print(f"a netlist that must fail: {message}")
+    path = tmp_path / "netlist.v"
+    path.write_text(text)
+    with pytest.raises(BlockError, match=message):
+        block.netlist_instances(path)
+
+
+def test_synthesised_netlist():
+    print(f"the synthesised netlist {SYNTHESISED}")
+    counts = block.check_netlist(SYNTHESISED, block.block_kit_cells(), RULV)
+    assert counts["rulv_clkbuf_8"] == 1 and counts["rulv_stinv_1"] == 1
+    assert counts["rulv_buf_2"] >= 1 and counts["rulv_inv_1"] >= 1
+    assert set(counts) - set(RULV) <= set(block.block_kit_cells())
+
+
+def test_synthesised_netlist_with_planted_cell_fails(tmp_path):
+    print("the synthesised netlist with one nand2_1 changed to and2_1")
+    text = SYNTHESISED.read_text()
+    assert f"{NAND} " in text
+    planted = tmp_path / "planted.v"
+    planted.write_text(text.replace(f"{NAND} ", "sky130_fd_sc_hd__and2_1 ", 1))
+    with pytest.raises(BlockError, match="and2_1"):
+        block.check_netlist(planted, block.block_kit_cells(), RULV)
+
+
+def test_command_line(tmp_path, capsys):
+    print("the command line writes the list and checks a netlist")
+    out = tmp_path / "dont_use.txt"
+    assert block.main(["dont-use", "--out", str(out)]) == 0
+    assert "sky130_fd_sc_hd__inv_1" in out.read_text().split()
+    assert block.main(["check", str(CASES / "netlist_listed.v")]) == 0
+    assert block.main(["check", str(CASES / "netlist_other_kit_cell.v")]) == 1
+    assert "and2_1" in capsys.readouterr().err
+
+
+# Bench time
+
+
+def write_report(path, seconds=0.245, status="pass", runs=("run/test=a", "run/test=b")):
+    items = [{"name": name, "status": "pass"} for name in runs] + [{"name": "dut", "status": "pass"}]
+    report = {"checks": {"bench": {"status": status, "items": items}}, "figures": {"rtl_simulation_s": seconds}}
+    path.write_text(json.dumps(report))
+    return path
+
+
+def test_bench_time_reads_report(tmp_path):
+    print("two runs in 0.245 s")
+    runs, seconds, line = block.bench_time(write_report(tmp_path / "report.json"))
+    assert (runs, seconds) == (2, 0.245)
+    assert "2 runs" in line and "within" in line
+
+
+@pytest.mark.parametrize("seconds, verdict", [(5.0, "within"), (5.001, "over")])
+def test_bench_time_at_budget(tmp_path, seconds, verdict):
+    print(f"{seconds} s against 5 s")
+    assert verdict in block.bench_time(write_report(tmp_path / "report.json", seconds))[2]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    ("{", "no bench runs"),
+    ('{"checks": {}, "figures": {"rtl_simulation_s": 1}}', "no bench runs"),
+    ('{"checks": {"bench": {"status": "pass", "items": []}}, "figures": {}}', "rtl_simulation_s"),
+    ('{"checks": {"bench": {"status": "pass", "items": []}}, "figures": {"rtl_simulation_s": 1}}', "no run"),
+    ('{"checks": {"bench": {"status": "pass", "items": [{"name": "run/a"}]}}, '
+     '"figures": {"rtl_simulation_s": "fast"}}', "rtl_simulation_s"),
+])
+def test_bad_report_fails(tmp_path, text, message):
+    print(f"a report that must fail: {message}")
+    path = tmp_path / "report.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(BlockError, match=message):
+        block.bench_time(path)
+
+
+def test_failed_bench_fails(tmp_path):
+    print("a bench check that failed")
+    with pytest.raises(BlockError, match="did not pass"):
+        block.bench_time(write_report(tmp_path / "report.json", status="fail"))

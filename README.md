@@ -1,6 +1,6 @@
 # rugged-swing
 
-rugged-swing is a SKY130 standard-cell library for sensor front ends that run from an energy harvester's rail of 0.4 V to 0.5 V. Its cells are placed in sky130_fd_sc_hd rows beside the kit's own cells and are characterised at the supply where they are used. Release 0.1 holds rulv_inv_1, rulv_buf_2, rulv_stinv_1 and rulv_clkbuf_8, with Liberty at three harvester corners. rulv_stinv_1 is a Schmitt-trigger inverter of double height, whose devices were chosen by the study in doc/schmitt_devices.rst. rulv_clkbuf_8 is the block's clock buffer, also of double height, whose fingers were chosen by the study in doc/clkbuf_devices.rst so that its delay skew and transition ratio hold at every corner. doc/template.rst describes the cell template, the implants at the rails and the antenna areas of the LEF views.
+rugged-swing is a SKY130 standard-cell library for sensor front ends that run from an energy harvester's rail of 0.4 V to 0.5 V. Its cells are placed in sky130_fd_sc_hd rows beside the kit's own cells and are characterised at the supply where they are used. Release 0.1 holds rulv_inv_1, rulv_buf_2, rulv_stinv_1 and rulv_clkbuf_8, with Liberty at three harvester corners. rulv_stinv_1 is a Schmitt-trigger inverter of double height, whose devices were chosen by the study in doc/schmitt_devices.rst. rulv_clkbuf_8 is the block's clock buffer, also of double height, whose fingers were chosen by the study in doc/clkbuf_devices.rst so that its delay skew and transition ratio hold at every corner. doc/template.rst describes the cell template, the implants at the rails and the antenna areas of the LEF views. The wake-up counter in block/wakeup (doc/block.rst) is the block that places the cells beside the kit's flip-flops at the harvester supply. It is synthesised and signed off in function and logic now, and its place and route come next.
 
 | corner | process | VDD | temperature | Liberty | kit cells' Liberty |
 | --- | --- | --- | --- | --- | --- |
@@ -21,7 +21,7 @@ make all
 make test
 ```
 
-`make all` builds the venv, draws the cells, writes the LEF views, extracts the layouts, surveys the kit's drivers, characterises the rulv cells and the listed kit cells into Liberty, writes the Verilog models from the typical Liberty and runs the unit-current bench, and then runs sign-off. The block will join it with its flow. `make test` builds the same views, runs the unit tests with pytest and then the same sign-off. `.ci/run` installs what these need and calls `make test`.
+`make all` builds the venv, draws the cells, writes the LEF views, extracts the layouts, surveys the kit's drivers, characterises the rulv cells and the listed kit cells into Liberty, writes the Verilog models from the typical Liberty and runs the unit-current bench, synthesises the wake-up counter block, and then runs sign-off. `make test` builds the same views and the block's netlist, runs the unit tests with pytest and then the same sign-off. `.ci/run` installs what these need and calls `make test`.
 
 You can also run single steps:
 
@@ -39,8 +39,9 @@ You can also run single steps:
 | kit-lib | writes the kit cells' Liberty files from build/kit_char into build/lib |
 | verilog | writes the Verilog models, with delays from the typical Liberty, into build/verilog |
 | views | LEF, Liberty and Verilog |
+| block-synth | synthesises the wake-up counter through OpenROAD-flow-scripts into build/block/wakeup, from the committed Liberty and LEF views, and checks the netlist's cells (doc/block.rst) |
 | pytest | the unit tests alone |
-| signoff | `signoff run signoff/rulv.toml`, then `signoff run signoff/hd_harvester.toml` |
+| signoff | `signoff run` on `signoff/rulv.toml`, `signoff/hd_harvester.toml` and `signoff/wakeup.toml`, in that order, with each run's time |
 | units | runs the unit-current bench with ngspice into build/units |
 | study-devices | runs the Schmitt device study into build/study/devices (265 CPU-s of ngspice in the run that doc/schmitt_devices.rst names; CI does not run it) |
 | study-clkbuf | runs the clock buffer study into build/study/clkbuf, on schematics and then on the drawn and extracted variants, and writes doc/clkbuf_devices_table.rst (CI does not run it) |
@@ -52,14 +53,15 @@ CI never calls `update-views`, so sign-off compares the committed views with the
 
 ## Sign-off
 
-Sign-off is the machine's `signoff` command, configured in `signoff/rulv.toml` for the library's cells and in `signoff/hd_harvester.toml` for the kit cells' Liberty at the harvester corners:
+Sign-off is the machine's `signoff` command, configured in `signoff/rulv.toml` for the library's cells, in `signoff/hd_harvester.toml` for the kit cells' Liberty at the harvester corners and in `signoff/wakeup.toml` for the wake-up counter block:
 
 ```
 signoff run signoff/rulv.toml
 signoff run signoff/hd_harvester.toml
+signoff run signoff/wakeup.toml
 ```
 
-`make test` runs both, in that order. The kit cells are simulated on their own layouts as signoff extracts them (`parasitics = "c"`), and that configuration sets the same `gmin` and `abstol` as the library's.
+`make test` runs all three, in that order. The kit cells are simulated on their own layouts as signoff extracts them (`parasitics = "c"`), and that configuration sets the same `gmin` and `abstol` as the library's.
 
 The configuration sets `[spice] init = ["set ngbehavior=a"]`. signoff starts ngspice in HSPICE compatibility for SKY130, and in that mode ngspice solves a fresh operating point at every point of a DC sweep, so the hysteresis bench of rulv_stinv_1 lost its branch at V_TH-. With ngspice's own behaviour the sweep follows its branch, and the characteriser's decks run the same way.
 
@@ -76,7 +78,8 @@ The library is signed off only when the last line printed is `SIGNOFF PASS`. A l
 | KLayout | DRC with the kit's deck, and viewing GDS |
 | Yosys | reading the Liberty files back in the tests, and synthesis of the block |
 | Icarus Verilog | compiling the Verilog models in the tests |
-| OpenROAD, with OpenROAD-flow-scripts in `$FLOW_HOME` | placement and routing of the block |
+| Verilator | the block's testbench, which signoff builds and runs |
+| OpenROAD, with OpenROAD-flow-scripts in `$FLOW_HOME` | synthesis, placement and routing of the block |
 | OpenSTA | reading the Liberty files back in the tests, and timing of the block at the harvester corners |
 | Python 3.11 | the `rugged_swing` package and its scripts |
 | GNU Make | the build |
@@ -141,6 +144,7 @@ Add `--gds FILE` if you want to look at the flexcell inverter in KLayout.
 | lib/ | committed Liberty files, copied from build/lib by `make update-views` |
 | verilog/ | committed Verilog models, copied from build/verilog by `make update-views` |
 | benches/ | benches that signoff, the tests or you run, such as the hysteresis bench of rulv_stinv_1, the edge bench of rulv_clkbuf_8, the edge-balance bench and the kit driver survey |
+| block/wakeup/ | the wake-up counter: RTL, testbench, SDC, flow configuration and `design.json` |
 | signoff/ | the signoff configurations, the locked limits, the kit cell list and the pending list |
 | tests/ | unit tests, with their own cases, fixtures taken from elsewhere and fault patches |
 | doc/ | the user documentation and cell datasheets |
