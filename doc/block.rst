@@ -135,7 +135,7 @@ in the block. ``python -m rugged_swing.block dont-use`` writes it, and
 that is neither on the block's list nor an rulv cell.
 
 The synthesised netlist holds 133 cells in ``make block-synth`` at commit
-COMMIT:
+e65dc04:
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +206,7 @@ or ``BENCH FAIL``, and you choose a run with ``+test=NAME``:
      - reset asserted while wake is high
 
 signoff builds and runs the bench itself (see Sign-off). In the run of
-``make test`` at commit COMMIT the eight runs took 0.14 s together, and the
+``make test`` at commit e65dc04 the eight runs took 0.14 s together, and the
 longest (limits) ran 133,875 cycles. ``.ci/run`` prints this time on every
 run.
 
@@ -224,7 +224,7 @@ checks read.
 
    signoff run signoff/wakeup.toml
 
-In the run of ``make test`` at commit COMMIT the design, bench, gate
+In the run of ``make test`` at commit e65dc04 the design, bench, gate
 simulation, coverage (100% of lines and branches), mutants (30 of 30 drawn,
 and 20 of 20 in control logic), equivalence, RTL comparison, structure, size
 and crossings checks passed. One further mutant of each draw, ``limit != 0``
