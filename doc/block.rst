@@ -206,9 +206,10 @@ or ``BENCH FAIL``, and you choose a run with ``+test=NAME``:
      - reset asserted while wake is high
 
 signoff builds and runs the bench itself (see Sign-off). In the run of
-``make test`` at commit e65dc04 the eight runs took 0.14 s together, and the
-longest (limits) ran 133,875 cycles. ``.ci/run`` prints this time on every
-run.
+``make test`` at commit e65dc04 the eight runs took 0.23 s together
+(signoff's figure ``rtl_simulation_s``, equal to the sum of the simulation
+times that Verilator printed), and the longest (limits) ran 133,875 cycles.
+``.ci/run`` prints this figure on every run.
 
 Sign-off
 --------
