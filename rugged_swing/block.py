@@ -5,7 +5,9 @@ import os
 import pathlib
 import re
 import sys
-import tomllib
+
+from . import kit
+from .characterize import CharError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_CELLS = ROOT / "signoff" / "hd_harvester.cells.toml"
@@ -30,24 +32,17 @@ class BlockError(Exception):
     pass
 
 
-def read_cell_list(path, table, what):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BlockError(f"{path} is missing")
+def read_cell_list(path):
+    """The [library] cells list of a TOML file, read as the kit cell list is."""
     try:
-        names = tomllib.loads(path.read_text())[table]["cells"]
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise BlockError(f"{path} has no readable [{table}] cells list: {error}") from error
-    if not isinstance(names, list) or not names or not all(isinstance(name, str) and name for name in names):
-        raise BlockError(f"{path}: [{table}] cells is not a list of {what}")
-    if len(set(names)) != len(names):
-        raise BlockError(f"{path}: [{table}] cells names a cell twice")
-    return names
+        return kit.listed_cells(path)
+    except CharError as error:
+        raise BlockError(str(error)) from error
 
 
 def block_kit_cells(path=KIT_CELLS):
     """The kit cells that the block may hold: the listed ones without the study's references."""
-    names = read_cell_list(path, "library", "kit cells")
+    names = read_cell_list(path)
     missing = [name for name in STUDY_REFERENCES if name not in names]
     if missing:
         raise BlockError(f"{path} lacks the study's references {', '.join(missing)}")
@@ -55,7 +50,7 @@ def block_kit_cells(path=KIT_CELLS):
 
 
 def library_cells(path=LIBRARY):
-    return read_cell_list(path, "library", "rulv cells")
+    return read_cell_list(path)
 
 
 def kit_macros(pdk_root=None):

@@ -41,18 +41,18 @@ def test_project_block_list():
 @pytest.mark.parametrize("text, message", [
     (None, "is missing"),
     ("[library\n", "no readable"),
-    ("[other]\ncells = []\n", "no readable"),
-    ("[library]\ncells = []\n", "not a list"),
-    ('[library]\ncells = ["a", 3]\n', "not a list"),
     ('[library]\ncells = ["a", "a"]\n', "twice"),
 ])
 def test_bad_cell_list_fails(tmp_path, text, message):
+    # the kit reader's own tests hold the other garbled lists; these check that its error comes through
     print(f"a cell list that must fail: {message}")
     path = tmp_path / "cells.toml"
     if text is not None:
         path.write_text(text)
     with pytest.raises(BlockError, match=message):
         block.block_kit_cells(path)
+    with pytest.raises(BlockError, match=message):
+        block.library_cells(path)
 
 
 def test_list_without_a_study_reference_fails(tmp_path):
