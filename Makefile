@@ -9,11 +9,11 @@ BLOCK_BUILD := build/block/wakeup
 BLOCK_RESULTS := $(BLOCK_BUILD)/results/sky130hd/wakeup/base
 
 
-.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib kit-char kit-lib units study-devices study-clkbuf block-synth signoff pytest update-views bench-char profile-char clean
+.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib kit-char kit-lib units study-devices study-clkbuf block-synth block signoff pytest update-views bench-char profile-char clean
 
-all: venv cells views kit-lib extract block-synth units signoff
+all: venv cells views kit-lib extract block units signoff
 
-test: venv cells views kit-lib extract block-synth pytest signoff
+test: venv cells views kit-lib extract block pytest signoff
 
 venv: $(VENV)
 
@@ -128,6 +128,17 @@ $(BLOCK_RESULTS)/1_synth.odb: $(BLOCK_BUILD)/dont_use.txt block/wakeup/config.mk
 	env -u MAKEFLAGS -u MAKELEVEL TMPDIR=$(abspath $(BLOCK_BUILD)/tmp) $(MAKE) -C $(FLOW_HOME) \
 		DESIGN_CONFIG=$(abspath block/wakeup/config.mk) WORK_HOME=$(abspath $(BLOCK_BUILD)) synth
 	$(PYTHON) -m rugged_swing.block check $(BLOCK_RESULTS)/1_2_yosys.v
+
+# the wake-up counter placed and routed to 6_final.odb and 6_final.gds, with the drawn rulv layouts;
+# the flow's own steps after synthesis are cleared first, because it does not track its hook scripts
+block: $(BLOCK_RESULTS)/6_final.gds
+
+$(BLOCK_RESULTS)/6_final.gds: $(BLOCK_RESULTS)/1_synth.odb build/gds/.drawn block/wakeup/dont_touch.tcl \
+		block/wakeup/post_cts.tcl
+	rm -f $(BLOCK_RESULTS)/[2-6]_* $(BLOCK_BUILD)/logs/sky130hd/wakeup/base/[2-6]_*
+	env -u MAKEFLAGS -u MAKELEVEL TMPDIR=$(abspath $(BLOCK_BUILD)/tmp) $(MAKE) -C $(FLOW_HOME) \
+		DESIGN_CONFIG=$(abspath block/wakeup/config.mk) WORK_HOME=$(abspath $(BLOCK_BUILD)) finish
+	$(PYTHON) -m rugged_swing.block check $(BLOCK_RESULTS)/6_final.v
 
 pytest: $(VENV)
 	$(PYTHON) -m pytest -q

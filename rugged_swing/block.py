@@ -23,9 +23,16 @@ STUDY_REFERENCES = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_2", "sky130_
 # the plan's budget for all bench runs together, which gate simulation and mutants repeat
 BENCH_BUDGET_S = 5.0
 
+# the sensor input and the only pin that it may reach
+SENSE_PORT = "sense"
+SENSE_LOAD = ("rulv_stinv_1", "A")
+
 MACRO = re.compile(r"^MACRO\s+(\S+)\s*$", re.MULTILINE)
-DECLARATION = {"input", "output", "inout", "wire", "reg", "tri", "supply0", "supply1", "assign"}
-INSTANCE = re.compile(r"^([A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*(?:\[\d+\])?)\s*\((.*)\)$", re.DOTALL)
+DECLARATION = {"input", "output", "inout", "wire", "reg", "tri", "supply0", "supply1"}
+NET = r"\\\S+|[A-Za-z_][\w$]*(?:\[\d+\])?"
+INSTANCE = re.compile(r"^([A-Za-z_][\w$]*)\s+(" + NET + r")\s*\((.*)\)$", re.DOTALL)
+CONNECTION = re.compile(r"\s*\.([A-Za-z_]\w*)\s*\(\s*(" + NET + r")?\s*\)\s*")
+ASSIGN = re.compile(r"^assign\s+(" + NET + r")\s*=\s*(" + NET + r"|\d+'[bh][0-9a-fA-FxXzZ]+)$")
 
 
 class BlockError(Exception):
@@ -84,41 +91,81 @@ def strip_comments(text):
     return re.sub(r"//[^\n]*", " ", text)
 
 
-def netlist_instances(path):
-    """(cell, instance) of every instance in a flat structural Verilog netlist."""
+def connections(text, where):
+    """{pin: net} of one instance's named connections; an open pin maps to None."""
+    pins = {}
+    for part in text.split(","):
+        match = CONNECTION.fullmatch(part)
+        if not match:
+            raise BlockError(f"{where}: unparsed connection: {part.strip()[:80]}")
+        pins[match.group(1)] = match.group(2).strip() if match.group(2) else None
+    return pins
+
+
+def read_netlist(path):
+    """Instances (cell, instance, {pin: net}) and assignments (target, source) of a flat Verilog netlist."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise BlockError(f"netlist {path} is missing")
-    text = strip_comments(path.read_text())
+    try:
+        text = strip_comments(path.read_text())
+    except UnicodeDecodeError as error:
+        raise BlockError(f"{path}: not a text netlist ({error})") from error
     modules = re.findall(r"\bmodule\s+([A-Za-z_][\w$]*)\s*(?:\([^;]*\))?\s*;(.*?)\bendmodule\b", text, re.DOTALL)
     if len(modules) != 1:
         raise BlockError(f"{path}: expected one flat module, found {len(modules)}")
     _, body = modules[0]
-    instances = []
+    instances, assignments = [], []
     for statement in body.split(";"):
-        statement = statement.strip()
+        statement = " ".join(statement.split())
         if not statement:
             continue
         if statement.split(None, 1)[0] in DECLARATION:
             continue
+        assignment = ASSIGN.match(statement)
+        if assignment:
+            assignments.append((assignment.group(1), assignment.group(2)))
+            continue
         match = INSTANCE.match(statement)
         if not match:
             raise BlockError(f"{path}: unparsed statement: {statement[:80]}")
-        instances.append((match.group(1), match.group(2)))
+        cell, name, pins = match.groups()
+        instances.append((cell, name, connections(pins, f"{path} {name}") if pins.strip() else {}))
     if not instances:
         raise BlockError(f"{path}: the module holds no instance")
-    return instances
+    return instances, assignments
+
+
+def netlist_instances(path):
+    """(cell, instance) of every instance in a flat structural Verilog netlist."""
+    return [(cell, name) for cell, name, _ in read_netlist(path)[0]]
 
 
 def check_netlist(path, kit_cells, rulv_cells):
-    """Cell counts by type; fails on any cell that is neither a block kit cell nor an rulv cell."""
+    """Cell counts by type. Fails on a cell off the block's list, on a library cell that the netlist lacks,
+    and on any load of the sense port but the Schmitt inverter's input."""
+    instances, assignments = read_netlist(path)
     allowed = set(kit_cells) | set(rulv_cells)
     counts = {}
-    for cell, _ in netlist_instances(path):
+    for cell, _, _ in instances:
         counts[cell] = counts.get(cell, 0) + 1
     others = sorted(cell for cell in counts if cell not in allowed)
     if others:
         raise BlockError(f"{path}: cells outside the block's list: {', '.join(others)}")
+    absent = [cell for cell in rulv_cells if cell not in counts]
+    if absent:
+        raise BlockError(f"{path}: library cells with no instance: {', '.join(absent)}")
+
+    # the sense port meets the Schmitt input and nothing else
+    loads = [(cell, f"{name}/{pin}") for cell, name, pins in instances for pin, net in pins.items()
+             if net == SENSE_PORT]
+    loads += [("assign", target) for target, source in assignments if source == SENSE_PORT]
+    cell, pin = SENSE_LOAD
+    wanted = [load for load in loads if load[0] == cell and load[1].endswith(f"/{pin}")]
+    if len(loads) != 1 or len(wanted) != 1:
+        found = ", ".join(f"{place} ({kind})" for kind, place in loads) or "nothing"
+        raise BlockError(f"{path}: {SENSE_PORT} must reach only the input {pin} of one {cell}, "
+                         f"and reaches {found}")
     return counts
 
 
@@ -171,7 +218,8 @@ def main(argv=None):
             counts = check_netlist(args.netlist, block_kit_cells(args.kit_cells), library_cells(args.library))
             for cell, count in sorted(counts.items()):
                 print(f"  {count:4d} {cell}")
-            print(f"netlist {args.netlist}: {sum(counts.values())} instances, all of the block's list")
+            print(f"netlist {args.netlist}: {sum(counts.values())} instances, all of the block's list, every "
+                  f"library cell placed, and {SENSE_PORT} reaching only {SENSE_LOAD[0]}/{SENSE_LOAD[1]}")
     except BlockError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

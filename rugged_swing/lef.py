@@ -14,6 +14,8 @@ ANTENNA_KEYWORDS = ("ANTENNAGATEAREA", "ANTENNADIFFAREA")
 # shapes on two layers connect only when they share more than this area (um^2), far below one
 # database unit squared (1e-6), so that shapes which merely abut stay apart
 OVERLAP_MIN = 1e-8
+# spacing of the mcon centres tried on a pin (um), the kit's manufacturing grid
+ACCESS_STEP = 0.005
 SUPPLIES = {
     "VGND": ("INOUT", "GROUND", "m1"),
     "VPWR": ("INOUT", "POWER", "m1"),
@@ -93,8 +95,27 @@ def region_at(regions, point, what):
     return found[0]
 
 
+def metal_group(cell, li_regions, m1_regions, start):
+    """Indices of the li1 and met1 regions joined to li1 region start through mcon."""
+    cuts = shapes_on(cell, "mcon")
+    li_seen, m1_seen = {start}, set()
+    frontier = [("li", start)]
+    while frontier:
+        layer, index = frontier.pop()
+        region = (li_regions if layer == "li" else m1_regions)[index]
+        others, seen, other = (m1_regions, m1_seen, "m1") if layer == "li" else (li_regions, li_seen, "li")
+        for cut in cuts:
+            if not _overlap(cut, region):
+                continue
+            for found, candidate in enumerate(others):
+                if found not in seen and _overlap(cut, candidate):
+                    seen.add(found)
+                    frontier.append((other, found))
+    return sorted(li_seen), sorted(m1_seen)
+
+
 def abstract(cell):
-    """Pins and obstructions of a cell: {pin: (layer, [polygons])}, obstructions by layer, size."""
+    """Pins and obstructions of a cell: {pin: {layer: [polygons]}}, obstructions by layer, size."""
     boundary = shapes_on(cell, "prBoundary")
     if len(boundary) != 1:
         raise LefError(f"{cell.name}: expected one prBoundary shape, found {len(boundary)}")
@@ -103,28 +124,39 @@ def abstract(cell):
         raise LefError(f"{cell.name}: prBoundary does not start at the origin")
     pins = {}
     used = {"li": [], "m1": []}
-
-    # signal pins on li1
     li_drawn = shapes_on(cell, "li")
     li_regions = merged(li_drawn)
-    # a label off the pin layer names an inner net (X and Z of a Schmitt core), not a pin
+    m1_drawn = shapes_on(cell, "m1")
+    m1_regions = merged(m1_drawn)
+
+    # supply rails on met1
+    supply_regions = {}
+    for label in labels_on(cell, "m1_label"):
+        region = region_at(m1_regions, label.origin, f"{cell.name} pin {label.text}")
+        supply_regions[m1_regions.index(region)] = label.text
+        shapes = net_shapes(m1_drawn, region)
+        pins.setdefault(label.text, {}).setdefault("m1", []).extend(shapes)
+        used["m1"].extend(shapes)
+
+    # Take a signal pin's whole metal net, the met1 over its li1 too: left as an obstruction, a met1
+    # strap over the pin (the Schmitt core's feedback on Y) hid every access point from the router.
     li_pins = shapes_on(cell, "li.pin")
     for label in labels_on(cell, "li_label"):
         region = region_at(li_regions, label.origin, f"{cell.name} pin {label.text}")
+        # a label off the pin layer names an inner net (X and Z of a Schmitt core), not a pin
         if not any(pin.contain(label.origin) for pin in li_pins):
             continue
-        shapes = net_shapes(li_drawn, region)
-        pins.setdefault(label.text, ("li", []))[1].extend(shapes)
-        used["li"].extend(shapes)
-
-    # supply rails on met1
-    m1_drawn = shapes_on(cell, "m1")
-    m1_regions = merged(m1_drawn)
-    for label in labels_on(cell, "m1_label"):
-        region = region_at(m1_regions, label.origin, f"{cell.name} pin {label.text}")
-        shapes = net_shapes(m1_drawn, region)
-        pins.setdefault(label.text, ("m1", []))[1].extend(shapes)
-        used["m1"].extend(shapes)
+        li_group, m1_group = metal_group(cell, li_regions, m1_regions, li_regions.index(region))
+        shorted = sorted({supply_regions[index] for index in m1_group if index in supply_regions})
+        if shorted:
+            raise LefError(f"{cell.name}: pin {label.text} is joined in metal to {', '.join(shorted)}")
+        for layer, drawn, regions, group in (("li", li_drawn, li_regions, li_group),
+                                             ("m1", m1_drawn, m1_regions, m1_group)):
+            for index in group:
+                shapes = [shape for shape in net_shapes(drawn, regions[index])
+                          if not any(shape is other for other in used[layer])]
+                pins.setdefault(label.text, {}).setdefault(layer, []).extend(shapes)
+                used[layer].extend(shapes)
 
     # body pins
     for layer, label_layer in (("nwm", "nwell_label"), ("pwell_pin", "pwell_label")):
@@ -132,7 +164,7 @@ def abstract(cell):
         regions = merged(drawn)
         for label in labels_on(cell, label_layer):
             region = region_at(regions, label.origin, f"{cell.name} pin {label.text}")
-            pins.setdefault(label.text, (layer, []))[1].extend(net_shapes(drawn, region))
+            pins.setdefault(label.text, {}).setdefault(layer, []).extend(net_shapes(drawn, region))
 
     obstructions = {}
     for layer, drawn in (("li", li_drawn), ("m1", m1_drawn)):
@@ -236,6 +268,37 @@ def antenna_areas(cell, names):
     return areas
 
 
+def access_points(layers, blockers, step=ACCESS_STEP):
+    """Yield the centres on li1 where an mcon fits inside the pin and its met1 pad keeps met1 spacing to blockers."""
+    rules = tpl.rules()
+    half_cut = rules.mcon_size / 2
+    reach = half_cut + rules.m1_mcon_enclosure[0] + rules.m1_space
+    pin = merged(layers.get("li", []))
+    for shape in pin:
+        (x0, y0), (x1, y1) = shape.bounding_box()
+        columns = int(round((x1 - x0 - 2 * half_cut) / step))
+        rows = int(round((y1 - y0 - 2 * half_cut) / step))
+        for column in range(columns + 1):
+            for row in range(rows + 1):
+                x, y = x0 + half_cut + column * step, y0 + half_cut + row * step
+                cut = gdstk.rectangle((x - half_cut, y - half_cut), (x + half_cut, y + half_cut))
+                if sum(part.area() for part in gdstk.boolean(cut, pin, "not")) > OVERLAP_MIN:
+                    continue
+                keep_out = gdstk.rectangle((x - reach, y - reach), (x + reach, y + reach))
+                if blockers and any(_overlap(keep_out, blocker) for blocker in blockers):
+                    continue
+                yield round(x, 3), round(y, 3)
+
+
+def unreachable_pins(pins, obstructions):
+    """Signal pins on li1 alone that no router can reach: every mcon on them meets other met1."""
+    blockers = list(obstructions.get("m1", []))
+    for name in SUPPLIES:
+        blockers += pins.get(name, {}).get("m1", [])
+    return sorted(name for name, layers in pins.items()
+                  if name not in SUPPLIES and "m1" not in layers and next(access_points(layers, blockers), None) is None)
+
+
 def write_lef(cell):
     pins, obstructions, (width, height) = abstract(cell)
     site = {round(tpl.ROW_HEIGHT, 3): tpl.SITE, round(tpl.DOUBLE_HEIGHT, 3): tpl.DOUBLE_SITE}.get(round(height, 3))
@@ -246,6 +309,9 @@ def write_lef(cell):
         raise LefError(f"{cell.name}: no label for {' '.join(missing)}")
     signals = [name for name in sorted(pins) if name not in SUPPLIES]
     antenna = antenna_areas(cell, signals)
+    unreachable = unreachable_pins(pins, obstructions)
+    if unreachable:
+        raise LefError(f"{cell.name}: no access point on pin {', '.join(unreachable)}: met1 covers every mcon place")
     lines = [
         "# Generated by python -m rugged_swing.lef from the cell's GDS; do not edit.",
         "VERSION 5.7 ;",
@@ -260,7 +326,7 @@ def write_lef(cell):
         f"  SITE {site} ;",
     ]
     for name in sorted(pins):
-        layer, shapes = pins[name]
+        layers = pins[name]
         if name in SUPPLIES:
             direction, use, _ = SUPPLIES[name]
         elif name in SIGNAL_DIRECTIONS:
@@ -272,8 +338,10 @@ def write_lef(cell):
         lines += [f"    {key} {figures[key]:.6f} ;" for key in ANTENNA_KEYWORDS if key in figures]
         if name in ("VGND", "VPWR"):
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", f"      LAYER {LEF_LAYERS[layer]} ;"]
-        lines += [f"        {geometry_line(shape)}" for shape in shapes]
+        lines.append("    PORT")
+        for layer in (layer for layer in LEF_LAYERS if layer in layers):
+            lines.append(f"      LAYER {LEF_LAYERS[layer]} ;")
+            lines += [f"        {geometry_line(shape)}" for shape in layers[layer]]
         lines += ["    END", f"  END {name}"]
     if obstructions:
         lines.append("  OBS")

@@ -9,7 +9,9 @@ from rugged_swing.block import BlockError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "block"
-SYNTHESISED = ROOT / "build" / "block" / "wakeup" / "results" / "sky130hd" / "wakeup" / "base" / "1_2_yosys.v"
+RESULTS = ROOT / "build" / "block" / "wakeup" / "results" / "sky130hd" / "wakeup" / "base"
+SYNTHESISED = RESULTS / "1_2_yosys.v"
+FINAL = RESULTS / "6_final.v"
 NAND = "sky130_fd_sc_hd__nand2_1"
 FLOP = "sky130_fd_sc_hd__dfrtp_1"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
@@ -110,7 +112,8 @@ def test_kit_lef_without_macros_fails(tmp_path):
 def test_listed_netlist_passes():
     print("the small netlist of listed cells")
     counts = block.check_netlist(CASES / "netlist_listed.v", block.block_kit_cells(), RULV)
-    assert counts == {"rulv_clkbuf_8": 1, "rulv_stinv_1": 1, FLOP: 1, NAND: 1, "rulv_buf_2": 1, TAP: 1}
+    assert counts == {"rulv_clkbuf_8": 1, "rulv_stinv_1": 1, FLOP: 1, NAND: 1, "rulv_inv_1": 1, "rulv_buf_2": 1,
+                      TAP: 1}
 
 
 @pytest.mark.parametrize("case, message", [
@@ -118,6 +121,10 @@ def test_listed_netlist_passes():
     ("netlist_study_reference.v", "inv_1"),
     ("netlist_garbled.v", "unparsed"),
     ("netlist_absent.v", "is missing"),
+    ("netlist_no_inverter.v", "no instance: rulv_inv_1"),
+    ("netlist_sense_buffered.v", r"reaches input1/A \(rulv_buf_2\)$"),
+    ("netlist_sense_second_load.v", r"reaches u_schmitt/A \(rulv_stinv_1\), _2_/B"),
+    ("netlist_sense_assigned.v", r"sense_copy \(assign\)"),
 ])
 def test_planted_netlist_fails(case, message):
     print(f"planted netlist {case}")
@@ -138,12 +145,48 @@ def test_netlist_shape_fails(tmp_path, text, message):
         block.netlist_instances(path)
 
 
-def test_synthesised_netlist():
-    print(f"the synthesised netlist {SYNTHESISED}")
-    counts = block.check_netlist(SYNTHESISED, block.block_kit_cells(), RULV)
-    assert counts["rulv_clkbuf_8"] == 1 and counts["rulv_stinv_1"] == 1
+@pytest.mark.parametrize("netlist", [SYNTHESISED, FINAL], ids=["synthesised", "final"])
+def test_block_netlist(netlist):
+    print(f"the block's netlist {netlist}")
+    counts = block.check_netlist(netlist, block.block_kit_cells(), RULV)
+    assert counts["rulv_stinv_1"] == 1 and counts["rulv_clkbuf_8"] >= 1
     assert counts["rulv_buf_2"] >= 1 and counts["rulv_inv_1"] >= 1
     assert set(counts) - set(RULV) <= set(block.block_kit_cells())
+
+
+def test_final_netlist_with_port_buffer_on_sense_fails(tmp_path):
+    print("the final netlist with a port buffer between sense and rulv_stinv_1")
+    text = FINAL.read_text()
+    assert " (.A(sense)," in text
+    planted = tmp_path / "planted.v"
+    planted.write_text(text.replace(" (.A(sense),", " (.A(net_sense),", 1)
+                       .replace("endmodule", " rulv_buf_2 input_sense (.A(sense), .X(net_sense));\nendmodule"))
+    with pytest.raises(BlockError, match="input_sense/A"):
+        block.check_netlist(planted, block.block_kit_cells(), RULV)
+
+
+def test_binary_netlist_fails(tmp_path):
+    print("a database given as a netlist")
+    path = tmp_path / "6_final.odb"
+    path.write_bytes(bytes(range(128, 256)))
+    with pytest.raises(BlockError, match="not a text netlist"):
+        block.check_netlist(path, block.block_kit_cells(), RULV)
+
+
+@pytest.mark.parametrize("text", [".A(sense), .Y", ".A(sense) .Y(x)", ".A({a, b})"])
+def test_garbled_connection_fails(tmp_path, text):
+    print(f"connections that must fail: {text}")
+    path = tmp_path / "netlist.v"
+    path.write_text(f"module a(sense); input sense; rulv_stinv_1 u ({text}); endmodule\n")
+    with pytest.raises(BlockError, match="unparsed connection"):
+        block.read_netlist(path)
+
+
+def test_open_pin_reads_as_none(tmp_path):
+    print("an instance with an open output")
+    path = tmp_path / "netlist.v"
+    path.write_text("module a(x); input x; rulv_inv_1 load (.A(x), .Y()); endmodule\n")
+    assert block.read_netlist(path) == ([("rulv_inv_1", "load", {"A": "x", "Y": None})], [])
 
 
 def test_synthesised_netlist_with_planted_cell_fails(tmp_path):

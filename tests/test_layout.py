@@ -50,9 +50,10 @@ def test_signal_pins_are_li1_with_an_mcon_site_on_a_track(drawn):
         signals = {net: pin for net, pin in pins.items() if net not in ("VGND", "VPWR", "VPB", "VNB")}
         print(f"checking pins {sorted(signals)} of {name}")
         assert signals, name
-        for net, (layer, polygons) in signals.items():
-            assert layer == "li", (name, net)
-            boxes = [p.bounding_box() for p in polygons]
+        for net, layers in signals.items():
+            # met1 joins a pin only through an mcon on its li1 (the Schmitt output's strap)
+            assert "li" in layers and set(layers) <= {"li", "m1"}, (name, net)
+            boxes = [p.bounding_box() for p in layers["li"]]
             sites = [site for (x0, y0), (x1, y1) in boxes for site in track_sites(x0, x1, y0, y1)]
             assert sites, f"{name} pin {net} holds no mcon site on a met1 track crossing"
 

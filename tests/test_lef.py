@@ -30,8 +30,7 @@ def test_lef_of_inverter_has_its_pins_and_site(drawn, tmp_path):
 def test_output_pin_takes_its_whole_net(drawn, tmp_path):
     print("writing the LEF of rulv_buf_2")
     pins, _, _ = lef.abstract(lef.read_cell(gds_of(drawn["rulv_buf_2"], tmp_path), "rulv_buf_2"))
-    layer, shapes = pins["X"]
-    assert layer == "li" and len(shapes) > 1
+    assert list(pins["X"]) == ["li"] and len(pins["X"]["li"]) > 1
 
 
 def test_missing_gds_fails(tmp_path):
@@ -235,3 +234,66 @@ def test_main_fails_on_an_input_without_its_contact(drawn, tmp_path, capsys):
     assert lef.main(["rulv_inv_1", "--gds", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
     assert "input A reaches no gate" in capsys.readouterr().err
     assert not (tmp_path / "out" / "rulv_inv_1.lef").exists()
+
+
+# pin access
+
+
+def test_schmitt_output_takes_its_met1_strap(drawn):
+    print("Y of rulv_stinv_1 with the met1 of its feedback strap")
+    pins, obstructions, _ = lef.abstract(drawn["rulv_stinv_1"].cell)
+    assert set(pins["Y"]) == {"li", "m1"}
+    for strap in pins["Y"]["m1"]:
+        assert not any(strap is other for other in obstructions["m1"])
+    assert list(pins["A"]) == ["li"]
+
+
+@pytest.mark.parametrize("name", ["rulv_inv_1", "rulv_buf_2", "rulv_stinv_1", "rulv_clkbuf_8"])
+def test_every_signal_pin_has_an_access_point(drawn, name):
+    print(f"access points on the pins of {name}")
+    pins, obstructions, _ = lef.abstract(drawn[name].cell)
+    assert lef.unreachable_pins(pins, obstructions) == []
+
+
+def test_schmitt_output_under_its_strap_is_unreachable(drawn):
+    # the view as first written, with Y's met1 strap among the obstructions
+    print("Y of rulv_stinv_1 with its met1 left as an obstruction")
+    pins, obstructions, _ = lef.abstract(drawn["rulv_stinv_1"].cell)
+    obstructions["m1"] = obstructions["m1"] + pins["Y"].pop("m1")
+    assert lef.unreachable_pins(pins, obstructions) == ["Y"]
+
+
+def square_pin(blocker_x):
+    """A 0.17 um li1 pin at the origin, which takes one mcon, and a met1 blocker from blocker_x to the right."""
+    pins = {"A": {"li": [gdstk.rectangle((0, 0), (0.17, 0.17))]}}
+    return pins, {"m1": [gdstk.rectangle((blocker_x, -1), (blocker_x + 0.5, 1))]}
+
+
+@pytest.mark.parametrize("blocker_x, unreachable", [(0.34, []), (0.335, ["A"])])
+def test_access_at_the_met1_spacing(blocker_x, unreachable):
+    # mcon at x = 0 to 0.17, its pad 0.03 wider on each side, then 0.14 of met1 spacing to the blocker
+    print(f"a blocker at x = {blocker_x} um")
+    assert lef.unreachable_pins(*square_pin(blocker_x)) == unreachable
+
+
+def test_pin_too_narrow_for_an_mcon_is_unreachable():
+    print("a 0.165 um li1 pin")
+    pins = {"A": {"li": [gdstk.rectangle((0, 0), (0.165, 0.5))]}}
+    assert lef.unreachable_pins(pins, {}) == ["A"]
+
+
+def test_pin_without_shapes_is_unreachable():
+    print("a pin with no li1")
+    assert lef.unreachable_pins({"A": {}}, {}) == ["A"]
+
+
+def test_write_fails_on_an_inverter_input_under_met1(drawn):
+    print("rulv_inv_1 with a loose met1 plate over A")
+    canvas = drawn["rulv_inv_1"]
+    cell = canvas.cell.copy("rulv_inv_1")
+    pins, _, _ = lef.abstract(cell)
+    (x0, y0), (x1, y1) = pins["A"]["li"][0].bounding_box()
+    number, datatype = canvas.layer("m1")
+    cell.add(gdstk.rectangle((x0 - 0.2, y0 - 0.2), (x1 + 0.2, y1 + 0.2), layer=number, datatype=datatype))
+    with pytest.raises(lef.LefError, match="no access point on pin A"):
+        lef.write_lef(cell)

@@ -31,3 +31,30 @@ ifeq ($(wildcard $(DONT_USE_LIST)),)
 $(error $(DONT_USE_LIST) is missing: run make block-synth from the project's root)
 endif
 export DONT_USE_CELLS = $(shell cat $(DONT_USE_LIST))
+
+# library layouts, drawn by make cells
+export ADDITIONAL_GDS = $(wildcard $(PROJECT_DIR)/build/gds/rulv_*.gds)
+
+# Repair at harvester-slow alone. With harvester-fast loaded too, the resizer held the fast corner's
+# slew limit against the slow corner's slews and stopped in global placement (RSZ-0090).
+export CORNERS = slow
+export SLOW_LIB_FILES = $(LIB_FILES)
+
+# floorplan: unithddbl rows beside unithd for the double-height cells
+export ADDITIONAL_SITES = unithddbl
+export CORE_UTILIZATION = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.55
+
+# Mark the library's instances and port nets after the grid is built: marked before floorplan, the
+# instances were skipped by the global connection of supplies (ODB-0383).
+export PRE_GLOBAL_PLACE_TCL = $(BLOCK_DIR)/dont_touch.tcl
+
+# clock tree of rulv_clkbuf_8 after the RTL's root buffer
+export CTS_BUF_LIST = rulv_clkbuf_8
+
+# Read the SDC again once the tree is built, so that the port budgets count from the real arrival.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(BLOCK_DIR)/post_cts.tcl
+export WAKEUP_SDC = $(SDC_FILE)

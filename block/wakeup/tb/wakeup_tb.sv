@@ -197,6 +197,15 @@ module wakeup_tb;
                 // the first pulse is cut by the reset before it is sampled
                 if (wakes != 1) errors++;
             end
+            "workload": begin
+                // the power window: 40 events of two periods high and two low, ten wake pulses
+                restart(8'd4, 1'b0);
+                $display("FIGURE events_start_ns %0d", $time);
+                repeat (40) pulse(2, 2);
+                $display("FIGURE events_end_ns %0d", $time);
+                wait_cycles(4);
+                if (wakes != 10) errors++;
+            end
             default: begin
                 $display("BENCH FAIL: unknown test %s", test);
                 $finish;

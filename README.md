@@ -1,6 +1,6 @@
 # rugged-swing
 
-rugged-swing is a SKY130 standard-cell library for sensor front ends that run from an energy harvester's rail of 0.4 V to 0.5 V. Its cells are placed in sky130_fd_sc_hd rows beside the kit's own cells and are characterised at the supply where they are used. Release 0.1 holds rulv_inv_1, rulv_buf_2, rulv_stinv_1 and rulv_clkbuf_8, with Liberty at three harvester corners. rulv_stinv_1 is a Schmitt-trigger inverter of double height, whose devices were chosen by the study in doc/schmitt_devices.rst. rulv_clkbuf_8 is the block's clock buffer, also of double height, whose fingers were chosen by the study in doc/clkbuf_devices.rst so that its delay skew and transition ratio hold at every corner. doc/template.rst describes the cell template, the implants at the rails and the antenna areas of the LEF views. The wake-up counter in block/wakeup (doc/block.rst) is the block that places the cells beside the kit's flip-flops at the harvester supply. It is synthesised and signed off in function and logic now, and its place and route come next.
+rugged-swing is a SKY130 standard-cell library for sensor front ends that run from an energy harvester's rail of 0.4 V to 0.5 V. Its cells are placed in sky130_fd_sc_hd rows beside the kit's own cells and are characterised at the supply where they are used. Release 0.1 holds rulv_inv_1, rulv_buf_2, rulv_stinv_1 and rulv_clkbuf_8, with Liberty at three harvester corners. rulv_stinv_1 is a Schmitt-trigger inverter of double height, whose devices were chosen by the study in doc/schmitt_devices.rst. rulv_clkbuf_8 is the block's clock buffer, also of double height, whose fingers were chosen by the study in doc/clkbuf_devices.rst so that its delay skew and transition ratio hold at every corner. doc/template.rst describes the cell template, the implants at the rails and the antenna areas of the LEF views. The wake-up counter in block/wakeup (doc/block.rst) is the block that places the cells beside the kit's flip-flops at the harvester supply. It is placed and routed through OpenROAD-flow-scripts and signed off at the three harvester corners, and the library's sign-off proves every cell in its routed layout.
 
 | corner | process | VDD | temperature | Liberty | kit cells' Liberty |
 | --- | --- | --- | --- | --- | --- |
@@ -21,7 +21,7 @@ make all
 make test
 ```
 
-`make all` builds the venv, draws the cells, writes the LEF views, extracts the layouts, surveys the kit's drivers, characterises the rulv cells and the listed kit cells into Liberty, writes the Verilog models from the typical Liberty and runs the unit-current bench, synthesises the wake-up counter block, and then runs sign-off. `make test` builds the same views and the block's netlist, runs the unit tests with pytest and then the same sign-off. `.ci/run` installs what these need and calls `make test`.
+`make all` builds the venv, draws the cells, writes the LEF views, extracts the layouts, surveys the kit's drivers, characterises the rulv cells and the listed kit cells into Liberty, writes the Verilog models from the typical Liberty and runs the unit-current bench, places and routes the wake-up counter block, and then runs sign-off. `make test` builds the same views and the routed block, runs the unit tests with pytest and then the same sign-off. `.ci/run` installs what these need and calls `make test`.
 
 You can also run single steps:
 
@@ -40,6 +40,7 @@ You can also run single steps:
 | verilog | writes the Verilog models, with delays from the typical Liberty, into build/verilog |
 | views | LEF, Liberty and Verilog |
 | block-synth | synthesises the wake-up counter through OpenROAD-flow-scripts into build/block/wakeup, from the committed Liberty and LEF views, and checks the netlist's cells (doc/block.rst) |
+| block | places and routes the synthesised block to `6_final.odb` and `6_final.gds` with the drawn rulv layouts, and checks the final netlist's cells |
 | pytest | the unit tests alone |
 | signoff | `signoff run` on `signoff/rulv.toml`, `signoff/hd_harvester.toml` and `signoff/wakeup.toml`, in that order, with each run's time |
 | units | runs the unit-current bench with ngspice into build/units |
@@ -144,7 +145,7 @@ Add `--gds FILE` if you want to look at the flexcell inverter in KLayout.
 | lib/ | committed Liberty files, copied from build/lib by `make update-views` |
 | verilog/ | committed Verilog models, copied from build/verilog by `make update-views` |
 | benches/ | benches that signoff, the tests or you run, such as the hysteresis bench of rulv_stinv_1, the edge bench of rulv_clkbuf_8, the edge-balance bench and the kit driver survey |
-| block/wakeup/ | the wake-up counter: RTL, testbench, SDC, flow configuration and `design.json` |
+| block/wakeup/ | the wake-up counter: RTL, testbench, SDC, flow configuration with its hook scripts, and `design.json` |
 | signoff/ | the signoff configurations, the locked limits, the kit cell list and the pending list |
 | tests/ | unit tests, with their own cases, fixtures taken from elsewhere and fault patches |
 | doc/ | the user documentation and cell datasheets |
