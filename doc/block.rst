@@ -101,6 +101,10 @@ carry a 1 ms maximum delay without clock latency and no hold check. The
 specification's corners, clock, port budgets and crossings are locked in
 ``signoff/wakeup.limits.toml``.
 
+The flow reads the same SDC at floorplan, when ``at_mean_arrival`` gives
+plain ``-clock clk`` budgets, and again once the clock tree is built, when the
+budgets take the tree's arrival at the registers as their reference.
+
 Synthesis
 ---------
 
@@ -169,6 +173,93 @@ e65dc04:
    * - rulv_stinv_1
      - 1
 
+Place and route
+---------------
+
+You place and route the block with:
+
+.. code-block:: sh
+
+   make block
+
+It runs OpenROAD-flow-scripts from the synthesised netlist to
+``6_final.odb`` and ``6_final.gds`` in the same folder, with the committed
+LEF views and Liberty files and the rulv layouts that ``make cells`` draws
+into ``build/gds``. The flow does not track its hook scripts, so the rule
+clears every result after synthesis before it runs. It then checks the final
+netlist ``6_final.v`` as it checks the synthesised one (see Netlist check).
+``block/wakeup/config.mk`` sets these beside the synthesis settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+     - reason
+   * - ``CORNERS``, ``SLOW_LIB_FILES``
+     - ``slow``, the harvester-slow Liberty
+     - Repair runs at harvester-slow alone. With harvester-fast loaded too,
+       the resizer held the fast corner's slew limit against the slow
+       corner's slews and stopped in global placement (RSZ-0090).
+   * - ``ADDITIONAL_SITES``
+     - ``unithddbl``
+     - The floorplan adds rows of the double-height site beside the unithd
+       rows (19 and 9 in this block), each running VGND, VPWR, VGND, for
+       rulv_stinv_1 and rulv_clkbuf_8.
+   * - ``ADDITIONAL_GDS``
+     - ``build/gds/rulv_*.gds``
+     - The final GDS holds the rulv cells as drawn now.
+   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
+     - 35%, 0.55
+     - about 43% of the core after repair and clock tree synthesis
+   * - ``PRE_GLOBAL_PLACE_TCL``
+     - ``block/wakeup/dont_touch.tcl``
+     - marks the rulv instances of the RTL and the nets of sense and wake
+   * - ``CTS_BUF_LIST``
+     - ``rulv_clkbuf_8``
+     - the clock tree's buffer
+   * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
+     - 1, ``block/wakeup/post_cts.tcl``
+     - reads the SDC again after the tree, then repairs timing and
+       legalises
+
+The dont_touch hook runs after the power grid is built and before global
+placement. In the trial block that came before this flow, instances marked
+before the floorplan were skipped by the global connection of supplies
+(ODB-0383) and kept floating supply pins, and without the marks global
+placement's remove_buffers deleted the clock root and the wake driver. Here it
+removed one buffer, the one that synthesis had placed. The sense net is marked so that port buffering puts no
+rulv_buf_2 between the sense port and rulv_stinv_1, whose gain would turn a
+few millivolts of noise on a slow edge into chatter inside the Schmitt
+window. The hook stops the flow if the netlist holds no rulv instance of the
+RTL. Port buffering still puts rulv_buf_2 on rst_n and on each bit of
+``limit``.
+
+The net from the clk port to the root has one sink, so the tree builder skips
+it (CTS-0041) and builds the tree on ``clk_root`` behind ``u_clk_root``.
+
+rulv_stinv_1's output Y reaches the gates of its feedback devices through a
+met1 strap, which covers the li1 pin. The LEF writer takes every li1 and met1
+shape joined to a pin's li1 through mcon into the pin, so the router can reach
+Y on met1. With that strap under OBS instead, the router found no access point
+on Y (DRT-0073). ``rugged_swing.lef`` also refuses to write a view in which a
+signal pin that is on li1 alone has no place for an mcon whose met1 pad keeps
+met1 spacing to the cell's other met1.
+
+Netlist check
+-------------
+
+``python -m rugged_swing.block check NETLIST`` fails on a netlist that holds a
+cell that is neither on the block's list nor an rulv cell, that lacks an
+instance of any rulv cell of ``signoff/rulv.toml``, or in which the sense port
+reaches anything but the input A of one rulv_stinv_1 (an instance pin or an
+``assign``). ``make block-synth`` runs it on ``1_2_yosys.v`` and ``make block``
+on ``6_final.v``. ``tests/test_block.py`` runs it on both netlists and on
+planted netlists in ``tests/cases/block/``: one with another kit cell, one with
+a study reference, one without rulv_inv_1, one with a port buffer ahead of
+rulv_stinv_1, one with sense on a second gate and one with sense assigned to
+another net.
+
 Testbench
 ---------
 
@@ -204,12 +295,16 @@ or ``BENCH FAIL``, and you choose a run with ``+test=NAME``:
        those from 3 cycles on
    * - reset_at_wake
      - reset asserted while wake is high
+   * - workload
+     - ``limit`` = 4 and 40 events of two cycles high and two low, which give
+       ten wake pulses; it prints the start and end of the events as
+       ``FIGURE events_start_ns`` and ``FIGURE events_end_ns``, the window of
+       signoff's power figures
 
-signoff builds and runs the bench itself (see Sign-off). In the run of
-``make test`` at commit e65dc04 the eight runs took 0.23 s together
-(signoff's figure ``rtl_simulation_s``, equal to the sum of the simulation
-times that Verilator printed), and the longest (limits) ran 133,875 cycles.
-``.ci/run`` prints this figure on every run.
+signoff builds and runs the bench itself (see Sign-off). In the clean-clone
+``.ci/run`` of commit f7eb2fa on 2 cores the nine runs took 0.048 s together
+(signoff's figure ``rtl_simulation_s``), and the longest (limits) ran 133,875
+cycles. ``.ci/run`` prints this figure on every run.
 
 Sign-off
 --------
@@ -217,21 +312,165 @@ Sign-off
 ``signoff/wakeup.toml`` signs off the block. It includes the locked limits,
 names ``block/wakeup/design.json``, gives each corner's Liberty (the
 ``hd_harvester`` file first, then the rulv file) and the rulv Verilog models,
-and lists the views that the flow reads. Until the block is placed and routed,
-``files.odb`` is the synthesised netlist from ``1_synth.odb``, which the logic
-checks read.
+lists the views that the flow reads and points ``files.odb`` and
+``files.gds`` at the flow's ``6_final.odb`` and ``6_final.gds``. Its
+``[power]`` table takes the activity of the workload run between the two times
+that it prints.
 
 .. code-block:: sh
 
    signoff run signoff/wakeup.toml
 
-In the run of ``make test`` at commit e65dc04 the design, bench, gate
-simulation, coverage (100% of lines and branches), mutants (30 of 30 drawn,
-and 20 of 20 in control logic), equivalence, RTL comparison, structure, size
-and crossings checks passed. One further mutant of each draw, ``limit != 0``
-stuck at 1, was proved to change no output and was replaced: the counter's
-9-bit compare never matches a ``limit`` of 0.
+The main figures of the run are recorded in ``runs/signoff.csv``, and the
+record check fails when a later run moves one by more than 2% (a slack by
+more than 2% of the period). After a change that is meant to move them, run
+``signoff run signoff/wakeup.toml --record`` and commit the file.
 
-Placement, routing, timing, the decks and the record need the routed block,
-which is not built yet. Each of these checks stands on ``signoff/pending``, so
-the run ends in ``SIGNOFF OPEN``.
+``signoff/rulv.toml`` names the same ``6_final.odb`` and ``6_final.gds`` in its
+``[routed]`` table, so that the library's sign-off proves every rulv cell, as
+it is drawn now, in a routed block that passes DRC and LVS.
+
+Results
+-------
+
+The figures below are those of ``signoff run signoff/wakeup.toml`` in the
+clean-clone ``.ci/run`` of commit f7eb2fa on 2 cores, which ended in
+``SIGNOFF PASS``. The block's cell area is 1122.3 um\ :sup:`2` in a core of
+52.44 um by 51.68 um (2710.1 um\ :sup:`2`, 42.8% used) and a die of 56.77 um
+square. The signal wires are 1607 um long, 779 um of them on met1 and 695 um
+on met2, with 828 vias.
+
+The final netlist holds 154 cells, and the layout adds 31 taps and 293 fill
+cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - count
+     - placed by
+   * - sky130_fd_sc_hd__nor2_1
+     - 38
+     - synthesis
+   * - sky130_fd_sc_hd__nand2_1
+     - 25
+     - synthesis
+   * - sky130_fd_sc_hd__o21ai_0
+     - 17
+     - synthesis
+   * - sky130_fd_sc_hd__dfrtp_1
+     - 14
+     - synthesis
+   * - sky130_fd_sc_hd__a21oi_1
+     - 11
+     - synthesis
+   * - sky130_fd_sc_hd__dfstp_1
+     - 3
+     - synthesis
+   * - sky130_fd_sc_hd__xor2_1
+     - 2
+     - synthesis
+   * - sky130_fd_sc_hd__xnor2_1
+     - 2
+     - synthesis
+   * - sky130_fd_sc_hd__conb_1
+     - 2
+     - floorplan, as tie cells
+   * - rulv_inv_1
+     - 17
+     - synthesis (16) and clock tree synthesis (1)
+   * - rulv_buf_2
+     - 18
+     - the RTL (1), port buffering (9) and repair (8)
+   * - rulv_clkbuf_8
+     - 4
+     - the RTL (the clock root) and clock tree synthesis (3)
+   * - rulv_stinv_1
+     - 1
+     - the RTL
+   * - sky130_fd_sc_hd__tapvpwrvgnd_1
+     - 31
+     - floorplan
+   * - sky130_fd_sc_hd__fill_1, _2, _4 and _8
+     - 293
+     - filler placement
+
+Slack at each corner, from the items of signoff's slack check, is positive on
+every path. The worst setup slack at every corner is that of sense against its
+1 ms bound. The worst register-to-register path at harvester-slow, count[3] to
+count[0] in the setup report of the same run, keeps 841.1 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - setup
+     - hold
+     - recovery
+     - removal
+   * - harvester-typ
+     - 997.0 us
+     - 4.66 us
+     - 1.00 ms
+     - 2.46 us
+   * - harvester-slow
+     - 612.6 us
+     - 455.0 us
+     - 1.25 ms
+     - 346.4 us
+   * - harvester-fast
+     - 1.00 ms
+     - 22.9 ns
+     - 1.00 ms
+     - 17.1 ns
+
+The least margin in the block is the removal check of the arm register at
+harvester-fast, 17.1 ns after the 10 ns hold uncertainty, where the reset
+synchroniser's output reaches the arm register through one rulv_buf_2. The
+flow repairs at harvester-slow alone and found no hold violation, so it adds no
+hold repair at harvester-fast.
+
+The clock tree is rulv_clkbuf_8 at the root (``u_clk_root``), one more
+rulv_clkbuf_8 after it and two leaves of rulv_clkbuf_8 with eight and nine
+flip-flops each. The tree builder also placed one rulv_inv_1 as a dummy load
+on a leaf to balance the two leaves. The clock latency is the mean arrival at
+the 17 flip-flops' clock pins:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - clock-pin slew
+     - clock latency
+   * - harvester-typ
+     - 72.4 ns, against the 150 ns bar that the locked ``slower_variant``
+       sets
+     - 370.2 ns
+   * - harvester-slow
+     - 1.21 us
+     - 11.84 us
+   * - harvester-fast
+     - 1.41 ns
+     - 9.13 ns
+
+The slew at harvester-typ is signoff's figure ``clock_slew_ps``, the worst
+clock pin. At the other two corners signoff judges no clock-slew bar, and the
+table gives the largest clock-pin slew in that corner's setup and hold
+reports, which show 15 and 13 of the 17 clock pins. The clock skew is at most
+0.64 ns.
+
+signoff's power check simulates the workload run on the final netlist with
+the extracted parasitics at harvester-typ. Over its 40 events (800 ms) the
+block takes 123.2 pW: 101.5 pW of leakage, 16.7 pW of internal power and
+5.0 pW of switching power. That is 98.6 fJ in the window, or 2.46 fJ for each
+event at one event every four clock periods, of which 2.03 fJ is leakage and
+0.43 fJ the energy of the transitions. At a lower event rate the leakage share
+grows in proportion to the time between events.
+
+In that run ``make block`` took 35 s and ``signoff run signoff/wakeup.toml``
+35 s, against the plan's budget lines of 5 and 8 minutes on 2 cores. The
+design, bench, gate simulation, coverage (100% of lines
+and branches), mutants, equivalence, RTL comparison, structure, size,
+crossings, placement, grid, routing, antenna, power, IR drop, DRC, LVS,
+corners, parasitics, slack, clocks, electrical, SDC, constrained, exceptions
+and record checks passed.

@@ -78,13 +78,22 @@ Findings of the first review
        instantiated clock buffer and buffer, so the block would lose
        rulv_clkbuf_8 and rulv_buf_2.
      - Every rulv instance is marked dont_touch in a PRE_FLOORPLAN_TCL hook.
-     - Pending with the block: signoff routed.
+     - Covered, with the hook moved. ``block/wakeup/dont_touch.tcl`` marks the
+       rulv instances of the RTL as a PRE_GLOBAL_PLACE_TCL hook, after the
+       grid, because marked before the floorplan they kept floating supply
+       pins (ODB-0383). The final netlist keeps the clock root and the wake
+       driver, ``rugged_swing.block check`` fails a netlist that lacks any
+       rulv cell (``tests/test_block.py``, on the final netlist and on a
+       planted one without rulv_inv_1), and signoff's routed check on
+       ``signoff/rulv.toml`` passes with every row cell in the routed block.
    * - 5
      - high
      - At release 0.2 the block would still hold only the four cells of
        release 0.1, so six cells never reach the routed block.
      - Release 0.2 gives every new cell an instance in the block.
-     - Pending with the block at release 0.2: signoff routed.
+     - Pending with the block at release 0.2 (``plan:block:release_0.2``).
+       signoff's routed check runs on the routed block of the release 0.1
+       cells now.
    * - 6
      - high
      - With lvtn drawn only over nfet_01v8_lvt, a Schmitt candidate with
@@ -116,8 +125,10 @@ Findings of the first review
      - The kit-cell stage of ``.ci/run`` prints its time, and ``make test``
        runs ``signoff run signoff/hd_harvester.toml`` after
        ``signoff/rulv.toml``. The constraints are searched as the fix says
-       (see Kit cells at the harvester corners), but the stage is over its
-       budget line, as that page gives.
+       (see Kit cells at the harvester corners). In the clean-clone
+       ``.ci/run`` of f7eb2fa on 2 cores the stage took 765.9 CPU-s, within
+       its line. The same work took 1769.0 CPU-s in the 2-core run of
+       19b2b17 on another machine.
    * - 9
      - medium
      - The second calculations were aimed at figures that signoff simulates
@@ -230,8 +241,9 @@ case 2, which ``tests/test_kit_second.py`` prints.
        :doc:`kit_cells`). The block states a period of 5 ms at every corner
        (``block/wakeup/design.json``, ``block/wakeup/wakeup.sdc`` and the
        locked limits), and ``make test`` runs ``signoff/wakeup.toml``. Its
-       slack check needs the routed block and stands on the pending list
-       (``wakeup:slack``, ``plan:block:timing``) until release 0.1 step 8.
+       slack check passes at the three corners on the routed block, with
+       612.6 us of setup slack and 22.9 ns of hold slack at the worst corners
+       (:doc:`block`, section Results).
    * - 3
      - The Liberty input-transition axis ends at 20 times the rulv cell's
        intrinsic delay, while a kit cell's pull-up of pfet_01v8_hvt (0.0043 nA
@@ -291,15 +303,18 @@ Findings of the review of the block and corner changes
        never judged where the cells are fastest.
      - harvester-fast (ff, 0.55 V, 100 C) is locked for the rulv cells, the
        kit cells and the block.
-     - In part. The rulv cells and the kit cells are characterised and signed
-       off at harvester-fast, and the Schmitt rows hold there. The block's
-       corners and slack checks are pending with the block.
+     - Covered. The rulv cells and the kit cells are characterised and signed
+       off at harvester-fast, and the Schmitt rows hold there. signoff's
+       corners and slack checks on ``signoff/wakeup.toml`` time the routed
+       block at the three corners, and hold keeps 22.9 ns at harvester-fast.
    * - 14
      - high
      - signoff's clock-slew bar of 150 ps is far below the clock edges of a
        block at 0.5 V.
      - The block's locked limits set ``slower_variant`` with its reason.
-     - Pending with the block (signoff clocks on ``signoff/wakeup.toml``).
+     - Covered. signoff's clocks check on ``signoff/wakeup.toml`` passes the
+       routed block's tree at 72.4 ns of clock-pin slew at harvester-typ
+       against the scaled bar of 150 ns.
    * - 15
      - high
      - The sky130hd platform names cells past the dont-use list, among them
@@ -312,8 +327,8 @@ Findings of the review of the block and corner changes
        leakage, and signoff's liberty and logic checks pass on them.
        ``block/wakeup/config.mk`` carries the flow's settings, and
        ``tests/test_block.py`` checks the synthesised netlist's cells and
-       fails a planted netlist with one other kit cell. The final netlist's
-       test comes with the routed block (``plan:block``).
+       fails a planted netlist with one other kit cell. ``make block`` and
+       the same tests check the final netlist too.
    * - 16
      - high
      - Released asynchronously, dfrtp_1 and dfstp_1 leave reset on different
@@ -325,16 +340,19 @@ Findings of the review of the block and corner changes
        netlist. The recovery and removal tables are in
        ``lib/hd_harvester__*.lib``, and signoff's arcs check finds each cell
        working at them and disturbed 30% short. Recovery and removal slack
-       need the routed block (``wakeup:slack``).
+       pass at the three corners on the routed block, the least being the
+       removal of the arm register at harvester-fast (17.1 ns).
    * - 17
      - medium
      - The budget lines did not sum to the plan's total, and a third corner
        adds time.
      - Characterisation lines cover three corners, and ``.ci/run`` prints
        each stage's time.
-     - ``.ci/run`` prints the stage times. The kit-cell stage takes 2.3 times
-       its line (see Kit cells at the harvester corners), and the row
-       ``plan:budget:kit_cells`` of ``signoff/pending`` holds the miss.
+     - ``.ci/run`` prints the stage times. The whole clean-clone ``.ci/run``
+       of f7eb2fa took 773 s on 2 cores, with the kit-cell stage at 765.9
+       CPU-s (399 s) against its 20 CPU-minutes. On the machine of the
+       2-core run of 19b2b17 the same stage took 1769.0 CPU-s (see Kit cells
+       at the harvester corners).
 
 Findings of the review of the trial block's changes
 ---------------------------------------------------
@@ -366,7 +384,8 @@ Findings of the review of the trial block's changes
        cell, and ``rugged_swing.rail_implants`` (``tests/test_rail_implants.py``)
        checks lvtn and hvtp in every 2 x 2 placement around a shared rail
        corner, with the rulv cells and four kit cells as neighbours. The
-       routed block's DRC will be its proof in a placement (``plan:block``).
+       routed block's DRC, in signoff's drc check on ``signoff/wakeup.toml``
+       and its routed check on ``signoff/rulv.toml``, finds nothing.
    * - 19
      - high
      - The flow's buffer_ports puts rulv_buf_2 between the sense port and
@@ -374,7 +393,12 @@ Findings of the review of the trial block's changes
        chatter inside the Schmitt window.
      - The nets from sense and to wake are dont_touch, and the final netlist
        must show rulv_stinv_1's input as the sense port's only load.
-     - Pending (``plan:block``). The block's netlist test will check it.
+     - Covered. ``block/wakeup/dont_touch.tcl`` marks the nets of sense and
+       wake, and ``rugged_swing.block check`` fails a netlist in which sense
+       reaches anything but rulv_stinv_1's input A. ``make block`` runs it on
+       the final netlist, and ``tests/test_block.py`` fails planted netlists
+       with a port buffer ahead of the Schmitt input, sense on a second gate
+       and sense assigned to another net.
    * - 20
      - high
      - Ending the input axis at each driver's own transition at its heaviest
@@ -402,8 +426,9 @@ Findings of the review of the trial block's changes
      - Covered. ``rugged_swing.liberty`` writes the least value
        (``tests/test_liberty.py``, with the least value at the first corner
        and at the last), and ``tests/test_limits.py`` fails a planted library
-       that keeps per-corner values. The routed block's electrical check will
-       judge it in a placement (``plan:block``).
+       that keeps per-corner values. signoff's electrical check passes the
+       routed block at the three corners, with the worst output at 13.8 fF
+       against its limit of 18.23 fF at harvester-slow.
 
 Edge-balance bench
 ------------------

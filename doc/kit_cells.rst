@@ -364,6 +364,12 @@ and the second table run simulates the new midpoints against every point of
 the other axis. No table point, constraint point or rule of the checks was
 cut for the budget.
 
+The line is written for 2 cores. In the clean-clone ``.ci/run`` of commit
+f7eb2fa pinned to 2 cores the stage took 765.9 CPU-s of ngspice (399 s),
+within its 20 CPU-minutes. The same work took 1769.0 CPU-s (935 s) in the
+2-core run of commit 19b2b17 on another machine, so the stage's time moves by
+a factor of about 2.3 between the machines that CI runs on.
+
 Figures
 -------
 

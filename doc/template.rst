@@ -83,7 +83,22 @@ It merges lvtn and hvtp of every 2 x 2 arrangement around a shared rail
 corner, with the rulv cells and a set of kit cells as neighbours, and checks
 width, spacing and the lvtn to hvtp distance. ``tests/test_rail_implants.py``
 runs it on every cell, and ``tests/test_layout.py`` checks the per-cell rules
-above. The routed block of release 0.1 step 8 is the proof in a placement.
+above. The routed wake-up counter (:doc:`block`) is the proof in a placement:
+the kit's DRC deck finds nothing in its GDS, with whatever arrangements around
+rail corners its placement holds.
+
+Pins in the LEF views
+---------------------
+
+Each signal pin of a LEF view is the li1 shape under its label together with
+every li1 and met1 shape joined to it through mcon. Only rulv_stinv_1 has such
+met1 today: the strap that takes Y to its feedback gates, which lies over the
+li1 of Y. Left under OBS, that strap hid every access point of Y from the
+router (DRT-0073). The writer stops with an error on a pin that is on li1 alone
+and has no place for an mcon whose met1 pad, 0.03 um wider than the cut on
+each side, keeps 0.14 um from the cell's other met1, rails included.
+``tests/test_lef.py`` checks every cell and a pin just inside and just past
+that spacing.
 
 Antenna areas
 -------------

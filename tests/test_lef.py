@@ -297,3 +297,17 @@ def test_write_fails_on_an_inverter_input_under_met1(drawn):
     cell.add(gdstk.rectangle((x0 - 0.2, y0 - 0.2), (x1 + 0.2, y1 + 0.2), layer=number, datatype=datatype))
     with pytest.raises(lef.LefError, match="no access point on pin A"):
         lef.write_lef(cell)
+
+
+def test_pin_joined_to_a_rail_in_metal_fails(drawn):
+    print("rulv_inv_1 with met1 and an mcon from A down to the VGND rail")
+    canvas = drawn["rulv_inv_1"]
+    cell = canvas.cell.copy("rulv_inv_1")
+    pins, _, _ = lef.abstract(cell)
+    (x0, y0), (x1, _) = pins["A"]["li"][0].bounding_box()
+    number, datatype = canvas.layer("m1")
+    cell.add(gdstk.rectangle((x0, 0.0), (x1, y0 + 0.17), layer=number, datatype=datatype))
+    number, datatype = canvas.layer("mcon")
+    cell.add(gdstk.rectangle((x0, y0), (x0 + 0.17, y0 + 0.17), layer=number, datatype=datatype))
+    with pytest.raises(lef.LefError, match="pin A is joined in metal to VGND"):
+        lef.abstract(cell)
