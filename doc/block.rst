@@ -188,7 +188,9 @@ LEF views and Liberty files and the rulv layouts that ``make cells`` draws
 into ``build/gds``. The flow does not track its hook scripts, so the rule
 clears every result after synthesis before it runs. It then checks the final
 netlist ``6_final.v`` as it checks the synthesised one (see Netlist check).
-``block/wakeup/config.mk`` sets these beside the synthesis settings:
+``block/wakeup/config.mk`` sets these beside the synthesis settings. The
+row, buffer and cell counts in this section are from the flow's logs of
+``make block`` in the clean-clone ``.ci/run`` of commit 2405641 on 2 cores.
 
 .. list-table::
    :header-rows: 1

@@ -306,7 +306,8 @@ Findings of the review of the block and corner changes
      - Covered. The rulv cells and the kit cells are characterised and signed
        off at harvester-fast, and the Schmitt rows hold there. signoff's
        corners and slack checks on ``signoff/wakeup.toml`` time the routed
-       block at the three corners, and hold keeps 22.9 ns at harvester-fast.
+       block at the three corners, and hold keeps 22.9 ns at harvester-fast
+       in the clean-clone ``.ci/run`` of f7eb2fa on 2 cores.
    * - 14
      - high
      - signoff's clock-slew bar of 150 ps is far below the clock edges of a
@@ -314,7 +315,8 @@ Findings of the review of the block and corner changes
      - The block's locked limits set ``slower_variant`` with its reason.
      - Covered. signoff's clocks check on ``signoff/wakeup.toml`` passes the
        routed block's tree at 72.4 ns of clock-pin slew at harvester-typ
-       against the scaled bar of 150 ns.
+       against the scaled bar of 150 ns, in the clean-clone ``.ci/run`` of
+       f7eb2fa on 2 cores.
    * - 15
      - high
      - The sky130hd platform names cells past the dont-use list, among them
@@ -341,7 +343,8 @@ Findings of the review of the block and corner changes
        ``lib/hd_harvester__*.lib``, and signoff's arcs check finds each cell
        working at them and disturbed 30% short. Recovery and removal slack
        pass at the three corners on the routed block, the least being the
-       removal of the arm register at harvester-fast (17.1 ns).
+       removal of the arm register at harvester-fast (17.1 ns in the
+       clean-clone ``.ci/run`` of f7eb2fa on 2 cores).
    * - 17
      - medium
      - The budget lines did not sum to the plan's total, and a third corner
@@ -428,7 +431,8 @@ Findings of the review of the trial block's changes
        and at the last), and ``tests/test_limits.py`` fails a planted library
        that keeps per-corner values. signoff's electrical check passes the
        routed block at the three corners, with the worst output at 13.8 fF
-       against its limit of 18.23 fF at harvester-slow.
+       against its limit of 18.23 fF at harvester-slow, in the clean-clone
+       ``.ci/run`` of f7eb2fa on 2 cores.
 
 Edge-balance bench
 ------------------
