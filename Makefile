@@ -9,9 +9,9 @@ BLOCK_BUILD := build/block/wakeup
 BLOCK_RESULTS := $(BLOCK_BUILD)/results/sky130hd/wakeup/base
 
 
-.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib kit-char kit-lib units study-devices study-clkbuf block-synth block signoff pytest update-views bench-char profile-char clean
+.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib kit-char kit-lib units model study-devices study-clkbuf block-synth block signoff pytest update-views bench-char profile-char clean
 
-all: venv cells views kit-lib extract block units signoff
+all: venv cells views kit-lib extract block units model signoff
 
 test: venv cells views kit-lib extract block pytest signoff
 
@@ -94,6 +94,15 @@ units: build/units/units.json
 
 build/units/units.json: $(VENV) rugged_swing/units.py rugged_swing/spice.py
 	$(PYTHON) -m rugged_swing.units --out build/units
+
+# the Schmitt model's device parameters at every corner, then the model beside the extracted rulv_stinv_1,
+# which rewrites the generated tables of doc/schmitt_model.rst and plots each figure under build/model/plots
+model: build/model/parameters.json build/extracted/.done
+	$(PYTHON) -m rugged_swing.schmitt_report --params build/model/parameters.json --out build/model \
+		--table doc/schmitt_model_table.rst --jobs $(JOBS)
+
+build/model/parameters.json: $(VENV) rugged_swing/schmitt_params.py rugged_swing/schmitt_model.py rugged_swing/spice.py
+	$(PYTHON) -m rugged_swing.schmitt_params --out build/model
 
 # the Schmitt device study behind the choice of devices (doc/schmitt_devices.rst); not run by CI
 study-devices: $(VENV)

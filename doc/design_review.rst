@@ -154,9 +154,20 @@ Findings of the first review
        The device study's input capacitance of the chosen core (7.44 fF at
        harvester-typ) is compared with the unit bench's gate capacitance of
        the 20 unit gates on A (6.26 fF) in ``tests/test_schmitt_study.py``
-       (within 20%). The device study's energy has no second calculation. The
-       comparison study's and the lowest-swing supply's second calculations
-       are pending with the study of release 0.2.
+       (within 20%). The Schmitt model's parameters are worked again by hand
+       from two samples of the same gate sweep (n within 5%, I_SQ within
+       25%) and read again from the model's operating point (overlap and
+       junction within 5%, oxide within 50%) in
+       ``tests/test_schmitt_params.py``. Its closed forms (19) and (20) are
+       worked by hand and against the numeric folds (within 10% and 25%,
+       with a wrong unit ratio that must fail), and its gain (14) against
+       the slope of the DC curve, in ``tests/test_schmitt_model.py``. The
+       report's simulated tau and onset are compared with (23) with the
+       extracted wiring and with the numeric onset at harvester-typ in
+       ``tests/test_schmitt_report.py`` (within 30% and 10%). The device
+       study's energy has no second calculation. The comparison study's and
+       the lowest-swing supply's second calculations are pending with the
+       study of release 0.2.
    * - 10
      - medium
      - At a gmin of 1e-15 S the leakage of a 6:1 hvt inverter at ss moves by

@@ -120,6 +120,20 @@ figures are read by the bench's own post script, and the study checks that
 the sweep ran at the corner's supply. A threshold is found to within the
 1 mV step, so the widths move in steps of 0.18 % to 0.25 % of VDD.
 
+The post script (``rugged_swing.hysteresis``) refuses a sweep rather than
+read a figure from it in these cases, each planted in
+``tests/test_hysteresis.py``:
+
+* A leg's output climbs with its input by more than 1% of VDD. The climb is
+  measured from the lowest point of the leg so far, not step by step, so a
+  finer sweep cannot pass a climb in smaller steps.
+* The four legs disagree on V_TH+ or on V_TH- by more than 0.2% of VDD. This
+  tolerance is its own, apart from the 0.1% of VDD within which each sweep
+  must reach its rails.
+* A rising and a falling leg both jump between the rails (by more than half
+  of VDD in one step) within one step of each other. That is how a sweep
+  that has lost its branch would read, as a width of zero.
+
 ngspice sets two OpenMP threads unless it is told otherwise, and the bench
 deck does not tell it. The project's runner writes a ``.spiceinit`` that sets
 ``num_threads=1`` into every run's folder, so that every run is

@@ -11,8 +11,13 @@ FIGURES = ("width_pct", "swapped_width_pct", "vth_minus_pct", "vth_plus_pct")
 
 # a sweep must reach each rail within this much of VDD
 RAIL_TOLERANCE = 1e-3
-# on a stable branch an inverting output never moves with its input by more than this share of VDD
+# legs that run the same way must cross VDD/2 within this share of VDD of each other
+LEG_AGREEMENT = 2e-3
+# on a stable branch an inverting output never moves with its input by more than this share of VDD,
+# summed over any stretch of the leg, so that a finer sweep cannot hide a slow climb in small steps
 AGAINST_TOLERANCE = 0.01
+# an output that passes this share of VDD in one input step has jumped between branches
+JUMP = 0.5
 # each leg's output must start and end within this share of VDD of its rails
 SWING_TOLERANCE = 0.1
 
@@ -69,10 +74,12 @@ def crossing(leg, level, vdd):
     rising = inputs[-1] > inputs[0]
     direction = "rising" if rising else "falling"
 
-    # check that every step stays on a stable, inverting branch
-    for index in range(len(inputs) - 1):
-        step = outputs[index + 1] - outputs[index]
-        if step * (1 if rising else -1) > AGAINST_TOLERANCE * vdd:
+    # check that the leg stays on a stable, inverting branch, measuring each climb from its lowest point
+    sense = 1 if rising else -1
+    lowest = sense * outputs[0]
+    for index, output in enumerate(outputs):
+        lowest = min(lowest, sense * output)
+        if sense * output - lowest > AGAINST_TOLERANCE * vdd:
             raise HysteresisError(f"the output moves with the input near {inputs[index]:.4f} V, off a stable branch")
 
     # find the changes of side, stepping over samples that sit exactly on the level
@@ -115,9 +122,35 @@ def thresholds(sweeps, vdd):
     if not plus or not minus:
         raise HysteresisError("the thresholds need a rising and a falling leg")
     for found, name in ((plus, "V_TH+"), (minus, "V_TH-")):
-        if max(found) - min(found) > RAIL_TOLERANCE * vdd:
-            raise HysteresisError(f"the legs disagree on {name}: {', '.join(f'{value:.4f}' for value in found)} V")
+        if max(found) - min(found) > LEG_AGREEMENT * vdd:
+            raise HysteresisError(f"the legs disagree on {name}: {', '.join(f'{value:.4f}' for value in found)} V, "
+                                  f"so a sweep has lost its branch")
     return sum(plus) / len(plus), sum(minus) / len(minus)
+
+
+def jump(leg, at):
+    """The output's change over the input step that holds the input at."""
+    inputs, outputs = leg
+    for index in range(len(inputs) - 1):
+        low, high = sorted((inputs[index], inputs[index + 1]))
+        if low <= at <= high:
+            return abs(outputs[index + 1] - outputs[index])
+    raise HysteresisError(f"no step of the leg holds {at:.4f} V")
+
+
+def check_branches(up, down, vdd):
+    """Fail a rising and a falling leg that jump between branches at the same input.
+
+    A bistable core jumps at V_TH+ on the way up and at V_TH- on the way down. Both jumps within one
+    step mean that one leg left its branch where the other did, which would read as no width at all.
+    """
+    plus, _ = crossing(up, vdd / 2, vdd)
+    minus, _ = crossing(down, vdd / 2, vdd)
+    step = max(abs(b - a) for leg in (up, down) for a, b in zip(leg[0], leg[0][1:]))
+    if abs(plus - minus) <= step and min(jump(up, plus), jump(down, minus)) > JUMP * vdd:
+        raise HysteresisError(f"the output jumps between its rails at {plus:.4f} V on the rising leg and at "
+                              f"{minus:.4f} V on the falling leg, within one {step * 1e3:.3g} mV step, "
+                              f"so a sweep has lost its branch")
 
 
 def _check_rails(sweep, vdd, start, name):
@@ -138,8 +171,10 @@ def figures(from_vgnd, from_vpwr, vdd):
     _check_rails(from_vpwr, vdd, vdd, "from VPWR")
     vth_plus, vth_minus = thresholds([g_first, g_second], vdd)
 
-    # hold the pair from VPWR to the same checks, though only its first threshold is a figure
-    thresholds([p_first, p_second], vdd)
+    # hold all four legs to one V_TH+ and one V_TH-, though only the first from VPWR is a figure
+    thresholds([g_first, g_second, p_first, p_second], vdd)
+    check_branches(g_first, g_second, vdd)
+    check_branches(p_second, p_first, vdd)
 
     first_from_vgnd, _ = crossing(g_first, vdd / 2, vdd)
     first_from_vpwr, _ = crossing(p_first, vdd / 2, vdd)

@@ -58,12 +58,23 @@ def write_sweep(path, inputs, outputs, vdd=VDD, columns=6):
 
 
 def test_figures_of_a_planted_pair():
-    found = hysteresis.figures(*pair(minus_from_vpwr=0.245), VDD)
+    # move V_TH- of the sweep from VPWR by 0.1% of VDD, inside the legs' agreement, through the
+    # sample after its jump, so that it crosses VDD/2 at 0.2345 V
+    from_vgnd, (inputs, outputs) = pair()
+    index = next(index for index, value in enumerate(inputs) if abs(value - 0.23) < 1e-9)
+    outputs = outputs[:index] + [HALF / 0.55] + outputs[index + 1:]
+    found = hysteresis.figures(from_vgnd, (inputs, outputs), VDD)
     print(f"planted pair: {found}")
     assert found["width_pct"] == pytest.approx(20.0, abs=1e-9)
-    assert found["swapped_width_pct"] == pytest.approx(18.0, abs=1e-9)
+    assert found["swapped_width_pct"] == pytest.approx(20.1, abs=1e-9)
     assert found["vth_minus_pct"] == pytest.approx(47.0, abs=1e-9)
     assert found["vth_plus_pct"] == pytest.approx(67.0, abs=1e-9)
+
+
+def test_sweeps_that_disagree_on_a_threshold_fail():
+    print("the sweep from VPWR falls through VDD/2 2% of VDD above the sweep from VGND")
+    with pytest.raises(HysteresisError, match="disagree on V_TH-.*lost its branch"):
+        hysteresis.figures(*pair(minus_from_vpwr=0.245), VDD)
 
 
 def test_read_figures_from_files(tmp_path, capsys):
@@ -104,7 +115,7 @@ def test_leg_order_does_not_change_the_thresholds():
     assert hysteresis.thresholds([down, up], VDD) == pytest.approx((PLUS, MINUS), abs=1e-12)
 
 
-@pytest.mark.parametrize("apart, fails", [(0.0009, False), (0.0011, True)])
+@pytest.mark.parametrize("apart, fails", [(0.0019, False), (0.0021, True)])
 def test_unequal_legs_in_both_orders(apart, fails):
     # shift one rising leg's inputs, which moves its crossing by as much
     shift = apart * VDD
@@ -204,19 +215,32 @@ def test_unstable_branch_fails():
 
 
 def test_slow_crossing_the_wrong_way_fails():
-    # rise through VDD/2 in steps that each stay within the tolerance
+    # rise through VDD/2 by 0.5% of VDD in all, inside the climb that a stable branch may show
     inputs = ramp(0.0, VDD)
-    outputs = [0.2 + 0.004 * index for index in range(len(inputs))]
+    outputs = [0.249 + 0.00005 * index for index in range(len(inputs))]
     print("output creeps up through VDD/2 on a rising leg")
     with pytest.raises(HysteresisError, match="same way as the input"):
         hysteresis.crossing((inputs, outputs), HALF, VDD)
 
+    # climb 40% of VDD in steps of 0.8% each
+    outputs = [0.2 + 0.004 * index for index in range(len(inputs))]
+    print("output climbs from 0.2 V in steps of 4 mV")
+    with pytest.raises(HysteresisError, match="moves with the input near 0.0200 V"):
+        hysteresis.crossing((inputs, outputs), HALF, VDD)
+
 
 def test_two_crossings_on_one_leg_fail():
+    # dip 2 mV below VDD/2 and climb 4 mV back, 0.8% of VDD
     inputs = ramp(0.0, VDD)
-    outputs = [VDD] * 20 + [0.24] + [min(0.26, 0.24 + 0.003 * step) for step in range(1, len(inputs) - 20)]
+    outputs = [VDD] * 20 + [0.248] + [min(0.252, 0.248 + 0.001 * step) for step in range(1, len(inputs) - 20)]
     print("output dips below VDD/2 and creeps back above")
     with pytest.raises(HysteresisError, match="2 times"):
+        hysteresis.crossing((inputs, outputs), HALF, VDD)
+
+    # climb back 20 mV, 4% of VDD
+    outputs = [VDD] * 20 + [0.24] + [min(0.26, 0.24 + 0.003 * step) for step in range(1, len(inputs) - 20)]
+    print("output dips 10 mV below VDD/2 and climbs 20 mV")
+    with pytest.raises(HysteresisError, match="moves with the input"):
         hysteresis.crossing((inputs, outputs), HALF, VDD)
 
 
@@ -279,3 +303,98 @@ def test_output_short_of_a_rail_fails_just_past_the_swing_limit(leg):
         hysteresis.crossing((inputs, inside), HALF, VDD)
         with pytest.raises(HysteresisError, match="not within 10% of VDD"):
             hysteresis.crossing((inputs, outside), HALF, VDD)
+
+
+@pytest.mark.parametrize("share, fails", [(0.0099, False), (0.0101, True)])
+@pytest.mark.parametrize("step", [0.01, 0.001, 0.0001])
+def test_climb_limit_does_not_depend_on_the_step(share, fails, step):
+    # climb by share of VDD spread evenly over the first half of a falling leg's low branch
+    inputs = ramp(VDD, 0.0, step)
+    outputs = schmitt(inputs)
+    low = [index for index, value in enumerate(outputs) if value == 0.0]
+    climb = low[: len(low) // 2]
+    for position, index in enumerate(climb):
+        outputs[index] = 0.1 * VDD - share * VDD * position / (len(climb) - 1)
+    for index in low[len(low) // 2:]:
+        outputs[index] = 0.1 * VDD - share * VDD
+    print(f"falling leg at {step * 1e3:g} mV steps, output falls with the input by {share} VDD in all")
+    if fails:
+        with pytest.raises(HysteresisError, match="moves with the input"):
+            hysteresis.crossing((inputs, outputs), HALF, VDD)
+    else:
+        found, _ = hysteresis.crossing((inputs, outputs), HALF, VDD)
+        assert abs(found - MINUS) < step
+
+
+def lost_branch_pair(falling_from_vgnd=MINUS, falling_from_vpwr=MINUS):
+    """Sweeps whose falling legs jump back at the given inputs, each (inputs, outputs)."""
+    def output(value, rising, falling_at):
+        if rising:
+            return VDD if value < PLUS else 0.0
+        return 0.0 if value > falling_at else VDD
+
+    from_vgnd = there_and_back(0.0, VDD)
+    from_vpwr = there_and_back(VDD, 0.0)
+    turn = len(from_vgnd) // 2
+    g_out = [output(value, index <= turn, falling_from_vgnd) for index, value in enumerate(from_vgnd)]
+    p_out = [output(value, index > turn, falling_from_vpwr) for index, value in enumerate(from_vpwr)]
+    return (from_vgnd, g_out), (from_vpwr, p_out)
+
+
+def test_sweep_from_vgnd_that_lost_its_branch_fails():
+    # the falling leg from VGND jumps back to the high branch where the rising one left it
+    print("falling leg from VGND jumps at V_TH+")
+    with pytest.raises(HysteresisError, match="lost its branch"):
+        hysteresis.figures(*lost_branch_pair(falling_from_vgnd=0.335), VDD)
+
+
+def test_both_sweeps_that_lost_their_branch_fail():
+    print("both falling legs jump at V_TH+, so the four legs agree on one threshold")
+    with pytest.raises(HysteresisError, match="within one 10 mV step, so a sweep has lost its branch"):
+        hysteresis.figures(*lost_branch_pair(falling_from_vgnd=0.335, falling_from_vpwr=0.335), VDD)
+
+
+def steep(inputs, centre, jump_share, flat=0.05):
+    """A single-valued inverting output with one step of jump_share x VDD across centre."""
+    high, low = HALF + jump_share * VDD / 2, HALF - jump_share * VDD / 2
+    outputs = []
+    for value in inputs:
+        # hold each side flat near the step and fall gently towards the rails beyond, so that no other step is steep
+        if value < centre:
+            outputs.append(high + (VDD - high) * max(0.0, centre - flat - value) / (centre - flat))
+        else:
+            outputs.append(low - low * max(0.0, value - centre - flat) / (VDD - centre - flat))
+    return outputs
+
+
+@pytest.mark.parametrize("jump_share, fails", [(0.49, False), (0.51, True)])
+def test_zero_width_with_a_jump_just_past_the_limit(jump_share, fails):
+    # a steep but single-valued transfer, the same on every leg, so the width is zero
+    from_vgnd = there_and_back(0.0, VDD)
+    from_vpwr = there_and_back(VDD, 0.0)
+    sweeps = [(inputs, steep(inputs, 0.285, jump_share)) for inputs in (from_vgnd, from_vpwr)]
+    print(f"no width, one step of {jump_share} VDD at 0.285 V on every leg")
+    if fails:
+        with pytest.raises(HysteresisError, match="lost its branch"):
+            hysteresis.figures(*sweeps, VDD)
+    else:
+        found = hysteresis.figures(*sweeps, VDD)
+        assert found["width_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_leg_agreement_is_not_the_rail_tolerance(monkeypatch):
+    # widen the rail tolerance fivefold; legs 0.21% of VDD apart still disagree
+    monkeypatch.setattr(hysteresis, "RAIL_TOLERANCE", 0.005)
+    shift = 0.0021 * VDD
+    low = up_leg()
+    high = ([value + shift for value in low[0]], low[1])
+    print("rail tolerance 0.5% of VDD, rising legs 0.21% of VDD apart")
+    with pytest.raises(HysteresisError, match="disagree on V_TH\\+"):
+        hysteresis.thresholds([low, high, down_leg()], VDD)
+
+    # narrow it tenfold; legs 0.19% apart still agree
+    monkeypatch.setattr(hysteresis, "RAIL_TOLERANCE", 0.0001)
+    shift = 0.0019 * VDD
+    high = ([value + shift for value in low[0]], low[1])
+    print("rail tolerance 0.01% of VDD, rising legs 0.19% of VDD apart")
+    hysteresis.thresholds([low, high, down_leg()], VDD)
