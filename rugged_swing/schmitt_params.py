@@ -101,22 +101,9 @@ def deck(corner):
 
 def read_gate_sweep(path, vdd, flavour):
     """(V_GB, I_D) of one flavour's sweep, with V_GB measured from the bulk towards the channel."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ParameterError(f"{path}: no such gate sweep")
-    gates, currents = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise ParameterError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if len(values) != 2 or not all(math.isfinite(value) for value in values):
-            raise ParameterError(f"{path}:{number}: expected two finite columns, found {line.strip()!r}")
-        gate = values[0] if flavour == FLAVOURS["n"] else vdd - values[0]
-        gates.append(gate)
-        currents.append(values[1])
+    rows = spice.read_columns(path, 2, ParameterError, "gate sweep")
+    gates = [gate if flavour == FLAVOURS["n"] else vdd - gate for gate, _ in rows]
+    currents = [current for _, current in rows]
     if len(gates) < 3:
         raise ParameterError(f"{path}: {len(gates)} points are no sweep")
     if min(currents) <= 0:

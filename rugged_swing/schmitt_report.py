@@ -6,7 +6,6 @@ import json
 import math
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -42,23 +41,29 @@ class ReportError(Exception):
     pass
 
 
-def output_areas(netlist, cell=CELL):
-    """The diffusion area of MN1 and of MP1 at Y, in m^2, summed over the extracted fingers."""
+def cell_lines(netlist, cell=CELL):
+    """The words of each line inside the cell's subcircuit."""
     netlist = pathlib.Path(netlist)
     if not netlist.is_file():
         raise ReportError(f"{netlist}: no such netlist")
-    inside, areas = False, {"n": 0.0, "p": 0.0}
+    inside = False
     for line in netlist.read_text().splitlines():
         words = line.split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1] == cell
-            continue
-        if words[0].lower() == ".ends":
+        elif words[0].lower() == ".ends":
             inside = False
-            continue
-        if not inside or not words[0].upper().startswith("X") or len(words) < 6:
+        elif inside:
+            yield words
+
+
+def output_areas(netlist, cell=CELL):
+    """The diffusion area of MN1 and of MP1 at Y, in m^2, summed over the extracted fingers."""
+    areas = {"n": 0.0, "p": 0.0}
+    for words in cell_lines(netlist, cell):
+        if not words[0].upper().startswith("X") or len(words) < 6:
             continue
         drain, gate, source, _, model = words[1:6]
         side = "n" if "nfet" in model else "p" if "pfet" in model else None
@@ -77,23 +82,13 @@ def output_areas(netlist, cell=CELL):
 
 def wiring_capacitance(netlist, cell=CELL, node="Y"):
     """The sum of the extracted capacitors of the cell on node, in F."""
-    netlist = pathlib.Path(netlist)
-    if not netlist.is_file():
-        raise ReportError(f"{netlist}: no such netlist")
-    inside, total, count = False, 0.0, 0
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].upper().startswith("C") and node in words[1:3]:
+    total, count = 0.0, 0
+    for words in cell_lines(netlist, cell):
+        if words[0].upper().startswith("C") and node in words[1:3]:
             try:
                 total += float(words[3])
             except (IndexError, ValueError):
-                raise ReportError(f"{netlist}: unreadable capacitor line {line.strip()!r}") from None
+                raise ReportError(f"{netlist}: unreadable capacitor line {' '.join(words)!r}") from None
             count += 1
     if not count:
         raise ReportError(f"{netlist}: no extracted capacitor on {node} in {cell}")
@@ -196,24 +191,10 @@ def step_deck(netlist, corner, stop, points=STEP_POINTS, cell=CELL):
 
 def read_step(path):
     """(times, outputs) of a step run's wrdata file."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path}: no such step file")
-    times, outputs = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise ReportError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if len(values) != 2 or not all(math.isfinite(value) for value in values):
-            raise ReportError(f"{path}:{number}: expected two finite columns, found {line.strip()!r}")
-        times.append(values[0])
-        outputs.append(values[1])
-    if len(times) < 3:
-        raise ReportError(f"{path}: {len(times)} points are no transient")
-    return times, outputs
+    rows = spice.read_columns(path, 2, ReportError, "step file")
+    if len(rows) < 3:
+        raise ReportError(f"{path}: {len(rows)} points are no transient")
+    return [time for time, _ in rows], [output for _, output in rows]
 
 
 def rise_time(times, outputs, vdd):

@@ -160,3 +160,22 @@ def parse_values(text, names):
             raise SpiceError(f"value of {name} is not a number: {match.group(1)!r}")
         values[name] = value
     return values
+
+
+def read_columns(path, count, error=SpiceError, what="data file"):
+    """The rows of a wrdata file, each of count finite numbers, or error naming the first bad line."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such {what}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise error(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
+        if len(values) != count or not all(math.isfinite(value) for value in values):
+            raise error(f"{path}:{number}: expected {count} finite columns, found {line.strip()!r}")
+        rows.append(values)
+    return rows

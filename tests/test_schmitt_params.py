@@ -122,8 +122,8 @@ def test_missing_sweep_fails(tmp_path):
 
 @pytest.mark.parametrize("damage, message", [
     (lambda lines: lines[:4] + [lines[4].replace("e", "x", 1)] + lines[5:], ":5: not a row of numbers"),
-    (lambda lines: lines[:4] + [lines[4] + " 1.0"] + lines[5:], ":5: expected two finite columns"),
-    (lambda lines: lines[:4] + [" 0.1 nan"] + lines[5:], ":5: expected two finite columns"),
+    (lambda lines: lines[:4] + [lines[4] + " 1.0"] + lines[5:], ":5: expected 2 finite columns"),
+    (lambda lines: lines[:4] + [" 0.1 nan"] + lines[5:], ":5: expected 2 finite columns"),
     (lambda lines: lines[:4] + [" 0.1 -1e-12"] + lines[5:], "not positive across the sweep"),
     (lambda lines: lines[:2], "2 points are no sweep"),
 ])

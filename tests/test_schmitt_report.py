@@ -93,8 +93,8 @@ def test_step_file_is_read(tmp_path):
 @pytest.mark.parametrize("text, message", [
     (None, "no such step file"),
     (" 0 0\n 1e-9 0.1\n 2e-9 O.2\n", ":3: not a row of numbers"),
-    (" 0 0\n 1e-9 0.1 0.3\n 2e-9 0.2\n", ":2: expected two finite columns"),
-    (" 0 0\n 1e-9 inf\n 2e-9 0.2\n", ":2: expected two finite columns"),
+    (" 0 0\n 1e-9 0.1 0.3\n 2e-9 0.2\n", ":2: expected 2 finite columns"),
+    (" 0 0\n 1e-9 inf\n 2e-9 0.2\n", ":2: expected 2 finite columns"),
     (" 0 0\n 1e-9 0.1\n", "2 points are no transient"),
 ])
 def test_garbled_step_file_fails(tmp_path, text, message):
