@@ -132,7 +132,9 @@ read a figure from it in these cases, each planted in
   must reach its rails.
 * A rising and a falling leg both jump between the rails (by more than half
   of VDD in one step) within one step of each other. That is how a sweep
-  that has lost its branch would read, as a width of zero.
+  that has lost its branch would read, as a width of zero. A window
+  narrower than one step reads the same way and is refused too, because the
+  sweep cannot resolve it.
 
 ngspice sets two OpenMP threads unless it is told otherwise, and the bench
 deck does not tell it. The project's runner writes a ``.spiceinit`` that sets

@@ -142,7 +142,8 @@ def check_branches(up, down, vdd):
     """Fail a rising and a falling leg that jump between branches at the same input.
 
     A bistable core jumps at V_TH+ on the way up and at V_TH- on the way down. Both jumps within one
-    step mean that one leg left its branch where the other did, which would read as no width at all.
+    step mean that one leg left its branch where the other did, which would read as no width at all,
+    or that the window is narrower than the step, which the sweep cannot resolve either.
     """
     plus, _ = crossing(up, vdd / 2, vdd)
     minus, _ = crossing(down, vdd / 2, vdd)
@@ -150,7 +151,7 @@ def check_branches(up, down, vdd):
     if abs(plus - minus) <= step and min(jump(up, plus), jump(down, minus)) > JUMP * vdd:
         raise HysteresisError(f"the output jumps between its rails at {plus:.4f} V on the rising leg and at "
                               f"{minus:.4f} V on the falling leg, within one {step * 1e3:.3g} mV step, "
-                              f"so a sweep has lost its branch")
+                              f"so a sweep has lost its branch or the window is narrower than the step")
 
 
 def _check_rails(sweep, vdd, start, name):
