@@ -165,7 +165,8 @@ Where it departs
 V_TH+ and V_TH- by (21) are centred on VDD/2, while the cell's window is
 centred at 56% to 76% of VDD, the higher the lower the supply. The pfet
 carries more current than the nfet at the same gate drive (4.26e-10 A
-against 8.31e-11 A per unit finger at 0.25 V in the harvester-typ sweeps), so
+against 8.31e-11 A per unit finger at 0.25 V in the harvester-typ gate
+sweeps that ``make model`` writes under ``build/model``), so
 the output stays high until the input is past VDD/2. The numeric solution,
 which keeps both strengths, places the window where the cell does. V_TH- by (21) departs
 by more than 20% up to 0.4 V at harvester-typ and up to 0.35 V at
