@@ -1,5 +1,5 @@
 # rugged-swing build
-CELLS := rulv_inv_1 rulv_buf_2 rulv_stinv_1 rulv_clkbuf_8
+CELLS := rulv_inv_1 rulv_buf_2 rulv_stinv_1 rulv_clkbuf_8 rulv_inv_4 rulv_buf_8 rulv_invhvt_1
 KIT_CELLS := $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('signoff/hd_harvester.cells.toml', 'rb'))['library']['cells']))")
 PYTHON := .venv/bin/python
 VENV := .venv/.installed
@@ -9,9 +9,9 @@ BLOCK_BUILD := build/block/wakeup
 BLOCK_RESULTS := $(BLOCK_BUILD)/results/sky130hd/wakeup/base
 
 
-.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib kit-char kit-lib units model study-devices study-clkbuf block-synth block signoff pytest update-views bench-char profile-char clean
+.PHONY: all test venv cells lef verilog views extract kit-extract survey char lib kit-char kit-lib units model study-devices study-clkbuf study-buf8 drive-figures block-synth block signoff pytest update-views bench-char profile-char clean
 
-all: venv cells views kit-lib extract block units model signoff
+all: venv cells views kit-lib extract block units model drive-figures signoff
 
 test: venv cells views kit-lib extract block pytest signoff
 
@@ -113,6 +113,15 @@ study-devices: $(VENV)
 # extracts and runs each drawn variant under build/study/clkbuf/layout, and never writes build/gds or build/extracted.
 study-clkbuf: $(VENV)
 	$(PYTHON) -m rugged_swing.clkbuf_study --out build/study/clkbuf --jobs $(JOBS) --table doc/clkbuf_devices_table.rst
+
+# the input-stage study of rulv_buf_8 behind doc/drives.rst, which rewrites its generated table; not run by CI.
+# It draws, extracts and runs each input stage under build/study/buf_8, and never writes build/gds or build/extracted.
+study-buf8: $(VENV)
+	$(PYTHON) -m rugged_swing.buf_study --out build/study/buf_8 --jobs $(JOBS) --table doc/buf_8_stages_table.rst
+
+# the figures of the drives beside rulv_inv_1 and the kit's inv_1, from the Liberty in build/lib (doc/drives.rst)
+drive-figures: $(VENV) build/lib/.written build/lib/.kit_written
+	$(PYTHON) -m rugged_swing.drive_figures --lib build/lib --out doc/drive_figures_table.rst
 
 # CPU seconds per cell and corner of the last characterisation, from its records; a benchmark, not a test
 bench-char: $(VENV)

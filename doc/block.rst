@@ -30,11 +30,12 @@ timed at the harvester supply with the Liberty files of both. Its clock runs at
    * - limit
      - input
      - 8
-     - number of events that raises wake; 0 keeps wake low
+     - number of events that raises wake; 0 keeps wake low; each bit passes
+       an rulv_invhvt_1
    * - wake
      - output
      - 1
-     - one-cycle pulse, driven by rulv_buf_2
+     - one-cycle pulse, driven by rulv_buf_8
 
 Operation
 ---------
@@ -44,14 +45,17 @@ passes two synchroniser flip-flops and an edge detector's flip-flop, and the
 edge detector counts falling edges of the conditioned input. All three
 flip-flops reset to 1, the conditioned level while sense is low.
 
-rst_n clears the two-stage reset synchroniser at once. The synchroniser's
-output clears or sets every other flip-flop, so that all of them leave reset on
-the same clock edge, two edges after rst_n rises. A three-stage arm register is
+rst_n sets the two-stage reset synchroniser at once, so its last stage holds
+the inverted reset. rulv_inv_4 drives that level to the clear or set pin of
+every other flip-flop, 15 of them, so that all of them leave reset on the same
+clock edge, two edges after rst_n rises. A three-stage arm register is
 cleared by reset and fills with ones after the release. An event is counted
 only once it is full, so a sense that is held high through reset counts
 nothing.
 
-The 8-bit counter counts events. When an event brings it to ``limit``, wake
+Each bit of ``limit`` passes an rulv_invhvt_1, and the counter compares with
+the inverse of their outputs. The 8-bit counter counts events. When an event
+brings it to ``limit``, wake
 pulses for one cycle and the counter restarts from 0. ``limit`` is a static
 setting: change it only while rst_n is low. With ``limit`` at 0 the counter
 never matches, and wake stays low.
@@ -65,8 +69,8 @@ never matches, and wake stays low.
      - cell
    * - ``rst_sync``
      - 2
-     - 0
-     - dfrtp_1, cleared by rst_n
+     - 1
+     - dfstp_1, set by rst_n
    * - ``sense_sync``, ``sense_last``
      - 3
      - 1
@@ -84,9 +88,33 @@ never matches, and wake stays low.
      - 0
      - dfrtp_1
 
-The RTL instantiates four library cells by name: rulv_clkbuf_8 as the clock
-root (``u_clk_root``), rulv_stinv_1 on sense (``u_schmitt``) and rulv_buf_2 on
-wake (``u_wake``). Synthesis takes rulv_inv_1 as its only inverter.
+The RTL instantiates library cells by name where a designer would put them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - where
+   * - ``u_clk_root``
+     - rulv_clkbuf_8
+     - clock root
+   * - ``u_schmitt``
+     - rulv_stinv_1
+     - on sense
+   * - ``u_rst_fanout``
+     - rulv_inv_4
+     - drives the synchronised reset to the other 15 flip-flops, the
+       block's largest fan-out after the clock
+   * - ``u_limit_0`` to ``u_limit_7``
+     - rulv_invhvt_1
+     - on each bit of ``limit``, which is static, so the slowest and least
+       leaky inverter serves it
+   * - ``u_wake``
+     - rulv_buf_8
+     - drives wake and the port's load
+
+Synthesis takes rulv_inv_1 as its only inverter and rulv_buf_2 as its buffer.
 
 Constraints
 -----------

@@ -369,6 +369,19 @@ A measurement fails, and stops the job, when a crossing lies outside its
 window, when the output has not settled within 2 % of its rail by the end of
 the window, or when a waveform or a printed figure is missing or garbled.
 
+Now and then ngspice stops a transient with "Timestep too small" a fraction of
+a picosecond after its start. rulv_invhvt_1 at harvester-fast lost one or two
+of its 338 transients in this way, and each of them went through at 0.8 to
+1.2 times its largest step but not at 0.5. The characteriser therefore finds
+the transients whose waveform ends before their stop time and runs those
+alone again, at 90 % and then 80 % of their step. A transient that stops at
+every step, a waveform that still ends early and a stop with no short waveform
+fail the job (``tests/test_characterize.py``). Running the whole table again
+with every step shortened, as an earlier version did, moved the failure to
+other transients of the same table. The retry changed the figures of one kit
+cell, o21ai_0 at harvester-fast, whose first table had run again whole
+before, and the committed Liberty files were written again with it.
+
 A pin whose arcs all have one sense in every sensitising side state gets one
 arc, with the slowest side state at each table point. A pin of both senses,
 as in an XOR, gets one arc for each side state with its ``when``.

@@ -445,6 +445,43 @@ Findings of the review of the trial block's changes
        against its limit of 18.23 fF at harvester-slow, in the clean-clone
        ``.ci/run`` of f7eb2fa on 2 cores.
 
+Findings of the review of the release 0.2 plan
+----------------------------------------------
+
+Findings 22, 23, 25 and 26 of that review concern rulv_stbuf_2, sense_b,
+cause and the clock tree's leaves, and get their rows here once those parts
+are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix in the plan
+     - checked now by
+   * - 24
+     - medium
+     - With rulv_buf_8 on wake, rulv_buf_2 had no instance of its own, and
+       the only ones left were the port buffers ahead of the eight
+       rulv_invhvt_1, which leak 8 x 2.33 pW at harvester-typ against about
+       0.05 pW for the eight hvt inverters.
+     - The limit nets are marked dont_touch, a new output (cause) gets
+       rulv_buf_2, and from step 11 no port is buffered by the flow.
+     - Covered for the limit nets. ``block/wakeup/dont_touch.tcl`` marks the
+       eight nets ``limit[0]`` to ``limit[7]`` beside sense and wake, and
+       stops the flow if a name matches other than one net.
+       ``rugged_swing.block check`` fails a netlist in which a bit of limit
+       reaches anything but the input A of one rulv_invhvt_1, and
+       ``tests/test_block.py`` fails planted netlists with a port buffer on
+       a bit, a second load on a bit and a bit that reaches nothing, and the
+       final netlist with a planted port buffer on ``limit[6]``. Until cause
+       lands, rulv_buf_2 keeps instances from port buffering on rst_n (one)
+       and from repair at placement (six), and the netlist check requires
+       every library cell at least once. The eight rulv_invhvt_1 leak
+       0.0266 pW together at harvester-typ (:doc:`drives`).
+
 Edge-balance bench
 ------------------
 

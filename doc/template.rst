@@ -57,7 +57,10 @@ two rulv cells across VGND keep 0.38 um of lvtn space at any offset. A
 single-height cell carries hvtp along VPWR across its whole width, so the
 kit's band to its left or right and the band of a cell above it always join
 through the strip. A double-height cell needs no strip at its middle rail,
-because no cell can sit diagonally to it there.
+because no cell can sit diagonally to it there. rulv_invhvt_1, whose pull-up
+is pfet_01v8_hvt, draws hvtp from y = 1.25 um to the VPWR edge across its
+whole width as the kit's cells do, which holds the strip, and it draws no lvtn
+(:doc:`drives`).
 
 The plan first placed the strip from y = 2.53 um to 2.91 um, overhanging the
 cell edge as the nwell does. Beside the kit's tap cell that strip met the
@@ -77,7 +80,8 @@ checks those placements itself:
 
 .. code-block:: console
 
-   $ .venv/bin/python -m rugged_swing.rail_implants --gds build/gds rulv_inv_1 rulv_buf_2 rulv_stinv_1 rulv_clkbuf_8
+   $ .venv/bin/python -m rugged_swing.rail_implants --gds build/gds rulv_inv_1 rulv_buf_2 rulv_stinv_1 rulv_clkbuf_8 \
+       rulv_inv_4 rulv_buf_8 rulv_invhvt_1
 
 It merges lvtn and hvtp of every 2 x 2 arrangement around a shared rail
 corner, with the rulv cells and a set of kit cells as neighbours, and checks
@@ -132,3 +136,12 @@ are no longer passed unchecked.
    * - rulv_clkbuf_8
      - 0.378
      - 1.0416
+   * - rulv_inv_4
+     - 0.504
+     - 0.4704
+   * - rulv_buf_8
+     - 0.378
+     - 0.9408
+   * - rulv_invhvt_1
+     - 0.441
+     - 0.4641

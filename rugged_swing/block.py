@@ -23,9 +23,12 @@ STUDY_REFERENCES = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_2", "sky130_
 # the plan's budget for all bench runs together, which gate simulation and mutants repeat
 BENCH_BUDGET_S = 5.0
 
-# the sensor input and the only pin that it may reach
+# input ports and the only pin that each may reach: the sensor's Schmitt input and the hvt inverter on
+# each bit of limit, so that the flow puts no buffer ahead of either
 SENSE_PORT = "sense"
 SENSE_LOAD = ("rulv_stinv_1", "A")
+LIMIT_BITS = 8
+PORT_LOADS = {SENSE_PORT: SENSE_LOAD, **{f"limit[{bit}]": ("rulv_invhvt_1", "A") for bit in range(LIMIT_BITS)}}
 
 MACRO = re.compile(r"^MACRO\s+(\S+)\s*$", re.MULTILINE)
 DECLARATION = {"input", "output", "inout", "wire", "reg", "tri", "supply0", "supply1"}
@@ -141,9 +144,9 @@ def netlist_instances(path):
     return [(cell, name) for cell, name, _ in read_netlist(path)[0]]
 
 
-def check_netlist(path, kit_cells, rulv_cells):
+def check_netlist(path, kit_cells, rulv_cells, port_loads=None):
     """Cell counts by type. Fails on a cell off the block's list, on a library cell that the netlist lacks,
-    and on any load of the sense port but the Schmitt inverter's input."""
+    and on any load of a listed input port but its own rulv cell's input (PORT_LOADS by default)."""
     instances, assignments = read_netlist(path)
     allowed = set(kit_cells) | set(rulv_cells)
     counts = {}
@@ -156,16 +159,16 @@ def check_netlist(path, kit_cells, rulv_cells):
     if absent:
         raise BlockError(f"{path}: library cells with no instance: {', '.join(absent)}")
 
-    # the sense port meets the Schmitt input and nothing else
-    loads = [(cell, f"{name}/{pin}") for cell, name, pins in instances for pin, net in pins.items()
-             if net == SENSE_PORT]
-    loads += [("assign", target) for target, source in assignments if source == SENSE_PORT]
-    cell, pin = SENSE_LOAD
-    wanted = [load for load in loads if load[0] == cell and load[1].endswith(f"/{pin}")]
-    if len(loads) != 1 or len(wanted) != 1:
-        found = ", ".join(f"{place} ({kind})" for kind, place in loads) or "nothing"
-        raise BlockError(f"{path}: {SENSE_PORT} must reach only the input {pin} of one {cell}, "
-                         f"and reaches {found}")
+    # each listed port meets its own cell's input and nothing else
+    for port, (cell, pin) in (PORT_LOADS if port_loads is None else port_loads).items():
+        loads = [(kind, f"{name}/{place}") for kind, name, pins in instances for place, net in pins.items()
+                 if net == port]
+        loads += [("assign", target) for target, source in assignments if source == port]
+        wanted = [load for load in loads if load[0] == cell and load[1].endswith(f"/{pin}")]
+        if len(loads) != 1 or len(wanted) != 1:
+            found = ", ".join(f"{place} ({kind})" for kind, place in loads) or "nothing"
+            raise BlockError(f"{path}: {port} must reach only the input {pin} of one {cell}, "
+                             f"and reaches {found}")
     return counts
 
 
@@ -218,8 +221,9 @@ def main(argv=None):
             counts = check_netlist(args.netlist, block_kit_cells(args.kit_cells), library_cells(args.library))
             for cell, count in sorted(counts.items()):
                 print(f"  {count:4d} {cell}")
+            ports = ", ".join(f"{port} only {cell}/{pin}" for port, (cell, pin) in PORT_LOADS.items())
             print(f"netlist {args.netlist}: {sum(counts.values())} instances, all of the block's list, every "
-                  f"library cell placed, and {SENSE_PORT} reaching only {SENSE_LOAD[0]}/{SENSE_LOAD[1]}")
+                  f"library cell placed, and each listed port reaching its own cell alone: {ports}")
     except BlockError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

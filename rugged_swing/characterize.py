@@ -654,6 +654,67 @@ def run_with_retries(deck_of, folder, name, log=print):
                 f" {factors[attempt + 1]:.0%}")
 
 
+def stopped_transients(folder, arcs, points, sizing, among=None):
+    """The (arc label, point index, input edge) of each table transient whose waveform is missing or ends
+    before its stop time, because ngspice aborted it."""
+    stopped = set()
+    for arc in arcs:
+        for index, (slew, load) in enumerate(points):
+            for input_edge in EDGES:
+                key = (arc.label, index, input_edge)
+                if among is not None and key not in among:
+                    continue
+                stop = exact(windows(sizing, arc, slew, load, input_edge)[3])
+                try:
+                    time = read_raw(pathlib.Path(folder) / f"{point_name(arc, index)}_{input_edge}.raw")["time"]
+                except (MeasureError, KeyError):
+                    stopped.add(key)
+                    continue
+                if time.size == 0 or time[-1] < stop * (1 - 1e-6):
+                    stopped.add(key)
+    return stopped
+
+
+def run_tables(deck_of, stopped_of, folder, name, log=print):
+    """Run a table deck, and run each transient that stopped with a step too small again on its own steps.
+
+    At harvester-fast rulv_invhvt_1 aborted 2 of 338 transients a few tenths of a picosecond after the start,
+    and each went through at 0.8 to 1.2 times its step but not at 0.5. Running the whole deck again with
+    every step shortened moved the failure to other transients, so only the stopped ones are run again.
+    deck_of(shorter, only) writes the deck, and stopped_of(among) names the stopped transients.
+    """
+    folder = pathlib.Path(folder)
+    try:
+        return spice.run_timed(deck_of(1.0, None), folder, name)[1]
+    except spice.SpiceError as error:
+        if "Timestep too small" not in (folder / f"{name}.log").read_text():
+            raise
+        first = error
+    stopped = stopped_of(None)
+    if not stopped:
+        raise CharError(f"{name}: ngspice stopped a transient with a step too small, but no waveform ends early") \
+            from first
+    seconds = getattr(first, "seconds", 0.0)
+    where = f"{folder.parent.name}/{folder.name}/{name}"
+    for attempt, shorter in enumerate(RETRIES, start=1):
+        log(f"{where}: {len(stopped)} transients stopped with a step too small; running them again with steps"
+            f" of {shorter:.0%}")
+        again = f"{name}_again_{attempt}"
+        try:
+            seconds += spice.run_timed(deck_of(shorter, stopped), folder, again)[1]
+        except spice.SpiceError as error:
+            seconds += getattr(error, "seconds", 0.0)
+            if "Timestep too small" not in (folder / f"{again}.log").read_text() or attempt == len(RETRIES):
+                raise
+            stopped = stopped_of(stopped)
+            continue
+        still = stopped_of(stopped)
+        if still:
+            raise CharError(f"{again}: {len(still)} transients still end before their stop time")
+        return seconds
+    raise CharError(f"{name}: no retry left")
+
+
 def predict(sizing, arc, output_edge, load):
     delay, transition, delay_slope, slope = sizing.model[arc.label][output_edge]
     extra = load - sizing.unit_load
@@ -709,8 +770,11 @@ def point_name(arc, index):
     return f"p_{arc.label}_{index}"
 
 
-def table_deck(cell, corner, arcs, points, sizing, gmin=1e-16, shorter=1.0):
-    """One run of the given (input transition, load) points for every arc, each writing its waveforms."""
+def table_deck(cell, corner, arcs, points, sizing, gmin=1e-16, shorter=1.0, only=None):
+    """One run of the given (input transition, load) points for every arc, each writing its waveforms.
+
+    With only, a set of (arc label, point index, input edge), the run holds those transients alone.
+    """
     vdd = corner.vdd
     lines = circuit(cell, corner, f"Tables of {cell.name} at {corner.name}", gmin)
     lines += [".control", "set num_threads=1", "set filetype=binary"]
@@ -721,6 +785,8 @@ def table_deck(cell, corner, arcs, points, sizing, gmin=1e-16, shorter=1.0):
             # run each input edge on its own from the operating point, because a node left floating by the
             # other edge (a21oi_1's pull-up stack) drifts for microseconds and would carry that edge's history
             for input_edge, (first, second) in (("rise", (0, vdd)), ("fall", (vdd, 0))):
+                if only is not None and (arc.label, index, input_edge) not in only:
+                    continue
                 ramp, settle, start, stop, step = windows(sizing, arc, slew, load, input_edge)
                 step = exact(step * shorter)
                 lines += [
@@ -882,8 +948,9 @@ def characterize(cell, corner, limit, unit_load, folder, gmin=1e-16, log=print, 
         fine_slews, fine_loads = fine(slews, rule.arithmetic), fine(loads, rule.arithmetic)
         needed = [point for point in itertools.product(fine_slews, fine_loads) if point not in measured[arcs[0].label]]
         log(f"{cell.name} at {corner.name}: table run {number}, {len(needed) * len(arcs)} points")
-        table_seconds = run_with_retries(
-            lambda shorter: table_deck(cell, corner, arcs, needed, sizing, gmin, shorter), folder, f"tables_{number}", log)
+        table_seconds = run_tables(
+            lambda shorter, only: table_deck(cell, corner, arcs, needed, sizing, gmin, shorter, only),
+            lambda among: stopped_transients(folder, arcs, needed, sizing, among), folder, f"tables_{number}", log)
         seconds += table_seconds
         for arc in arcs:
             for index, (slew, load) in enumerate(needed):

@@ -19,4 +19,7 @@ FUNCTIONS = {
     "rulv_buf_2": Function(("A",), "X", "A"),
     "rulv_stinv_1": Function(("A",), "Y", "!A"),
     "rulv_clkbuf_8": Function(("A",), "X", "A"),
+    "rulv_inv_4": Function(("A",), "Y", "!A"),
+    "rulv_buf_8": Function(("A",), "X", "A"),
+    "rulv_invhvt_1": Function(("A",), "Y", "!A"),
 }

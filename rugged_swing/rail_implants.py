@@ -410,11 +410,20 @@ def kit_gds_path():
     return pathlib.Path(root) / KIT_GDS
 
 
+def hvt_body(cell):
+    """True when a single-height cell's hvtp reaches below its strip along VPWR, over hvt pull-ups."""
+    if cell.rows != 1 or not cell.hvtp:
+        return False
+    bottom = min(float(numpy.min(points[:, 1])) for points in cell.hvtp)
+    return bottom < cell.box[1] + tpl.HVTP_STRIP[0] - TOLERANCE
+
+
 def required_layers(cell):
-    """Problems with layers a cell must draw: lvtn in a rulv cell, hvtp in a single-height one and in a kit cell."""
+    """Problems with layers a cell must draw: lvtn in a rulv cell, unless it is a single-height cell of hvt
+    pull-ups and no low-threshold device (rulv_invhvt_1), and hvtp in a single-height one and in a kit cell."""
     problems = []
-    if not cell.kit and not cell.lvtn:
-        problems.append(f"{cell.name} has no lvtn")
+    if not cell.kit and not cell.lvtn and not hvt_body(cell):
+        problems.append(f"{cell.name} has no lvtn, and no hvtp below its strip along VPWR")
     if (cell.kit or cell.rows == 1) and not cell.hvtp:
         problems.append(f"{cell.name} has no hvtp")
     return problems

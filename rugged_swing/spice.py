@@ -126,11 +126,16 @@ def run_timed(deck_text, folder, name):
     error_path.unlink()
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
 
+    # a failed run still carries its CPU time, for a caller that runs part of it again
     if result.returncode != 0:
-        raise SpiceError(f"{deck}: ngspice exited with {result.returncode}: {first_failure(result)}")
+        error = SpiceError(f"{deck}: ngspice exited with {result.returncode}: {first_failure(result)}")
+        error.seconds = seconds
+        raise error
     failure = FAILURE.search(result.stdout) or FAILURE.search(result.stderr)
     if failure:
-        raise SpiceError(f"{deck}: ngspice reported a failure: {first_failure(result)}")
+        error = SpiceError(f"{deck}: ngspice reported a failure: {first_failure(result)}")
+        error.seconds = seconds
+        raise error
     if not result.stdout.strip():
         raise SpiceError(f"{deck}: ngspice printed nothing")
     return result.stdout, seconds

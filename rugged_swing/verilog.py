@@ -6,15 +6,13 @@ import sys
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
+from . import library
 from .liberty import LibertyError, unit_value
 
-# output pin and gate primitive of each cell
-FUNCTIONS = {
-    "rulv_inv_1": ("Y", "not"),
-    "rulv_buf_2": ("X", "buf"),
-    "rulv_clkbuf_8": ("X", "buf"),
-    "rulv_stinv_1": ("Y", "not"),
-}
+# output pin and gate primitive of each cell, from its Liberty function
+PRIMITIVES = {"!A": "not", "A": "buf"}
+FUNCTIONS = {name: (function.output, PRIMITIVES[function.function])
+             for name, function in library.FUNCTIONS.items()}
 INPUTS = ("A",)
 SUPPLY_PINS = ("VPWR", "VGND", "VPB", "VNB")
 # the models' `timescale unit

@@ -15,7 +15,10 @@ FINAL = RESULTS / "6_final.v"
 NAND = "sky130_fd_sc_hd__nand2_1"
 FLOP = "sky130_fd_sc_hd__dfrtp_1"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+# the release 0.1 cells, which the small planted netlists hold, and the library's cells so far
 RULV = ["rulv_inv_1", "rulv_buf_2", "rulv_stinv_1", "rulv_clkbuf_8"]
+LIBRARY = RULV + ["rulv_inv_4", "rulv_buf_8", "rulv_invhvt_1"]
+SENSE_ONLY = {block.SENSE_PORT: block.SENSE_LOAD}
 
 
 def write_list(path, names):
@@ -37,7 +40,7 @@ def test_project_block_list():
     names = block.block_kit_cells()
     assert FLOP in names and "sky130_fd_sc_hd__conb_1" in names and TAP in names
     assert not set(names) & set(block.STUDY_REFERENCES)
-    assert block.library_cells() == RULV
+    assert block.library_cells() == LIBRARY
 
 
 @pytest.mark.parametrize("text, message", [
@@ -111,7 +114,7 @@ def test_kit_lef_without_macros_fails(tmp_path):
 
 def test_listed_netlist_passes():
     print("the small netlist of listed cells")
-    counts = block.check_netlist(CASES / "netlist_listed.v", block.block_kit_cells(), RULV)
+    counts = block.check_netlist(CASES / "netlist_listed.v", block.block_kit_cells(), RULV, SENSE_ONLY)
     assert counts == {"rulv_clkbuf_8": 1, "rulv_stinv_1": 1, FLOP: 1, NAND: 1, "rulv_inv_1": 1, "rulv_buf_2": 1,
                       TAP: 1}
 
@@ -129,7 +132,34 @@ def test_listed_netlist_passes():
 def test_planted_netlist_fails(case, message):
     print(f"planted netlist {case}")
     with pytest.raises(BlockError, match=message):
-        block.check_netlist(CASES / case, block.block_kit_cells(), RULV)
+        block.check_netlist(CASES / case, block.block_kit_cells(), RULV, SENSE_ONLY)
+
+
+def test_drives_netlist_passes():
+    print("the small netlist with the release 0.2 drives and eight hvt inverters on limit")
+    counts = block.check_netlist(CASES / "netlist_drives.v", block.block_kit_cells(), LIBRARY)
+    assert counts["rulv_invhvt_1"] == 8 and counts["rulv_inv_4"] == 1 and counts["rulv_buf_8"] == 1
+
+
+@pytest.mark.parametrize("case, message", [
+    ("netlist_limit_buffered.v", r"limit\[3\] must reach only the input A of one rulv_invhvt_1, and reaches "
+                                 r"input2/A \(rulv_buf_2\)$"),
+    ("netlist_limit_second_load.v", r"limit\[0\] .* reaches u_limit_0/A \(rulv_invhvt_1\), _5_/A"),
+    ("netlist_limit_open.v", r"limit\[5\] .* reaches nothing"),
+])
+def test_planted_limit_netlist_fails(case, message):
+    print(f"planted netlist {case}")
+    with pytest.raises(BlockError, match=message):
+        block.check_netlist(CASES / case, block.block_kit_cells(), LIBRARY)
+
+
+def test_drives_netlist_without_a_library_cell_fails(tmp_path):
+    print("the drives' netlist with rulv_inv_4 taken out")
+    text = (CASES / "netlist_drives.v").read_text()
+    planted = tmp_path / "planted.v"
+    planted.write_text(text.replace("rulv_inv_4 u_rst_fanout", "rulv_inv_1 u_rst_fanout"))
+    with pytest.raises(BlockError, match="no instance: rulv_inv_4"):
+        block.check_netlist(planted, block.block_kit_cells(), LIBRARY)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -148,10 +178,11 @@ def test_netlist_shape_fails(tmp_path, text, message):
 @pytest.mark.parametrize("netlist", [SYNTHESISED, FINAL], ids=["synthesised", "final"])
 def test_block_netlist(netlist):
     print(f"the block's netlist {netlist}")
-    counts = block.check_netlist(netlist, block.block_kit_cells(), RULV)
+    counts = block.check_netlist(netlist, block.block_kit_cells(), LIBRARY)
     assert counts["rulv_stinv_1"] == 1 and counts["rulv_clkbuf_8"] >= 1
     assert counts["rulv_buf_2"] >= 1 and counts["rulv_inv_1"] >= 1
-    assert set(counts) - set(RULV) <= set(block.block_kit_cells())
+    assert counts["rulv_invhvt_1"] == block.LIMIT_BITS and counts["rulv_inv_4"] == 1 and counts["rulv_buf_8"] == 1
+    assert set(counts) - set(LIBRARY) <= set(block.block_kit_cells())
 
 
 def test_final_netlist_with_port_buffer_on_sense_fails(tmp_path):
@@ -162,7 +193,18 @@ def test_final_netlist_with_port_buffer_on_sense_fails(tmp_path):
     planted.write_text(text.replace(" (.A(sense),", " (.A(net_sense),", 1)
                        .replace("endmodule", " rulv_buf_2 input_sense (.A(sense), .X(net_sense));\nendmodule"))
     with pytest.raises(BlockError, match="input_sense/A"):
-        block.check_netlist(planted, block.block_kit_cells(), RULV)
+        block.check_netlist(planted, block.block_kit_cells(), LIBRARY)
+
+
+def test_final_netlist_with_port_buffer_on_limit_fails(tmp_path):
+    print("the final netlist with a port buffer between limit[6] and its hvt inverter")
+    text = FINAL.read_text()
+    assert " (.A(limit[6])," in text
+    planted = tmp_path / "planted.v"
+    planted.write_text(text.replace(" (.A(limit[6]),", " (.A(net_limit),", 1)
+                       .replace("endmodule", " rulv_buf_2 input_limit (.A(limit[6]), .X(net_limit));\nendmodule"))
+    with pytest.raises(BlockError, match=r"limit\[6\] .* input_limit/A"):
+        block.check_netlist(planted, block.block_kit_cells(), LIBRARY)
 
 
 def test_binary_netlist_fails(tmp_path):
@@ -196,7 +238,7 @@ def test_synthesised_netlist_with_planted_cell_fails(tmp_path):
     planted = tmp_path / "planted.v"
     planted.write_text(text.replace(f"{NAND} ", "sky130_fd_sc_hd__and2_1 ", 1))
     with pytest.raises(BlockError, match="and2_1"):
-        block.check_netlist(planted, block.block_kit_cells(), RULV)
+        block.check_netlist(planted, block.block_kit_cells(), LIBRARY)
 
 
 def test_command_line(tmp_path, capsys):
@@ -204,7 +246,7 @@ def test_command_line(tmp_path, capsys):
     out = tmp_path / "dont_use.txt"
     assert block.main(["dont-use", "--out", str(out)]) == 0
     assert "sky130_fd_sc_hd__inv_1" in out.read_text().split()
-    assert block.main(["check", str(CASES / "netlist_listed.v")]) == 0
+    assert block.main(["check", str(CASES / "netlist_drives.v")]) == 0
     assert block.main(["check", str(CASES / "netlist_other_kit_cell.v")]) == 1
     assert "and2_1" in capsys.readouterr().err
 

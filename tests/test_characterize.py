@@ -840,3 +840,106 @@ def test_crossing_falls_back_to_a_straight_line_at_the_ends(samples):
     index = np.nonzero(values >= 0.5)[0][0]
     t0, t1, v0, v1 = time[index - 1], time[index], values[index - 1], values[index]
     assert found == pytest.approx(t0 + (0.5 - v0) * (t1 - t0) / (v1 - v0), rel=1e-12, abs=0)
+
+
+# Runs again of the transients that stopped
+
+def stopped_case(tmp_path, ends):
+    """One arc of two points; each transient's waveform ends where ends says (None: no file)."""
+    arc = characterize.Arc("A", (), "negative_unate")
+    sizing = characterize.Sizing(1e-15, 1e-8, 1e-13, {}, {arc.label: {edge: (1e-8, 1e-8, 0.0, 1e6) for edge in EDGES}})
+    points = [(1e-8, 1e-15), (2e-8, 2e-15)]
+    for index, (slew, load) in enumerate(points):
+        for edge in EDGES:
+            stop = characterize.windows(sizing, arc, slew, load, edge)[3]
+            share = ends.get((index, edge), 1.0)
+            if share is None:
+                continue
+            time = np.linspace(0.0, stop * share, 5)
+            write_raw(tmp_path / f"p_A_{index}_{edge}.raw", ["time", "v(out)"], np.column_stack([time, time]))
+    return arc, sizing, points
+
+
+@pytest.mark.parametrize("ends, stopped", [
+    ({}, set()),
+    ({(1, "fall"): 1 - 2e-6}, {("A", 1, "fall")}),
+    ({(1, "fall"): 1 - 0.5e-6}, set()),
+    ({(0, "rise"): 0.01, (1, "rise"): None}, {("A", 0, "rise"), ("A", 1, "rise")}),
+])
+def test_stopped_transients_are_those_that_end_early(tmp_path, ends, stopped):
+    print(f"waveforms ending at {ends}")
+    arc, sizing, points = stopped_case(tmp_path, ends)
+    assert characterize.stopped_transients(tmp_path, [arc], points, sizing) == stopped
+
+
+def test_a_garbled_waveform_counts_as_stopped(tmp_path):
+    print("a waveform file that is not a raw file")
+    arc, sizing, points = stopped_case(tmp_path, {})
+    (tmp_path / "p_A_0_fall.raw").write_text("not a raw file\n")
+    assert characterize.stopped_transients(tmp_path, [arc], points, sizing) == {("A", 0, "fall")}
+    assert characterize.stopped_transients(tmp_path, [arc], points, sizing, among={("A", 1, "rise")}) == set()
+
+
+def table_runs(monkeypatch, tmp_path, outcomes, stopped_sets):
+    """Planted table runs: each outcome is a log text (empty for a pass), and stopped_of answers in turn."""
+    calls = planted_runs(monkeypatch, tmp_path, outcomes)
+    asked = []
+
+    def stopped_of(among):
+        asked.append(among)
+        return stopped_sets[len(asked) - 1]
+
+    return calls, asked, stopped_of
+
+
+def test_only_the_stopped_transients_run_again(monkeypatch, tmp_path):
+    print("one transient stops, and runs again alone at 90% of its step")
+    stopped = {("A", 3, "fall")}
+    calls, asked, stopped_of = table_runs(monkeypatch, tmp_path, ["Timestep too small", ""], [stopped, set()])
+    seconds = characterize.run_tables(lambda shorter, only: (shorter, only), stopped_of, tmp_path, "tables_1")
+    assert calls == [(1.0, None), (0.9, stopped)]
+    assert asked == [None, stopped]
+    assert seconds == 1.5
+
+
+def test_a_transient_that_stops_at_every_step_fails(monkeypatch, tmp_path):
+    print("the same transient stops at 100%, 90% and 80% of its step")
+    stopped = {("A", 3, "fall")}
+    _, _, stopped_of = table_runs(monkeypatch, tmp_path, ["Timestep too small"] * 3, [stopped] * 3)
+    with pytest.raises(spice.SpiceError, match="aborted"):
+        characterize.run_tables(lambda shorter, only: (shorter, only), stopped_of, tmp_path, "tables_1")
+
+
+def test_a_run_again_that_leaves_a_short_waveform_fails(monkeypatch, tmp_path):
+    print("the run again passes, but its waveform still ends early")
+    stopped = {("A", 3, "fall")}
+    _, _, stopped_of = table_runs(monkeypatch, tmp_path, ["Timestep too small", ""], [stopped, stopped])
+    with pytest.raises(CharError, match="still end before"):
+        characterize.run_tables(lambda shorter, only: (shorter, only), stopped_of, tmp_path, "tables_1")
+
+
+def test_a_stop_with_no_short_waveform_fails(monkeypatch, tmp_path):
+    print("ngspice names a step too small, but every waveform reaches its stop time")
+    _, _, stopped_of = table_runs(monkeypatch, tmp_path, ["Timestep too small"], [set()])
+    with pytest.raises(CharError, match="no waveform ends early"):
+        characterize.run_tables(lambda shorter, only: (shorter, only), stopped_of, tmp_path, "tables_1")
+
+
+def test_other_table_failures_are_not_run_again(monkeypatch, tmp_path):
+    print("a table run that fails for another reason")
+    calls, _, stopped_of = table_runs(monkeypatch, tmp_path, ["Error: singular matrix", ""], [set()])
+    with pytest.raises(spice.SpiceError):
+        characterize.run_tables(lambda shorter, only: (shorter, only), stopped_of, tmp_path, "tables_1")
+    assert calls == [(1.0, None)]
+
+
+def test_a_table_deck_with_only_holds_those_transients():
+    print("a table deck limited to one transient")
+    cell = characterize.Cell("rulv_inv_1", pathlib.Path("rulv_inv_1.spice"), ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
+                             ("A",), "Y", "!A", 3.7536)
+    arc = characterize.Arc("A", (), "negative_unate")
+    sizing = characterize.Sizing(1e-15, 1e-8, 1e-13, {}, {arc.label: {edge: (1e-8, 1e-8, 0.0, 1e6) for edge in EDGES}})
+    points = [(1e-8, 1e-15), (2e-8, 2e-15)]
+    deck = characterize.table_deck(cell, spice.corner("harvester-typ"), [arc], points, sizing, only={("A", 1, "fall")})
+    assert deck.count("\ntran ") == 1
+    assert "write p_A_1_fall.raw" in deck and "p_A_0_" not in deck and "p_A_1_rise" not in deck

@@ -1,5 +1,6 @@
 # Generator invariants
 import math
+import pathlib
 
 import gdstk
 import pytest
@@ -7,6 +8,8 @@ import pytest
 from rugged_swing import lef
 from rugged_swing import template as tpl
 from rugged_swing.layout.draw import Canvas, track_sites
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def shapes(canvas, layer):
@@ -150,11 +153,17 @@ def test_rail_rule_catches_a_span_just_inside_the_gap():
     assert not clear_of_rails(1.5, 2.535, rails)
 
 
+def has_lvt_devices(name):
+    """True when the cell's schematic holds a low-threshold device."""
+    text = (ROOT / "cells" / name / f"{name}.spice").read_text()
+    return "_lvt " in text
+
+
 def test_lvtn_keeps_off_every_rail(drawn):
     for name, canvas in drawn.items():
         shapes_lvtn = polygons(canvas, "lvtn")
         print(f"checking {len(shapes_lvtn)} lvtn shapes of {name} against the rails")
-        assert shapes_lvtn, name
+        assert bool(shapes_lvtn) == has_lvt_devices(name), name
         for polygon in shapes_lvtn:
             (_, y0), (_, y1) = polygon.bounding_box()
             assert clear_of_rails(y0, y1, rail_heights(canvas)), (name, y0, y1)
@@ -170,16 +179,42 @@ def test_single_height_cells_carry_the_hvtp_strip(drawn):
         assert sum(part.area() for part in missing) < 1e-6, name
 
 
+def pfet_gates(canvas):
+    gates = gdstk.boolean(polygons(canvas, "poly"), polygons(canvas, "difftap"), "and")
+    return [gate for gate in gates if gate.bounding_box()[0][1] > tpl.NWELL_BOTTOM]
+
+
+def under_hvtp(canvas, gate):
+    return not gdstk.boolean([gate], polygons(canvas, "hvtp"), "not")
+
+
 def test_pfet_gates_keep_off_the_hvtp_strip(drawn):
     for name, canvas in drawn.items():
         if canvas.height != tpl.ROW_HEIGHT:
             continue
-        gates = gdstk.boolean(polygons(canvas, "poly"), polygons(canvas, "difftap"), "and")
-        pfet = [gate for gate in gates if gate.bounding_box()[0][1] > tpl.NWELL_BOTTOM]
-        print(f"checking {len(pfet)} pfet gates of {name} against the hvtp strip")
-        assert pfet, name
+        pfet = [gate for gate in pfet_gates(canvas) if not under_hvtp(canvas, gate)]
+        print(f"checking {len(pfet)} pfet_01v8 gates of {name} against the hvtp strip")
+        assert pfet or name == "rulv_invhvt_1", name
         for gate in pfet:
             assert gate.bounding_box()[1][1] <= tpl.HVTP_STRIP[0] - tpl.HVTP_PFET_GATE_SPACE + 1e-6, name
+
+
+def test_hvt_inverter_has_hvtp_around_every_pfet_gate_and_no_lvtn(drawn):
+    canvas = drawn["rulv_invhvt_1"]
+    gates = pfet_gates(canvas)
+    print(f"checking {len(gates)} pfet gates of rulv_invhvt_1 for hvtp {tpl.HVTP_PFET_GATE_SPACE} um around them")
+    assert len(gates) == 6
+    grown = gdstk.offset(gates, tpl.HVTP_PFET_GATE_SPACE - 0.002)
+    assert not gdstk.boolean(grown, polygons(canvas, "hvtp"), "not")
+    assert not polygons(canvas, "lvtn")
+
+
+def test_hvtp_gate_check_catches_a_band_just_short():
+    # a band that stops 0.175 um below a gate leaves part of the grown gate uncovered
+    gate = [gdstk.rectangle((1.0, 1.74), (1.15, 2.16))]
+    grown = gdstk.offset(gate, tpl.HVTP_PFET_GATE_SPACE - 0.002)
+    assert not gdstk.boolean(grown, [gdstk.rectangle((0, 1.56), (3.0, 2.72))], "not")
+    assert gdstk.boolean(grown, [gdstk.rectangle((0, 1.565), (3.0, 2.72))], "not")
 
 
 def test_lvtn_keeps_lvtn9_from_a_kit_neighbours_hvtp(drawn):

@@ -192,6 +192,28 @@ def test_buffer_areas_from_its_device_counts(drawn):
                                            "X": {"ANTENNADIFFAREA": inner_drain}})
 
 
+def test_drive_areas_from_their_device_counts(drawn):
+    unit_gate, inner_drain = unit_figures()
+    # rulv_inv_4: A drives four fingers a side; Y holds two drain columns between gates
+    check_areas(drawn["rulv_inv_4"].cell, {"A": {"ANTENNAGATEAREA": 8 * unit_gate},
+                                           "Y": {"ANTENNADIFFAREA": 2 * inner_drain}})
+    # rulv_buf_8: A drives three fingers a side; X holds four drain columns between output gates
+    check_areas(drawn["rulv_buf_8"].cell, {"A": {"ANTENNAGATEAREA": 6 * unit_gate},
+                                           "X": {"ANTENNADIFFAREA": 4 * inner_drain}})
+
+
+def test_hvt_inverter_areas_from_its_device_counts(drawn):
+    unit_gate, _ = unit_figures()
+    r = lef.tpl.rules()
+    column = 2 * r.licon_gate_space + r.licon_size
+    end = r.licon_diff_enclosure[0] + r.licon_size + r.licon_gate_space
+    # A drives one nfet and six pfet fingers; Y holds three P drain columns between gates and the N drain
+    # at the end of its one-finger strip
+    diff = column * 3 * (cells.P_DIFF[1] - cells.P_DIFF[0]) + end * (cells.N_DIFF[1] - cells.N_DIFF[0])
+    check_areas(drawn["rulv_invhvt_1"].cell, {"A": {"ANTENNAGATEAREA": 7 * unit_gate},
+                                              "Y": {"ANTENNADIFFAREA": diff}})
+
+
 def test_schmitt_areas_follow_poly_and_met1(drawn):
     unit_gate, inner_drain = unit_figures()
     # A drives ten fingers in each body; Y holds the drains of MN1 and MP1, which reach its pin only
@@ -248,7 +270,8 @@ def test_schmitt_output_takes_its_met1_strap(drawn):
     assert list(pins["A"]) == ["li"]
 
 
-@pytest.mark.parametrize("name", ["rulv_inv_1", "rulv_buf_2", "rulv_stinv_1", "rulv_clkbuf_8"])
+@pytest.mark.parametrize("name", ["rulv_inv_1", "rulv_buf_2", "rulv_stinv_1", "rulv_clkbuf_8", "rulv_inv_4",
+                                  "rulv_buf_8", "rulv_invhvt_1"])
 def test_every_signal_pin_has_an_access_point(drawn, name):
     print(f"access points on the pins of {name}")
     pins, obstructions, _ = lef.abstract(drawn[name].cell)

@@ -127,7 +127,7 @@ def write_gds(path, name, lvtn=True, hvtp=True, kit=False):
     if lvtn:
         add("lvtn", LVTN_BODY)
     if hvtp:
-        add("hvtp", box(0, 1.25, width, 2.72) if kit else box(0, 2.34, width, 2.72))
+        add("hvtp", box(0, 1.25, width, 2.72) if kit or hvtp == "band" else box(0, 2.34, width, 2.72))
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(str(path))
@@ -151,6 +151,17 @@ def test_command_passes_a_clean_cell(folder, capsys):
     print(output)
     # two cells in two flips in each quadrant, less the kit-only arrangements, at both rails
     assert f"rulv_good: {2 * (4 ** 4 - 2 ** 4)} placements, rail rules met" in output
+
+
+def test_hvt_cell_without_lvtn_passes_and_a_strip_alone_fails(folder, capsys):
+    # hvtp from the kit's band height marks a cell of hvt pull-ups, which needs no lvtn; a band that
+    # stops 0.005 um short of the strip's bottom edge still counts, one at the strip's bottom does not
+    write_gds(folder / "rulv_hvt.gds", "rulv_hvt", lvtn=False, hvtp="band")
+    assert run(folder, "rulv_hvt") == 0
+    for bottom, passes in ((2.335, True), (2.34, False)):
+        cell = rail_implants.Cell("rulv_probe", (0, 0, 1.38, 2.72), (), (box(0, bottom, 1.38, 2.72),))
+        print(f"hvtp from y = {bottom} um: {rail_implants.required_layers(cell)}")
+        assert (rail_implants.required_layers(cell) == []) == passes
 
 
 @pytest.mark.parametrize("setup, expected", [

@@ -2,7 +2,7 @@
 import math
 
 from .. import template as tpl
-from .draw import Canvas, snap
+from .draw import Canvas, snap, track_sites
 
 # vertical plan of a single-height body (um): N gates inside lvtn that keeps off VGND,
 # P gates low enough for the hvtp strip along VPWR
@@ -503,3 +503,287 @@ def draw_clkbuf_8(sites=8, first_fingers=3, output_p=8):
 
 
 GENERATORS["rulv_clkbuf_8"] = draw_clkbuf_8
+
+
+# Rows of the middle of a single-height body (um). Rail contacts sit low in the N strip and high in the
+# P strip, so that three li rows cross between them: a low and a high band, and a pad row whose contacts
+# sit on the met1 track at y = 1.19 um. The high row holds the track at y = 1.53 um.
+RAIL_LICON_GAP = 0.04
+END_LICON_GAP = 0.06
+ROW_PAD = (1.105, 1.275)
+ROW_HIGH = (1.445, 1.615)
+ROW_LOW = (snap(N_DIFF[0] + RAIL_LICON_GAP + 0.17 + 0.17), snap(N_DIFF[0] + RAIL_LICON_GAP + 0.17 + 0.34))
+PAD_Y = 1.19
+
+
+def single_body(canvas, lvtn=True, hvtp_bottom=tpl.HVTP_STRIP[0]):
+    """Rails, wells, implants and markers of a single-height cell, with lvtn or without it.
+
+    A cell of hvt pull-ups draws hvtp from hvtp_bottom up to its VPWR edge, which covers the strip.
+    """
+    width = canvas.width
+    canvas.boundary()
+    canvas.rails()
+    canvas.nwell(tpl.NWELL_BOTTOM, tpl.NWELL_TOP)
+    canvas.rect("nsdm", 0, tpl.NSDM_BOTTOM, width, tpl.NSDM_TOP)
+    canvas.rect("psdm", 0, tpl.PSDM_BOTTOM, width, tpl.PSDM_TOP)
+    if lvtn:
+        lvtn_body(canvas)
+    canvas.rect("hvtp", 0, hvtp_bottom, width, tpl.HVTP_STRIP[1])
+    canvas.body_labels(vpb_y=tpl.ROW_HEIGHT, vnb_y=0.0)
+
+
+def rail_contact(canvas, span, diff, rail, end=False):
+    """A licon at the rail's edge of a strip, with li 0.08 wider on each side and down or up to the rail."""
+    r = canvas.rules
+    wide = r.li_licon_enclosure[1]
+    gap = END_LICON_GAP if end else RAIL_LICON_GAP
+    if rail == "VGND":
+        low = snap(diff[0] + gap)
+        licon = canvas.licon(centre(span), low + r.licon_size / 2)
+        canvas.li(span[0] - wide, -tpl.LI_RAIL_HALF, span[1] + wide, licon[3])
+    else:
+        high = snap(diff[1] - gap)
+        licon = canvas.licon(centre(span), high - r.licon_size / 2)
+        canvas.li(span[0] - wide, licon[1], span[1] + wide, tpl.ROW_HEIGHT + tpl.LI_RAIL_HALF)
+    return licon
+
+
+def drain_li(canvas, span, diff):
+    """The li of a licon in the middle of a unit finger: its column's height range (y0, y1)."""
+    wide = canvas.rules.li_licon_enclosure[1]
+    half = canvas.rules.licon_size / 2
+    contact_column(canvas, span, diff)
+    return snap(centre(diff) - half - wide), snap(centre(diff) + half + wide)
+
+
+def gate_pad(canvas, x, gates):
+    """A poly contact on the pad row at x, with a poly bar across the gates it drives."""
+    r = canvas.rules
+    half = r.licon_size / 2
+    narrow, wide = r.licon_poly_enclosure
+    canvas.poly_contact(x, PAD_Y, npc=False)
+    canvas.rect("poly", min(gates[0][0], x - half - narrow), PAD_Y - half - wide,
+                max(gates[-1][1], x + half + narrow), PAD_Y + half + wide)
+    return npc_box(x)
+
+
+def npc_box(x):
+    grow = tpl.NPC_LICON_ENCLOSURE
+    half = 0.085
+    return (snap(x - half - grow), snap(PAD_Y - half - grow), snap(x + half + grow), snap(PAD_Y + half + grow))
+
+
+def draw_npc(canvas, boxes):
+    """npc around the poly contacts; a box within npc spacing of a side is stretched to the side over the
+    kit's own npc heights, so that it merges with a kit neighbour's."""
+    space = 0.27
+    for x0, y0, x1, y1 in boxes:
+        if x0 < space:
+            x0, y0, y1 = 0, min(y0, KIT_NPC[0]), max(y1, KIT_NPC[1])
+        if canvas.width - x1 < space:
+            x1, y0, y1 = canvas.width, min(y0, KIT_NPC[0]), max(y1, KIT_NPC[1])
+        canvas.rect("npc", x0, y0, x1, y1)
+
+
+def pin_label(canvas, net, box):
+    """Draw box as the pin of net, labelled on its first met1 track crossing."""
+    sites = track_sites(box[0], box[2], box[1], box[3])
+    if not sites:
+        raise ValueError(f"{canvas.name}: pin {net} at {box} holds no mcon site on a met1 track crossing")
+    return canvas.pin(net, *box, label_at=sites[0])
+
+
+def draw_inv_4(sites=5):
+    """Inverter of four unit fingers a side; A's contact sits between the middle gates, Y joins its two
+    drain columns in the high row."""
+    canvas = Canvas("rulv_inv_4", sites)
+    r = canvas.rules
+    single_body(canvas)
+    half, wide = r.licon_size / 2, r.li_licon_enclosure[1]
+    left, right, placed = columns("cgcgcgcgc", 0.165)
+    contacts, gates = placed[0::2], placed[1::2]
+
+    # diffusion and gates
+    canvas.diffusion(left, N_DIFF[0], right, N_DIFF[1])
+    canvas.diffusion(left, P_DIFF[0], right, P_DIFF[1])
+    for gate in gates:
+        canvas.gate(centre(gate), N_DIFF[0] - r.poly_endcap, P_DIFF[1] + r.poly_endcap)
+
+    # sources to the rails
+    for index in (0, 2, 4):
+        end = index in (0, 4)
+        rail_contact(canvas, contacts[index], N_DIFF, "VGND", end)
+        rail_contact(canvas, contacts[index], P_DIFF, "VPWR", end)
+
+    # Y: both drain columns full height, joined in the high row
+    for index in (1, 3):
+        low, _ = drain_li(canvas, contacts[index], N_DIFF)
+        _, high = drain_li(canvas, contacts[index], P_DIFF)
+        canvas.li(contacts[index][0], low, contacts[index][1], high)
+    pin_label(canvas, "Y", (contacts[1][0], ROW_HIGH[0], contacts[3][1], ROW_HIGH[1]))
+
+    # A: one contact between the middle gates, a poly bar across all four
+    a_x = centre(contacts[2])
+    npc = gate_pad(canvas, a_x, gates)
+    draw_npc(canvas, [npc])
+    pin_label(canvas, "A", (a_x - half - wide, ROW_PAD[0], a_x + half + wide, ROW_PAD[1]))
+    return canvas
+
+
+GENERATORS["rulv_inv_4"] = draw_inv_4
+
+
+# the hvt inverter's pull-up: fingers of pfet_01v8_hvt for its one nfet_01v8 finger
+HVT_P_FINGERS = 6
+
+
+def draw_invhvt_1(sites=7, p_fingers=HVT_P_FINGERS):
+    """Inverter of one nfet_01v8 finger and six pfet_01v8_hvt fingers, without lvtn.
+
+    hvtp covers the P side from the kit's band height up to VPWR, as the kit's own cells draw it.
+    The N finger shares the gate of the fourth P finger, and its drain sits under a P drain column.
+    """
+    if p_fingers != HVT_P_FINGERS:
+        raise ValueError(f"rulv_invhvt_1: no layout for {p_fingers} P fingers")
+    canvas = Canvas("rulv_invhvt_1", sites)
+    r = canvas.rules
+    single_body(canvas, lvtn=False, hvtp_bottom=tpl.KIT_HVTP_BOTTOM)
+    half, wide = r.licon_size / 2, r.li_licon_enclosure[1]
+    left, right, placed = columns("c" + "gc" * p_fingers, 0.195)
+    contacts, gates = placed[0::2], placed[1::2]
+
+    # P strip across the cell, N strip of one finger under the fourth gate
+    shared = 3
+    n_left, n_right = snap(contacts[shared][0] - r.licon_diff_enclosure[0]), snap(contacts[shared + 1][1] + r.licon_diff_enclosure[0])
+    canvas.diffusion(left, P_DIFF[0], right, P_DIFF[1])
+    canvas.diffusion(n_left, N_DIFF[0], n_right, N_DIFF[1])
+    bar_low = PAD_Y - half - r.licon_poly_enclosure[1]
+    for index, gate in enumerate(gates):
+        bottom = N_DIFF[0] - r.poly_endcap if index == shared else bar_low
+        canvas.gate(centre(gate), bottom, P_DIFF[1] + r.poly_endcap)
+
+    # sources: P to VPWR, N to VGND
+    for index in range(0, len(contacts), 2):
+        rail_contact(canvas, contacts[index], P_DIFF, "VPWR", end=index in (0, len(contacts) - 1))
+    rail_contact(canvas, contacts[shared + 1], N_DIFF, "VGND", end=True)
+
+    # Y: P drains down to the high row, the shared column on to the N drain
+    drains = contacts[1::2]
+    for span in drains:
+        _, high = drain_li(canvas, span, P_DIFF)
+        low = ROW_HIGH[0]
+        if span == contacts[shared]:
+            low, _ = drain_li(canvas, span, N_DIFF)
+        canvas.li(span[0], low, span[1], high)
+    pin_label(canvas, "Y", (drains[0][0], ROW_HIGH[0], drains[-1][1], ROW_HIGH[1]))
+
+    # A: one contact between the second and third gates, a poly bar across all of them
+    a_x = centre(contacts[2])
+    npc = gate_pad(canvas, a_x, gates)
+    draw_npc(canvas, [npc])
+    pin_label(canvas, "A", (a_x - half - wide, ROW_PAD[0], a_x + half + wide, ROW_PAD[1]))
+    return canvas
+
+
+GENERATORS["rulv_invhvt_1"] = draw_invhvt_1
+
+
+# the buffer's output stage, and the input stages that its generator can draw in 12 sites
+BUF_8_OUTPUT = 8
+BUF_8_FIRST = (1, 2, 3)
+BUF_8_CHOSEN = 3
+SIDE_MARGIN = 0.165
+
+
+def buf_8_plan(first):
+    """Kinds of the contact columns from left to right: input stage, shared rail, output stage."""
+    if first not in BUF_8_FIRST:
+        raise ValueError(f"rulv_buf_8: no layout for {first} input fingers")
+    lead = ["inner", "rail"] if first % 2 else ["rail", "inner"]
+    return [lead[index % 2] for index in range(first)] + ["rail"] + ["out", "rail"] * (BUF_8_OUTPUT // 2)
+
+
+def draw_buf_8(sites=None, first=BUF_8_CHOSEN):
+    """Buffer of an input stage of one to three fingers a side and an output stage of eight, on one strip.
+
+    The stages share a rail column. A's contact sits on the input stage's first rail column, or left of
+    the strip for one finger. The inner node runs in the pad row to a contact between the second and third
+    output gates, so the first output column is split there and X joins its columns in the low and high rows.
+    """
+    plan = buf_8_plan(first)
+    r = tpl.rules()
+    half, wide = r.licon_size / 2, r.li_licon_enclosure[1]
+
+    # horizontal plan: A beside the strip for one finger, else a rail column near a met1 track
+    if first == 1:
+        a_x = snap(0.085 + half + wide)
+        left = snap(a_x + half + wide + r.li_space - r.licon_diff_enclosure[0])
+    elif first == 2:
+        left = SIDE_MARGIN
+    else:
+        left = snap(0.85 - (r.licon_diff_enclosure[0] + r.licon_size + 2 * r.licon_gate_space + tpl.UNIT_L + half))
+    diff_left, diff_right, placed = columns("c" + "gc" * (len(plan) - 1), left)
+    contacts, gates = placed[0::2], placed[1::2]
+    minimum = math.ceil((diff_right + SIDE_MARGIN) / tpl.SITE_WIDTH - 1e-9)
+    sites = sites or minimum
+    if sites < minimum:
+        raise ValueError(f"rulv_buf_8: {first} input fingers need {minimum} sites, not {sites}")
+    canvas = Canvas("rulv_buf_8", sites)
+    single_body(canvas)
+
+    # diffusion and gates
+    canvas.diffusion(diff_left, N_DIFF[0], diff_right, N_DIFF[1])
+    canvas.diffusion(diff_left, P_DIFF[0], diff_right, P_DIFF[1])
+    for gate in gates:
+        canvas.gate(centre(gate), N_DIFF[0] - r.poly_endcap, P_DIFF[1] + r.poly_endcap)
+    input_gates, output_gates = gates[:first], gates[first:]
+
+    # rail columns of both stages
+    last = len(contacts) - 1
+    for index, kind in enumerate(plan):
+        if kind == "rail":
+            end = index in (0, last)
+            rail_contact(canvas, contacts[index], N_DIFF, "VGND", end)
+            rail_contact(canvas, contacts[index], P_DIFF, "VPWR", end)
+
+    # inner node: its columns full height, joined in the low row, and on in the pad row to the output gates
+    inner = [index for index, kind in enumerate(plan) if kind == "inner"]
+    for index in inner:
+        low, _ = drain_li(canvas, contacts[index], N_DIFF)
+        _, high = drain_li(canvas, contacts[index], P_DIFF)
+        canvas.li(contacts[index][0], low, contacts[index][1], high)
+    if len(inner) > 1:
+        canvas.li(contacts[inner[0]][0], ROW_LOW[0], contacts[inner[-1]][1], ROW_LOW[1])
+    out_x = centre(contacts[first + 2])
+    canvas.li(contacts[inner[-1]][0], ROW_PAD[0], out_x + half + wide, ROW_PAD[1])
+    npc = [gate_pad(canvas, out_x, output_gates)]
+
+    # X: the first output column split around the pad row, the others full height, both rows across
+    outputs = [index for index, kind in enumerate(plan) if kind == "out"]
+    for index in outputs:
+        low, _ = drain_li(canvas, contacts[index], N_DIFF)
+        _, high = drain_li(canvas, contacts[index], P_DIFF)
+        if index == outputs[0]:
+            canvas.li(contacts[index][0], low, contacts[index][1], ROW_LOW[1])
+            canvas.li(contacts[index][0], ROW_HIGH[0], contacts[index][1], high)
+        else:
+            canvas.li(contacts[index][0], low, contacts[index][1], high)
+    x_span = (contacts[outputs[0]][0], contacts[outputs[-1]][1])
+    canvas.li(x_span[0], ROW_LOW[0], x_span[1], ROW_LOW[1])
+    pin_label(canvas, "X", (x_span[0], ROW_HIGH[0], x_span[1], ROW_HIGH[1]))
+
+    # A: its contact and a poly bar across the input gates
+    if first == 1:
+        pad = (0.085, a_x + half + wide)
+    else:
+        rail = plan.index("rail")
+        a_x = centre(contacts[rail])
+        pad = (0.085 if rail == 0 else a_x - half - wide, a_x + half + wide)
+    npc.append(gate_pad(canvas, a_x, input_gates))
+    draw_npc(canvas, npc)
+    pin_label(canvas, "A", (pad[0], ROW_PAD[0], pad[1], ROW_PAD[1]))
+    return canvas
+
+
+GENERATORS["rulv_buf_8"] = draw_buf_8

@@ -1,0 +1,35 @@
+// Planted netlist: the drives' netlist with a port buffer between limit[3] and its hvt inverter
+module wakeup(clk, rst_n, sense, limit, wake);
+  input clk;
+  input rst_n;
+  input sense;
+  input [7:0] limit;
+  output wake;
+  wire clk_root;
+  wire sense_n;
+  wire rst_hold;
+  wire rst_sync_n;
+  wire [7:0] limit_n;
+  wire \state[0] ;
+  wire _1_;
+  wire _4_;
+  wire net2;
+  rulv_clkbuf_8 u_clk_root (.A(clk), .X(clk_root));
+  rulv_stinv_1 u_schmitt (.A(sense), .Y(sense_n));
+  rulv_buf_2 input1 (.A(rst_n), .X(rst_hold));
+  rulv_inv_4 u_rst_fanout (.A(rst_hold), .Y(rst_sync_n));
+  rulv_invhvt_1 u_limit_0 (.A(limit[0]), .Y(limit_n[0]));
+  rulv_invhvt_1 u_limit_1 (.A(limit[1]), .Y(limit_n[1]));
+  rulv_invhvt_1 u_limit_2 (.A(limit[2]), .Y(limit_n[2]));
+  rulv_buf_2 input2 (.A(limit[3]), .X(net2));
+  rulv_invhvt_1 u_limit_3 (.A(net2), .Y(limit_n[3]));
+  rulv_invhvt_1 u_limit_4 (.A(limit[4]), .Y(limit_n[4]));
+  rulv_invhvt_1 u_limit_5 (.A(limit[5]), .Y(limit_n[5]));
+  rulv_invhvt_1 u_limit_6 (.A(limit[6]), .Y(limit_n[6]));
+  rulv_invhvt_1 u_limit_7 (.A(limit[7]), .Y(limit_n[7]));
+  sky130_fd_sc_hd__dfrtp_1 \state[0]$_DFF_PN0_  (.CLK(clk_root), .D(sense_n), .Q(\state[0] ), .RESET_B(rst_sync_n));
+  sky130_fd_sc_hd__nand2_1 _2_ (.A(\state[0] ), .B(limit_n[0]), .Y(_1_));
+  rulv_inv_1 _3_ (.A(_1_), .Y(_4_));
+  rulv_buf_8 u_wake (.A(_4_), .X(wake));
+  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_1 ();
+endmodule

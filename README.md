@@ -1,6 +1,6 @@
 # rugged-swing
 
-rugged-swing is a SKY130 standard-cell library for sensor front ends that run from an energy harvester's rail of 0.4 V to 0.5 V. Its cells are placed in sky130_fd_sc_hd rows beside the kit's own cells and are characterised at the supply where they are used. Release 0.1 holds rulv_inv_1, rulv_buf_2, rulv_stinv_1 and rulv_clkbuf_8, with Liberty at three harvester corners. rulv_stinv_1 is a Schmitt-trigger inverter of double height, whose devices were chosen by the study in doc/schmitt_devices.rst. doc/schmitt_model.rst sets the paper's weak-inversion model of its core beside the extracted cell from 0.1 V to 0.6 V and says where the model holds. rulv_clkbuf_8 is the block's clock buffer, also of double height, whose fingers were chosen by the study in doc/clkbuf_devices.rst so that its delay skew and transition ratio hold at every corner. doc/template.rst describes the cell template, the implants at the rails and the antenna areas of the LEF views. The wake-up counter in block/wakeup (doc/block.rst) is the block that places the cells beside the kit's flip-flops at the harvester supply. It is placed and routed through OpenROAD-flow-scripts and signed off at the three harvester corners, and the library's sign-off proves every cell in its routed layout.
+rugged-swing is a SKY130 standard-cell library for sensor front ends that run from an energy harvester's rail of 0.4 V to 0.5 V. Its cells are placed in sky130_fd_sc_hd rows beside the kit's own cells and are characterised at the supply where they are used. Release 0.1 holds rulv_inv_1, rulv_buf_2, rulv_stinv_1 and rulv_clkbuf_8, with Liberty at three harvester corners. rulv_stinv_1 is a Schmitt-trigger inverter of double height, whose devices were chosen by the study in doc/schmitt_devices.rst. doc/schmitt_model.rst sets the paper's weak-inversion model of its core beside the extracted cell from 0.1 V to 0.6 V and says where the model holds. rulv_clkbuf_8 is the block's clock buffer, also of double height, whose fingers were chosen by the study in doc/clkbuf_devices.rst so that its delay skew and transition ratio hold at every corner. Release 0.2 adds, so far, rulv_inv_4 and rulv_buf_8, the first drives past 2, and rulv_invhvt_1, an inverter of nfet_01v8 and pfet_01v8_hvt against which the study holds every leakage figure (doc/drives.rst, which also gives the input-stage study of rulv_buf_8 and the three cells' figures beside rulv_inv_1 and the kit's inv_1). doc/template.rst describes the cell template, the implants at the rails and the antenna areas of the LEF views. The wake-up counter in block/wakeup (doc/block.rst) is the block that places the cells beside the kit's flip-flops at the harvester supply. It is placed and routed through OpenROAD-flow-scripts and signed off at the three harvester corners, and the library's sign-off proves every cell in its routed layout.
 
 | corner | process | VDD | temperature | Liberty | kit cells' Liberty |
 | --- | --- | --- | --- | --- | --- |
@@ -21,7 +21,7 @@ make all
 make test
 ```
 
-`make all` builds the venv, draws the cells, writes the LEF views, extracts the layouts, surveys the kit's drivers, characterises the rulv cells and the listed kit cells into Liberty, writes the Verilog models from the typical Liberty and runs the unit-current bench, places and routes the wake-up counter block, writes the Schmitt model report, and then runs sign-off. `make test` builds the same views and the routed block, runs the unit tests with pytest and then the same sign-off. `.ci/run` installs what these need, runs the steps one stage at a time, writes the Schmitt model report again and fails if its tables differ from the committed ones, and calls `make test`.
+`make all` builds the venv, draws the cells, writes the LEF views, extracts the layouts, surveys the kit's drivers, characterises the rulv cells and the listed kit cells into Liberty, writes the Verilog models from the typical Liberty and runs the unit-current bench, places and routes the wake-up counter block, writes the Schmitt model report and the drives' figures (doc/drive_figures_table.rst), and then runs sign-off. `make test` builds the same views and the routed block, runs the unit tests with pytest and then the same sign-off. `.ci/run` installs what these need, runs the steps one stage at a time, writes the drives' figures and the Schmitt model report again and fails if their tables differ from the committed ones, and calls `make test`.
 
 You can also run single steps:
 
@@ -47,6 +47,8 @@ You can also run single steps:
 | model | extracts the Schmitt model's device parameters into build/model, sets the model beside the extracted rulv_stinv_1 from 0.1 V to 0.6 V, rewrites doc/schmitt_model_table.rst and plots each figure under build/model/plots (doc/schmitt_model.rst) |
 | study-devices | runs the Schmitt device study into build/study/devices (265 CPU-s of ngspice in the run that doc/schmitt_devices.rst names; CI does not run it) |
 | study-clkbuf | runs the clock buffer study into build/study/clkbuf, on schematics and then on the drawn and extracted variants, and writes doc/clkbuf_devices_table.rst (CI does not run it) |
+| study-buf8 | runs the input-stage study of rulv_buf_8 into build/study/buf_8 on the drawn and extracted variants, and writes doc/buf_8_stages_table.rst (CI does not run it) |
+| drive-figures | writes doc/drive_figures_table.rst, the input capacitance, FO4-like delay and transition, leakage and area of rulv_inv_4, rulv_buf_8 and rulv_invhvt_1 beside rulv_inv_1 and the kit's inv_1, from the Liberty in build/lib |
 | bench-char | prints the CPU seconds of every cell at every corner, and each stage's total, from the records of the last characterisation (a benchmark, not a test) |
 | profile-char | profiles three slow jobs of the characterisation (doc/characterisation.rst); CI does not run it |
 | update-views | copies the built LEF, Liberty (rulv and kit cells) and Verilog into lef/, lib/ and verilog/, so that you can commit them |
