@@ -166,8 +166,8 @@ in the block. ``python -m rugged_swing.block dont-use`` writes it, and
 ``python -m rugged_swing.block check NETLIST`` fails on any cell of a netlist
 that is neither on the block's list nor an rulv cell.
 
-The synthesised netlist holds 133 cells in ``make block-synth`` at commit
-e65dc04:
+The synthesised netlist holds 122 cells in ``make block-synth`` in the
+clean-clone ``.ci/run`` of commit d88d9d5 on 2 cores:
 
 .. list-table::
    :header-rows: 1
@@ -175,27 +175,33 @@ e65dc04:
    * - cell
      - count
    * - sky130_fd_sc_hd__dfrtp_1
-     - 14
+     - 12
    * - sky130_fd_sc_hd__dfstp_1
-     - 3
+     - 5
    * - sky130_fd_sc_hd__nor2_1
-     - 38
+     - 28
    * - sky130_fd_sc_hd__nand2_1
-     - 25
+     - 19
    * - sky130_fd_sc_hd__o21ai_0
-     - 17
+     - 14
    * - sky130_fd_sc_hd__a21oi_1
      - 11
    * - sky130_fd_sc_hd__xor2_1
-     - 2
+     - 5
    * - sky130_fd_sc_hd__xnor2_1
-     - 2
+     - 3
    * - sky130_fd_sc_hd__conb_1
-     - 1
-   * - rulv_inv_1
-     - 16
-   * - rulv_buf_2
      - 2
+   * - rulv_inv_1
+     - 10
+   * - rulv_invhvt_1
+     - 8
+   * - rulv_buf_2
+     - 1
+   * - rulv_buf_8
+     - 1
+   * - rulv_inv_4
+     - 1
    * - rulv_clkbuf_8
      - 1
    * - rulv_stinv_1
@@ -218,7 +224,7 @@ clears every result after synthesis before it runs. It then checks the final
 netlist ``6_final.v`` as it checks the synthesised one (see Netlist check).
 ``block/wakeup/config.mk`` sets these beside the synthesis settings. The
 row, buffer and cell counts in this section are from the flow's logs of
-``make block`` in the clean-clone ``.ci/run`` of commit 2405641 on 2 cores.
+``make block`` in the clean-clone ``.ci/run`` of commit d88d9d5 on 2 cores.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +250,8 @@ row, buffer and cell counts in this section are from the flow's logs of
      - about 43% of the core after repair and clock tree synthesis
    * - ``PRE_GLOBAL_PLACE_TCL``
      - ``block/wakeup/dont_touch.tcl``
-     - marks the rulv instances of the RTL and the nets of sense and wake
+     - marks the rulv instances of the RTL and the nets of sense, wake and
+       each bit of ``limit``
    * - ``CTS_BUF_LIST``
      - ``rulv_clkbuf_8``
      - the clock tree's buffer
@@ -258,12 +265,15 @@ placement. In the trial block that came before this flow, instances marked
 before the floorplan were skipped by the global connection of supplies
 (ODB-0383) and kept floating supply pins, and without the marks global
 placement's remove_buffers deleted the clock root and the wake driver. Here it
-removed one buffer, the one that synthesis had placed. The sense net is marked so that port buffering puts no
-rulv_buf_2 between the sense port and rulv_stinv_1, whose gain would turn a
-few millivolts of noise on a slow edge into chatter inside the Schmitt
-window. The hook stops the flow if the netlist holds no rulv instance of the
-RTL. Port buffering still puts rulv_buf_2 on rst_n and on each bit of
-``limit``.
+removed one buffer, the one that synthesis had placed. The sense net is
+marked so that port buffering puts no rulv_buf_2 between the sense port and
+rulv_stinv_1, whose gain would turn a few millivolts of noise on a slow edge
+into chatter inside the Schmitt window. The nets of ``limit`` are marked so
+that no rulv_buf_2 is put ahead of an rulv_invhvt_1, which would leak more
+than the eight hvt inverters save (design review finding 24). The hook marks
+12 rulv instances and 10 nets, and stops the flow if the netlist holds no rulv
+instance of the RTL or if a net's name matches other than one net. Port
+buffering still puts one rulv_buf_2 on rst_n.
 
 The net from the clk port to the root has one sink, so the tree builder skips
 it (CTS-0041) and builds the tree on ``clk_root`` behind ``u_clk_root``.
@@ -281,14 +291,18 @@ Netlist check
 
 ``python -m rugged_swing.block check NETLIST`` fails on a netlist that holds a
 cell that is neither on the block's list nor an rulv cell, that lacks an
-instance of any rulv cell of ``signoff/rulv.toml``, or in which the sense port
-reaches anything but the input A of one rulv_stinv_1 (an instance pin or an
-``assign``). ``make block-synth`` runs it on ``1_2_yosys.v`` and ``make block``
+instance of any rulv cell of ``signoff/rulv.toml``, in which the sense port
+reaches anything but the input A of one rulv_stinv_1, or in which a bit of
+``limit`` reaches anything but the input A of one rulv_invhvt_1 (an instance
+pin or an ``assign``). ``make block-synth`` runs it on ``1_2_yosys.v`` and ``make block``
 on ``6_final.v``. ``tests/test_block.py`` runs it on both netlists and on
 planted netlists in ``tests/cases/block/``: one with another kit cell, one with
 a study reference, one without rulv_inv_1, one with a port buffer ahead of
 rulv_stinv_1, one with sense on a second gate and one with sense assigned to
-another net.
+another net. Four more hold the release 0.2 cells: one that passes, one with a
+port buffer ahead of the hvt inverter on ``limit[3]``, one with ``limit[0]``
+on a second gate and one in which ``limit[5]`` reaches nothing. The final
+netlist with a planted port buffer on ``limit[6]`` fails too.
 
 Testbench
 ---------
@@ -364,13 +378,13 @@ Results
 -------
 
 The figures below are those of ``signoff run signoff/wakeup.toml`` in the
-clean-clone ``.ci/run`` of commit f7eb2fa on 2 cores, which ended in
-``SIGNOFF PASS``. The block's cell area is 1122.3 um\ :sup:`2` in a core of
-52.44 um by 51.68 um (2710.1 um\ :sup:`2`, 42.8% used) and a die of 56.77 um
-square. The signal wires are 1607 um long, 779 um of them on met1 and 695 um
-on met2, with 828 vias.
+clean-clone ``.ci/run`` of commit d88d9d5 on 2 cores, which ended in
+``SIGNOFF PASS``. The block's cell area is 1098.6 um\ :sup:`2` in a core of
+52.90 um by 51.68 um (2733.9 um\ :sup:`2`, 41.6% used) and a die of 57.58 um
+square. The signal wires are 1465 um long, 758 um of them on met1 and 599 um
+on met2, with 723 vias.
 
-The final netlist holds 154 cells, and the layout adds 31 taps and 293 fill
+The final netlist holds 132 cells, and the layout adds 31 taps and 264 fill
 cells:
 
 .. list-table::
@@ -380,41 +394,50 @@ cells:
      - count
      - placed by
    * - sky130_fd_sc_hd__nor2_1
-     - 38
+     - 28
      - synthesis
    * - sky130_fd_sc_hd__nand2_1
-     - 25
+     - 19
      - synthesis
    * - sky130_fd_sc_hd__o21ai_0
-     - 17
+     - 14
      - synthesis
    * - sky130_fd_sc_hd__dfrtp_1
-     - 14
+     - 12
      - synthesis
    * - sky130_fd_sc_hd__a21oi_1
      - 11
      - synthesis
    * - sky130_fd_sc_hd__dfstp_1
-     - 3
+     - 5
      - synthesis
    * - sky130_fd_sc_hd__xor2_1
-     - 2
+     - 5
      - synthesis
    * - sky130_fd_sc_hd__xnor2_1
-     - 2
+     - 3
      - synthesis
    * - sky130_fd_sc_hd__conb_1
      - 2
-     - floorplan, as tie cells
+     - synthesis, as tie cells that the floorplan's tie repair places again
    * - rulv_inv_1
-     - 17
-     - synthesis (16) and clock tree synthesis (1)
+     - 11
+     - synthesis (10) and clock tree synthesis (1)
+   * - rulv_invhvt_1
+     - 8
+     - the RTL
    * - rulv_buf_2
-     - 18
-     - the RTL (1), port buffering (9) and repair (8)
+     - 7
+     - port buffering on rst_n (1) and repair at placement (6)
    * - rulv_clkbuf_8
      - 4
      - the RTL (the clock root) and clock tree synthesis (3)
+   * - rulv_inv_4
+     - 1
+     - the RTL
+   * - rulv_buf_8
+     - 1
+     - the RTL
    * - rulv_stinv_1
      - 1
      - the RTL
@@ -422,13 +445,13 @@ cells:
      - 31
      - floorplan
    * - sky130_fd_sc_hd__fill_1, _2, _4 and _8
-     - 293
+     - 264
      - filler placement
 
 Slack at each corner, from the items of signoff's slack check, is positive on
 every path. The worst setup slack at every corner is that of sense against its
-1 ms bound. The worst register-to-register path at harvester-slow, count[3] to
-count[0] in the setup report of the same run, keeps 841.1 us.
+1 ms bound. The worst register-to-register path at harvester-slow, count[1] to
+count[0] in the setup report of the same run, keeps 917.4 us.
 
 .. list-table::
    :header-rows: 1
@@ -440,25 +463,28 @@ count[0] in the setup report of the same run, keeps 841.1 us.
      - removal
    * - harvester-typ
      - 997.0 us
-     - 4.66 us
+     - 4.67 us
      - 1.00 ms
-     - 2.46 us
+     - 1.64 us
    * - harvester-slow
-     - 612.6 us
-     - 455.0 us
-     - 1.25 ms
-     - 346.4 us
+     - 612.4 us
+     - 497.8 us
+     - 1.24 ms
+     - 203.6 us
    * - harvester-fast
      - 1.00 ms
-     - 22.9 ns
+     - 23.4 ns
      - 1.00 ms
-     - 17.1 ns
+     - 24.2 ns
 
-The least margin in the block is the removal check of the arm register at
-harvester-fast, 17.1 ns after the 10 ns hold uncertainty, where the reset
-synchroniser's output reaches the arm register through one rulv_buf_2. The
-flow repairs at harvester-slow alone and found no hold violation, so it adds no
-hold repair at harvester-fast.
+The least margins in the block lie at harvester-fast, after the 10 ns hold
+uncertainty: hold of the arm register (arm[1] to arm[2], 23.4 ns) and removal
+of the counter (24.2 ns), where rulv_inv_4 takes the reset synchroniser's
+inverted level to the clear pins. The flow repairs at harvester-slow alone and
+found no hold violation, so it adds no hold repair at harvester-fast. At
+harvester-slow rulv_inv_4 drives its 15 flip-flops and 58.9 fF of pins and
+wire with a 9.90 us edge and 18.5 us of delay, in the recovery report of the
+same run.
 
 The clock tree is rulv_clkbuf_8 at the root (``u_clk_root``), one more
 rulv_clkbuf_8 after it and two leaves of rulv_clkbuf_8 with eight and nine
@@ -475,30 +501,33 @@ the 17 flip-flops' clock pins:
    * - harvester-typ
      - 72.4 ns, against the 150 ns bar that the locked ``slower_variant``
        sets
-     - 370.2 ns
+     - 370.6 ns
    * - harvester-slow
      - 1.21 us
-     - 11.84 us
+     - 11.85 us
    * - harvester-fast
-     - 1.41 ns
+     - 1.37 ns
      - 9.13 ns
 
 The slew at harvester-typ is signoff's figure ``clock_slew_ps``, the worst
 clock pin. At the other two corners signoff judges no clock-slew bar, and the
 table gives the largest clock-pin slew in that corner's setup and hold
-reports, which show 15 and 13 of the 17 clock pins. The clock skew is at most
-0.64 ns.
+reports, which show 15 and 14 of the 17 clock pins. signoff's figure
+``clock_skew_ns`` is 68.6 ns, 0.6% of the latency at harvester-slow.
 
 signoff's power check simulates the workload run on the final netlist with
 the extracted parasitics at harvester-typ. Over its 40 events (800 ms) the
-block takes 123.2 pW: 101.5 pW of leakage, 16.7 pW of internal power and
-5.0 pW of switching power. That is 98.6 fJ in the window, or 2.46 fJ for each
-event at one event every four clock periods, of which 2.03 fJ is leakage and
+block takes 99.4 pW: 77.9 pW of leakage, 16.7 pW of internal power and
+4.7 pW of switching power. That is 79.5 fJ in the window, or 1.99 fJ for each
+event at one event every four clock periods, of which 1.56 fJ is leakage and
 0.43 fJ the energy of the transitions. At a lower event rate the leakage share
-grows in proportion to the time between events.
+grows in proportion to the time between events. The eight port buffers that
+the flow put on ``limit`` before its nets were marked leaked 8 x 2.33 pW, most
+of the 23.6 pW of leakage that the block lost with this change, while the
+eight rulv_invhvt_1 in their place leak 0.027 pW together (:doc:`drives`).
 
-In that run ``make block`` took 35 s and ``signoff run signoff/wakeup.toml``
-35 s, against the plan's budget lines of 5 and 8 minutes on 2 cores. The
+In that run ``make block`` took 30 s and ``signoff run signoff/wakeup.toml``
+26 s, against the plan's budget lines of 5 and 8 minutes on 2 cores. The
 design, bench, gate simulation, coverage (100% of lines
 and branches), mutants, equivalence, RTL comparison, structure, size,
 crossings, placement, grid, routing, antenna, power, IR drop, DRC, LVS,

@@ -370,9 +370,11 @@ window, when the output has not settled within 2 % of its rail by the end of
 the window, or when a waveform or a printed figure is missing or garbled.
 
 Now and then ngspice stops a transient with "Timestep too small" a fraction of
-a picosecond after its start. rulv_invhvt_1 at harvester-fast lost one or two
-of its 338 transients in this way, and each of them went through at 0.8 to
-1.2 times its largest step but not at 0.5. The characteriser therefore finds
+a picosecond after its start. rulv_invhvt_1 at harvester-fast lost one of its
+338 transients in this way, and two others when the whole table ran again at
+80 % of every step. In a side run of 2026-12-21 the first of them went
+through at 0.7, 0.8, 0.9, 0.95, 1.05, 1.1 and 1.2 times its largest step, and
+stopped at 0.5 as at 1.0. The characteriser therefore finds
 the transients whose waveform ends before their stop time and runs those
 alone again, at 90 % and then 80 % of their step. A transient that stops at
 every step, a waveform that still ends early and a stop with no short waveform
@@ -465,6 +467,12 @@ axis points after points were added at bends.
 The nine jobs of the three cells took 286.7 CPU-s of ngspice. The budget of
 the rugged-swing architecture (section Budgets) gives the four cells of
 release 0.1 at three corners 10 CPU-minutes.
+
+With the three cells of release 0.2 step 10 the library has seven cells,
+and their 21 jobs took 238.9 CPU-s of ngspice in the clean-clone ``.ci/run``
+of commit d88d9d5 on 2 cores (130 s of wall time for the stage, against the
+plan's line of 12 minutes at release 0.2). rulv_buf_8 at harvester-slow took
+the most, 38.6 CPU-s.
 
 In every case the input axis ends at the corner's transition limit, which
 lies 25 to 1500 times past the cell's own intrinsic delay. The load axes now

@@ -478,8 +478,9 @@ are built.
        a bit, a second load on a bit and a bit that reaches nothing, and the
        final netlist with a planted port buffer on ``limit[6]``. Until cause
        lands, rulv_buf_2 keeps instances from port buffering on rst_n (one)
-       and from repair at placement (six), and the netlist check requires
-       every library cell at least once. The eight rulv_invhvt_1 leak
+       and from repair at placement (six) in the clean-clone ``.ci/run`` of
+       d88d9d5 on 2 cores, and the netlist check requires every library cell
+       at least once. The eight rulv_invhvt_1 leak
        0.0266 pW together at harvester-typ (:doc:`drives`).
 
 Edge-balance bench

@@ -678,9 +678,9 @@ def stopped_transients(folder, arcs, points, sizing, among=None):
 def run_tables(deck_of, stopped_of, folder, name, log=print):
     """Run a table deck, and run each transient that stopped with a step too small again on its own steps.
 
-    At harvester-fast rulv_invhvt_1 aborted 2 of 338 transients a few tenths of a picosecond after the start,
-    and each went through at 0.8 to 1.2 times its step but not at 0.5. Running the whole deck again with
-    every step shortened moved the failure to other transients, so only the stopped ones are run again.
+    At harvester-fast rulv_invhvt_1 aborted one of 338 transients a few tenths of a picosecond after the
+    start, which went through at 0.7 to 0.95 and 1.05 to 1.2 times its step, not at 0.5. Running the deck again
+    with every step shortened stopped two other transients, so only the stopped ones are run again.
     deck_of(shorter, only) writes the deck, and stopped_of(among) names the stopped transients.
     """
     folder = pathlib.Path(folder)
