@@ -39,9 +39,10 @@ wake-up counter (:doc:`block`).
      - 8.7584
      - none
 
-Every finger is a unit of W = 0.42 um and L = 0.15 um. The two bounds are
-``[[goal]]`` rows of ``signoff/rulv.toml``, judged on signoff's figure
-``CELL.area_um2`` from lvs. Both are the SIZE of the kit's macro in its LEF,
+Every finger is a unit of W = 0.42 um and L = 0.15 um. The areas are
+signoff's figures ``CELL.area_um2`` from lvs, in the clean-clone ``.ci/run``
+of commit d88d9d5 on 2 cores. The two bounds are ``[[goal]]`` rows of
+``signoff/rulv.toml``, judged on those figures. Both are the SIZE of the kit's macro in its LEF,
 so a cell one site wider fails.
 
 Layout
@@ -81,9 +82,10 @@ single-height body has no room.
 The rail-implant check of :doc:`template` (``rugged_swing.rail_implants``)
 requires lvtn in every rulv cell, so that a cell read with the wrong layers
 cannot pass. It accepts a single-height cell without lvtn when its hvtp
-reaches below the strip along VPWR, which is true of rulv_invhvt_1 alone. It
-runs all seven cells in every 2 x 2 placement around a shared rail corner,
-beside each other and the kit's cells, and finds no fault.
+reaches below the strip along VPWR, which is true of rulv_invhvt_1 alone.
+Run on the seven cells of commit d88d9d5 with the command of :doc:`template`,
+it placed them in 553,760 arrangements around a shared rail corner, beside
+each other and the kit's cells, and found no fault.
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +103,9 @@ beside each other and the kit's cells, and finds no fault.
      - 0.441
      - 0.4641
 
-``tests/test_lef.py`` works each of these out from the finger counts and the
-contact columns and compares them with the LEF writer.
+The figures are those of ``make lef`` at commit d88d9d5, and
+``tests/test_lef.py`` works each of them out from the finger counts and the
+contact columns and compares it with the LEF writer.
 
 Sizing
 ------
@@ -134,8 +137,9 @@ In a side run of 2026-12-21, not part of the repository, the same bench with
 a straight input ramp and a lumped load of 12.72 fF agreed with the Liberty
 within 0.3%, so the difference comes from the real
 driver's edge, whose slow tail near VDD the straight ramp of the tables leaves
-out. At harvester-fast the rising delay ran 11.9% long in the same side
-run, which no test holds.
+out. At harvester-fast the same test finds the rising delay 11.9% long
+(3.03 ns against 2.71 ns), past the 10%, and that case stands as a listed miss
+in ``signoff/pending``.
 
 Figures
 -------

@@ -12,7 +12,8 @@ from rugged_swing.schmitt_study import StudyError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "buf_study"
-LIBERTY_TYP = ROOT / "build" / "lib" / "rulv__tt_025C_0v50.lib"
+LIBERTY = {"harvester-typ": ROOT / "build" / "lib" / "rulv__tt_025C_0v50.lib",
+           "harvester-fast": ROOT / "build" / "lib" / "rulv__ff_100C_0v55.lib"}
 
 # the FO4 bench and the Liberty must agree within this share on each edge
 LIBERTY_AGREEMENT = 0.10
@@ -420,18 +421,26 @@ def test_missing_or_garbled_liberty_fails(tmp_path, content, message):
         buf_study.liberty_delays(path, 40e-9, 30e-9)
 
 
+# At harvester-fast the bench's rising delay runs 11.9% past the Liberty's, because the real driver's edge has
+# a slow tail near VDD that the tables' straight ramp leaves out; that case is a listed miss in signoff/pending.
 @pytest.mark.sim
-def test_fo4_bench_against_the_liberty_at_typ(tmp_path):
-    corner = spice.corner("harvester-typ")
+@pytest.mark.parametrize("corner_name", [
+    "harvester-typ",
+    pytest.param("harvester-fast", marks=pytest.mark.xfail(strict=True, reason="listed miss:buf_8_fo4_liberty_fast")),
+])
+def test_fo4_bench_against_the_liberty(tmp_path, corner_name):
+    corner = spice.corner(corner_name)
+    liberty_path = LIBERTY[corner_name]
     print(f"reading {buf_study.LIBRARY_NETLIST}", flush=True)
     netlist = buf_study.netlist_text(buf_study.LIBRARY_NETLIST, 3)
-    if not LIBERTY_TYP.is_file():
-        pytest.fail(f"{LIBERTY_TYP} is missing: make lib writes it")
+    if not liberty_path.is_file():
+        pytest.fail(f"{liberty_path} is missing: make lib writes it")
 
     # run the bench, then read the Liberty at the input transitions that the bench gave the device under test
     print(f"running the FO4 bench on the extracted rulv_buf_8 at {corner.name}", flush=True)
     measured, seconds = buf_study.run_fo4(netlist, corner, tmp_path)
-    liberty = buf_study.liberty_delays(LIBERTY_TYP, measured["input_rise_ns"] * 1e-9, measured["input_fall_ns"] * 1e-9)
+    liberty = buf_study.liberty_delays(liberty_path, measured["input_rise_ns"] * 1e-9,
+                                       measured["input_fall_ns"] * 1e-9)
     share = disagreement(measured, liberty)
     print(f"bench t_PLH {measured['t_plh_ns']:.2f} ns, t_PHL {measured['t_phl_ns']:.2f} ns at input transitions"
           f" {measured['input_rise_ns']:.2f} / {measured['input_fall_ns']:.2f} ns ({seconds:.1f} CPU-s); Liberty"

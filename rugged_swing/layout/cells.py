@@ -586,6 +586,13 @@ def draw_npc(canvas, boxes):
         canvas.rect("npc", x0, y0, x1, y1)
 
 
+def input_pad(canvas, x, gates):
+    """Pin A: a poly contact at x on the pad row, its bar across the gates, npc and the pin's li1 pad."""
+    half, wide = canvas.rules.licon_size / 2, canvas.rules.li_licon_enclosure[1]
+    draw_npc(canvas, [gate_pad(canvas, x, gates)])
+    return pin_label(canvas, "A", (x - half - wide, ROW_PAD[0], x + half + wide, ROW_PAD[1]))
+
+
 def pin_label(canvas, net, box):
     """Draw box as the pin of net, labelled on its first met1 track crossing."""
     sites = track_sites(box[0], box[2], box[1], box[3])
@@ -600,7 +607,6 @@ def draw_inv_4(sites=5):
     canvas = Canvas("rulv_inv_4", sites)
     r = canvas.rules
     single_body(canvas)
-    half, wide = r.licon_size / 2, r.li_licon_enclosure[1]
     left, right, placed = columns("cgcgcgcgc", 0.165)
     contacts, gates = placed[0::2], placed[1::2]
 
@@ -624,10 +630,7 @@ def draw_inv_4(sites=5):
     pin_label(canvas, "Y", (contacts[1][0], ROW_HIGH[0], contacts[3][1], ROW_HIGH[1]))
 
     # A: one contact between the middle gates, a poly bar across all four
-    a_x = centre(contacts[2])
-    npc = gate_pad(canvas, a_x, gates)
-    draw_npc(canvas, [npc])
-    pin_label(canvas, "A", (a_x - half - wide, ROW_PAD[0], a_x + half + wide, ROW_PAD[1]))
+    input_pad(canvas, centre(contacts[2]), gates)
     return canvas
 
 
@@ -649,7 +652,7 @@ def draw_invhvt_1(sites=7, p_fingers=HVT_P_FINGERS):
     canvas = Canvas("rulv_invhvt_1", sites)
     r = canvas.rules
     single_body(canvas, lvtn=False, hvtp_bottom=tpl.KIT_HVTP_BOTTOM)
-    half, wide = r.licon_size / 2, r.li_licon_enclosure[1]
+    half = r.licon_size / 2
     left, right, placed = columns("c" + "gc" * p_fingers, 0.195)
     contacts, gates = placed[0::2], placed[1::2]
 
@@ -679,10 +682,7 @@ def draw_invhvt_1(sites=7, p_fingers=HVT_P_FINGERS):
     pin_label(canvas, "Y", (drains[0][0], ROW_HIGH[0], drains[-1][1], ROW_HIGH[1]))
 
     # A: one contact between the second and third gates, a poly bar across all of them
-    a_x = centre(contacts[2])
-    npc = gate_pad(canvas, a_x, gates)
-    draw_npc(canvas, [npc])
-    pin_label(canvas, "A", (a_x - half - wide, ROW_PAD[0], a_x + half + wide, ROW_PAD[1]))
+    input_pad(canvas, centre(contacts[2]), gates)
     return canvas
 
 
