@@ -5,7 +5,8 @@ The wake-up counter in ``block/wakeup/`` counts slow sensor events and raises
 a one-cycle wake pulse after a set number of them. It is the library's block:
 it places the library's cells beside the kit's flip-flops and gates, and it is
 timed at the harvester supply with the Liberty files of both. Its clock runs at
-200 Hz (a period of 5 ms) at every corner.
+200 Hz (a period of 5 ms) at every corner from 25 C to 100 C. The README says,
+under its corner table, why the block fails below 25 C.
 
 .. list-table::
    :header-rows: 1

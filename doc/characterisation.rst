@@ -353,10 +353,11 @@ against 31.66 ns from its settled state, in a side run of 2026-12-21;
      - the supply current times VDD in each input state;
        ``cell_leakage_power`` is the mean over the states
 
-At harvester-typ a unit leaks near 1 nA, so the leakage taken out over a
-window is larger than the edge's own energy. With the mean of the two states'
-leakage over the whole window, the internal energy of rulv_buf_2 moved by more
-than its own size when the window doubled. With each state's leakage on its
+At harvester-typ a logic unit leaks 0.24 pA to 2.9 pA (:doc:`devices`), yet
+over the long windows toward a table's slow end the leakage taken out is
+larger than the edge's own energy. With the mean of the two states' leakage
+over the whole window, the internal energy of rulv_buf_2 moved by more than its
+own size when the window doubled. With each state's leakage on its
 side of the crossing it moves by less than 0.1 %
 (``test_energy_does_not_depend_on_the_window``). At harvester-slow that does
 not hold everywhere: an internal node of xor2_1 still moves current at the

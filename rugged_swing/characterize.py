@@ -831,8 +831,8 @@ def measure_point(folder, arc, index, slew, load, sizing, vdd):
             ) from error
 
         # take the load's C V^2 and the leakage out of the supply's energy, the state before the edge's until the
-        # output's 50% crossing and the state after it from there: at harvester-typ a unit leaks near 1 nA, so a
-        # mean of the two over the window moved the internal energy by more than its own size with the window
+        # output's 50% crossing and the state after it from there: over a long window a mean of the two moved
+        # the internal energy by more than its own size with the window
         before = leakage_of(sizing, arc, int(input_edge == "fall"))
         after = leakage_of(sizing, arc, int(input_edge == "rise"))
         middle = found["output_at"]

@@ -799,8 +799,8 @@ def test_energy_does_not_depend_on_the_window(tmp_path, monkeypatch):
     values = spice.parse_values(spice.run(deck, tmp_path / "sizing", "sizing"), names)
     sizing = characterize.size(cell, arcs, values, states, 6e-16, 9.94e-6)
 
-    # a unit leaks near 1 nA here, so the mean of the two states' leakage over the window moved the energy by
-    # more than its own size when the window doubled
+    # the mean of the two states' leakage over the window moved the energy by more than its own size when the
+    # window doubled
     found = window_energies(tmp_path, monkeypatch, cell, corner, arcs[0], sizing, (1.39e-6, 4.9e-15))
     for name in ("rise_energy", "fall_energy"):
         assert found[1][name] == pytest.approx(found[2][name], rel=0.01, abs=0)

@@ -8,6 +8,8 @@ rugged-swing is a SKY130 standard-cell library for sensor front ends that run fr
 | harvester-slow | ss | 0.40 V | 25 C | `lib/rulv__ss_025C_0v40.lib` | `lib/hd_harvester__ss_025C_0v40.lib` |
 | harvester-fast | ff | 0.55 V | 100 C | `lib/rulv__ff_100C_0v55.lib` | `lib/hd_harvester__ff_100C_0v55.lib` |
 
+The corners span 25 C to 100 C, and nothing below 25 C is characterised or signed off. Below 25 C a cell is slower than at harvester-slow, because cold slows a gate in weak inversion. At ss, 0.4 V and 0 C the kit's dfrtp_1 takes longer from clock to Q than the block's period of 5 ms, so the wake-up counter fails at 200 Hz there.
+
 The kit's sky130_fd_sc_hd has no Liberty below 1.28 V, so the kit cells that the wake-up block may use, its flip-flops among them, are characterised at the same corners into the `hd_harvester` files (doc/kit_cells.rst).
 
 Every Liberty file is written in the kit's units (1 ns, 1 pF, 1 nW, 1 mA), because OpenROAD reads the platform's wire capacitance in the units of the first Liberty file it loads. At each corner every input of both libraries carries the same `max_transition`, the slowest FO4 output transition of the listed kit cells, and each output's `max_capacitance` is the load at which it reaches that transition, the least over the three corners. An output within its limits therefore never breaks an input's limit (`python -m rugged_swing.limits lib/*.lib` checks this).
